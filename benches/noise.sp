@@ -1,0 +1,19 @@
+* noise: noise figure of tabwakelna at 2.44 GHz, from .noise
+* The 50 ohm source resistor and the 50 ohm load are noiseless (noisy=0), so
+* F = 1 + inoise^2 / (4 k 290 K 50 ohm) is referred to 290 K at every corner
+* (design review R2). The IP is awake (benches/awake.inc). ngspice writes
+* noise.dat; `python3 -m tabwakelna.noise` prints nf_db. The per-device output
+* noise (ptsprsum = 1) goes to noise_parts.txt for the contributor breakdown (R10).
+.include benches/awake.inc
+Vs src 0 dc 0 ac 1
+Rs src rfin 50 noisy=0
+Rl rfout 0 50 noisy=0
+.control
+noise v(rfout) Vs lin 1 2.44e9 2.44e9 1
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise.dat inoise_spectrum onoise_spectrum
+print all > noise_parts.txt
+.endc
+.end

@@ -1,0 +1,56 @@
+* p1db: input 1 dB compression of tabwakelna, short transients, schematic
+* The IP awake (benches/awake.inc), a 2.44 GHz tone from 50 ohm at fifteen
+* available powers from -40 to 0 dBm; each level is one short transient from the
+* operating point (1 ns to start, then nine whole cycles), the output's
+* fundamental found by I/Q integration over those cycles into the 50 ohm load.
+* The gain at -40 dBm is the small-signal gain; ip1db_dbm is the available input
+* power where the gain has fallen 1 dB below it, interpolated between levels.
+* Recorded at the slow corners (stretch row, no limit).
+.include benches/awake.inc
+Vtone src 0 SIN(0 6.3246m 2.44e9)
+Rs src rfin 50
+Rl rfout 0 50
+.option klu reltol=1e-4
+.control
+let w = 2*pi*2.44e9
+let tw = 9/2.44e9
+set g0 = 0
+set pprev = 0
+set gprev = 0
+set found = 0
+set first = 1
+foreach p -40 -30 -25 -22 -20 -18 -16 -14 -12 -10 -8 -6 -4 -2 0
+  let a = sqrt(8*50*1e-3*10^($p/10))
+  alter @vtone[sin] = [ 0 $&a 2.44e9 ]
+  tran 2p 4.7n 1n
+  let ci = v(rfout)*cos(w*time)
+  let sq = v(rfout)*sin(w*time)
+  meas tran ii integ ci from=1n to=4.68852n
+  meas tran qq integ sq from=1n to=4.68852n
+  let g = 20*log10(2*(2*sqrt(ii^2+qq^2)/tw)/a)
+  echo P1DB $p $&g
+  if $first = 1
+    set g0 = "$&g"
+    set first = 0
+  end
+  let comp = $g0 - g
+  if comp >= 1
+    if $found = 0
+      * interpolate the 1 dB point between the previous level and this one
+      let cprev = $g0 - $gprev
+      let pin1 = $pprev + ($p - $pprev)*(1 - cprev)/(comp - cprev)
+      echo "ip1db_dbm = $&pin1"
+      echo "gain_ss_db = $g0"
+      set found = 1
+    end
+  end
+  set pprev = "$p"
+  set gprev = "$&g"
+  destroy
+end
+if $found = 0
+  echo "error: the gain did not fall 1 dB by 0 dBm"
+  quit 1
+end
+.endc
+.end

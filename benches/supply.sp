@@ -1,0 +1,46 @@
+* supply: power-down current and active power of tabwakelna, transistors
+* Sleep, wake, sleep, wake with the sequencer acting (d_cosim, benches/seq.inc),
+* the clock running throughout. ipd_ua: mean supply current over 32 whole clock
+* periods of the sleep after the first wake (from its 16th period on, so that
+* the wake's charge has gone), reference off. p_active_mw: supply power over 8
+* whole periods late in the second wake. The sequencer runs as RTL, so its own
+* supply current is not in ipd_ua (design review R12).
+* No tone: the source and load are 50 ohm resistors.
+.include design/coil.spice
+.include design/tabwakelna.spice
+.include benches/seq.inc
+.param tck=31.25n tl=2n
+.param t1={5*tck+tl} t2={18*tck+tl} t3={66*tck+tl}
+* the run ends at 82 periods: 2562.5 ns
+
+Vdd vdd 0 {vdd}
+Vclk clk_s 0 PULSE(0 {vdd} 0 100p 100p {tck/2-100p} {tck})
+Rclk clk_s clk 100
+Vrst rst_s 0 PWL(0 0 10n 0 10.1n {vdd})
+Rrst rst_s rst_n 100
+Ven en_s 0 PWL(0 0 {t1} 0 {t1+100p} {vdd} {t2} {vdd} {t2+100p} 0 {t3} 0 {t3+100p} {vdd})
+Ren en_s en 100
+Xseq clk rst_n en on pre rdy 0 lna_seq_drv
+
+Iref 0 iref PWL(0 0 {t1+5n} 0 {t1+7n} 100u {t2} 100u {t2+2n} 0 {t3+5n} 0 {t3+7n} 100u)
+Rref iref 0 1meg
+Cref iref 0 1p
+
+Rs rfin 0 50
+Xdut rfin rfout iref on pre vdd 0 tabwakelna
+Rl rfout 0 50
+
+.save v(vdd) i(vdd)
+
+.option klu reltol=1e-3
+.control
+tran 50p 2562.5n 0 200p
+* windows on whole clock periods (clock rises at k * 31.25 ns)
+meas tran ipd_a avg i(vdd) from=1.0625e-6 to=2.0625e-6
+meas tran iact_a avg i(vdd) from=2.3125e-6 to=2.5625e-6
+let ipd = -1e6*ipd_a
+let pact = -1e3*iact_a*v(vdd)[0]
+echo "ipd_ua = $&ipd"
+echo "p_active_mw = $&pact"
+.endc
+.end

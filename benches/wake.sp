@@ -1,0 +1,83 @@
+* wake: tabwakelna woken by its sequencer, -40 dBm 2.44 GHz tone, transistors
+* Sleep, wake, sleep, wake (design review R4): `en` is launched 2 ns after a rising
+* edge of the 32 MHz clock; the RTL (rtl/lna_seq.sv) runs in d_cosim and drives
+* `on` and `pre` through 1 kohm (benches/seq.inc). The reference current arrives
+* 5 ns after each enable edge, ramped in 2 ns, and goes off in sleep (R6).
+* A second copy of the IP (Xref) in the same run is held awake from its operating
+* point (`on` high, `pre` low, reference on): its settled output is the final
+* level that both wakes are measured against, so a slow bias tail cannot pass for
+* a settled output. `python3 -m tabwakelna.wake` reads wake.dat and prints
+* wake_ns (the worse wake), gain_db and final_diff_db (R9). The deck prints the
+* bias errors at each fall of `pre` (R3, R6).
+.include design/coil.spice
+.include design/tabwakelna.spice
+.include benches/seq.inc
+.param tck=31.25n tl=2n
+.param t1={2*tck+tl} t2={10*tck+tl} t3={13*tck+tl}
+* Asleep from the operating point, awake 8 periods, asleep 3, awake 8: the run
+* ends at 21 periods, 656.25 ns.
+
+* Supply, clock, reset and enable (real edges, through a source resistance)
+Vdd vdd 0 {vdd}
+Vclk clk_s 0 PULSE(0 {vdd} 0 100p 100p {tck/2-100p} {tck})
+Rclk clk_s clk 100
+Vrst rst_s 0 PWL(0 0 10n 0 10.1n {vdd})
+Rrst rst_s rst_n 100
+Ven en_s 0 PWL(0 0 {t1} 0 {t1+100p} {vdd} {t2} {vdd} {t2+100p} 0 {t3} 0 {t3+100p} {vdd})
+Ren en_s en 100
+Xseq clk rst_n en on pre rdy 0 lna_seq_drv
+
+* The reference: 100 uA through 1 Mohm || 1 pF, on 5 ns after enable, off in sleep
+Iref 0 iref PWL(0 0 {t1+5n} 0 {t1+7n} 100u {t2} 100u {t2+2n} 0 {t3+5n} 0 {t3+7n} 100u)
+Rref iref 0 1meg
+Cref iref 0 1p
+
+* The tone: -40 dBm available from 50 ohm (6.325 mV peak EMF), to both copies
+Vtone src 0 SIN(0 6.3246m 2.44e9)
+Rs src rfin 50
+Rs_ref src rfin_ref 50
+
+Xdut rfin rfout iref on pre vdd 0 tabwakelna
+Rl rfout 0 50
+
+* The reference copy: awake from its operating point
+Xref rfin_ref rfout_ref iref_ref on_ref pre_ref vdd 0 tabwakelna
+Rl_ref rfout_ref 0 50
+Iref_ref 0 iref_ref 100u
+Rref_ref iref_ref 0 1meg
+Cref_ref iref_ref 0 1p
+Von_ref on_ref_d 0 {vdd}
+Ron_ref on_ref_d on_ref 1k
+Vpre_ref pre_ref_d 0 0
+Rpre_ref pre_ref_d pre_ref 1k
+
+.save v(vdd) v(en) v(src) v(rfout) v(rfout_ref) v(pre) v(on)
++ v(xdut.g) v(xdut.vbd) v(xdut.vbf) v(xdut.vbs) v(xdut.vsd)
+
+.option klu reltol=1e-3
+.control
+tran 10p 656.25n 0 15p
+set wr_singlescale
+set wr_vecnames
+wrdata wake.dat v(en) v(src) v(rfout) v(rfout_ref)
+* bias errors at each fall of pre (mV)
+let half = v(vdd)[0]/2
+meas tran ten1 when v(en)=$&half rise=1
+meas tran ten2 when v(en)=$&half rise=2
+meas tran tpre1 when v(pre)=$&half fall=1
+meas tran tpre2 when v(pre)=$&half fall=2
+let eg1 = 1e3*(v(xdut.g)-v(xdut.vbd))
+let ef1 = 1e3*(v(xdut.vbf)-v(xdut.vbd))
+let eb1 = 1e3*(v(xdut.vbs)-v(xdut.vsd))
+meas tran g_err1_mv find eg1 at=tpre1
+meas tran vbf_err1_mv find ef1 at=tpre1
+meas tran vbs_err1_mv find eb1 at=tpre1
+meas tran g_err2_mv find eg1 at=tpre2
+meas tran vbf_err2_mv find ef1 at=tpre2
+meas tran vbs_err2_mv find eb1 at=tpre2
+let pre1 = (tpre1-ten1)*1e9
+let pre2 = (tpre2-ten2)*1e9
+echo "pre1_ns = $&pre1"
+echo "pre2_ns = $&pre2"
+.endc
+.end

@@ -1,0 +1,69 @@
+* lna_core: the cascode core of tabwakelna, the block that is drawn.
+* Ports: lgo g src tank vcas vdd vss
+*   lgo  - gate coil Lg's inner end (DC-blocked by Cdc)   g    - M1's gate (bias from lna_bias)
+*   src  - M1's source, to Ls                             tank - output node, LT to vdd outside
+*   vcas - M2's gate (driven by lna_pdwake, decoupled here by Ccas)
+* Sizes trace to `make sizing` (sizing/steps.py): density 16.7 uA/um at the NFmin
+* knee, W1 from the 4.5 mA core budget, Cex for Re{Zopt} = 50 ohm, Cdc kept small
+* for the wake precharge. Tank: LT = 2 nH (outside) with CT and Rt for a loaded
+* Q of about 4, so cap_cmim's +-10% costs well under 1 dB (design review R7).
+* Simulated at tt in the sp and noise benches (benches/); not yet drawn.
+.subckt lna_core lgo g src tank vcas vdd vss
+* M1: input device, 135 fingers of 2 um at L = 0.13 um = 270 um: 4.5 mA at 16.7 uA/um
+*     (sizing step 1); rfmode=1 for gate resistance, substrate and NQS terms (R5).
+*     Drawn as 15 unit cells of 9 fingers, each with its own gate strap: the RF
+*     model adds rgo = 40 ohm per instance, so one 135-finger instance would put
+*     40 ohm in series with the gate (sizing/mos_rf.sp's header).
+XM1a mid g src vss sg13_lv_nmos w=18u l=0.13u ng=9 rfmode=1 as=3.72p ad=3.72p ps=23.72u pd=23.72u
+XM1b mid g src vss sg13_lv_nmos w=18u l=0.13u ng=9 rfmode=1 as=3.72p ad=3.72p ps=23.72u pd=23.72u
+XM1c mid g src vss sg13_lv_nmos w=18u l=0.13u ng=9 rfmode=1 as=3.72p ad=3.72p ps=23.72u pd=23.72u
+XM1d mid g src vss sg13_lv_nmos w=18u l=0.13u ng=9 rfmode=1 as=3.72p ad=3.72p ps=23.72u pd=23.72u
+XM1e mid g src vss sg13_lv_nmos w=18u l=0.13u ng=9 rfmode=1 as=3.72p ad=3.72p ps=23.72u pd=23.72u
+XM1f mid g src vss sg13_lv_nmos w=18u l=0.13u ng=9 rfmode=1 as=3.72p ad=3.72p ps=23.72u pd=23.72u
+XM1g mid g src vss sg13_lv_nmos w=18u l=0.13u ng=9 rfmode=1 as=3.72p ad=3.72p ps=23.72u pd=23.72u
+XM1h mid g src vss sg13_lv_nmos w=18u l=0.13u ng=9 rfmode=1 as=3.72p ad=3.72p ps=23.72u pd=23.72u
+XM1i mid g src vss sg13_lv_nmos w=18u l=0.13u ng=9 rfmode=1 as=3.72p ad=3.72p ps=23.72u pd=23.72u
+XM1j mid g src vss sg13_lv_nmos w=18u l=0.13u ng=9 rfmode=1 as=3.72p ad=3.72p ps=23.72u pd=23.72u
+XM1k mid g src vss sg13_lv_nmos w=18u l=0.13u ng=9 rfmode=1 as=3.72p ad=3.72p ps=23.72u pd=23.72u
+XM1l mid g src vss sg13_lv_nmos w=18u l=0.13u ng=9 rfmode=1 as=3.72p ad=3.72p ps=23.72u pd=23.72u
+XM1m mid g src vss sg13_lv_nmos w=18u l=0.13u ng=9 rfmode=1 as=3.72p ad=3.72p ps=23.72u pd=23.72u
+XM1n mid g src vss sg13_lv_nmos w=18u l=0.13u ng=9 rfmode=1 as=3.72p ad=3.72p ps=23.72u pd=23.72u
+XM1o mid g src vss sg13_lv_nmos w=18u l=0.13u ng=9 rfmode=1 as=3.72p ad=3.72p ps=23.72u pd=23.72u
+* M2: cascode, the same 15 cells as M1, so that `mid` sits near 0.57 V with vcas
+*     = vdd; shields M1's Cgd from the tank (reverse isolation, stability).
+XM2a tank vcas mid vss sg13_lv_nmos w=18u l=0.13u ng=9 rfmode=1 as=3.72p ad=3.72p ps=23.72u pd=23.72u
+XM2b tank vcas mid vss sg13_lv_nmos w=18u l=0.13u ng=9 rfmode=1 as=3.72p ad=3.72p ps=23.72u pd=23.72u
+XM2c tank vcas mid vss sg13_lv_nmos w=18u l=0.13u ng=9 rfmode=1 as=3.72p ad=3.72p ps=23.72u pd=23.72u
+XM2d tank vcas mid vss sg13_lv_nmos w=18u l=0.13u ng=9 rfmode=1 as=3.72p ad=3.72p ps=23.72u pd=23.72u
+XM2e tank vcas mid vss sg13_lv_nmos w=18u l=0.13u ng=9 rfmode=1 as=3.72p ad=3.72p ps=23.72u pd=23.72u
+XM2f tank vcas mid vss sg13_lv_nmos w=18u l=0.13u ng=9 rfmode=1 as=3.72p ad=3.72p ps=23.72u pd=23.72u
+XM2g tank vcas mid vss sg13_lv_nmos w=18u l=0.13u ng=9 rfmode=1 as=3.72p ad=3.72p ps=23.72u pd=23.72u
+XM2h tank vcas mid vss sg13_lv_nmos w=18u l=0.13u ng=9 rfmode=1 as=3.72p ad=3.72p ps=23.72u pd=23.72u
+XM2i tank vcas mid vss sg13_lv_nmos w=18u l=0.13u ng=9 rfmode=1 as=3.72p ad=3.72p ps=23.72u pd=23.72u
+XM2j tank vcas mid vss sg13_lv_nmos w=18u l=0.13u ng=9 rfmode=1 as=3.72p ad=3.72p ps=23.72u pd=23.72u
+XM2k tank vcas mid vss sg13_lv_nmos w=18u l=0.13u ng=9 rfmode=1 as=3.72p ad=3.72p ps=23.72u pd=23.72u
+XM2l tank vcas mid vss sg13_lv_nmos w=18u l=0.13u ng=9 rfmode=1 as=3.72p ad=3.72p ps=23.72u pd=23.72u
+XM2m tank vcas mid vss sg13_lv_nmos w=18u l=0.13u ng=9 rfmode=1 as=3.72p ad=3.72p ps=23.72u pd=23.72u
+XM2n tank vcas mid vss sg13_lv_nmos w=18u l=0.13u ng=9 rfmode=1 as=3.72p ad=3.72p ps=23.72u pd=23.72u
+XM2o tank vcas mid vss sg13_lv_nmos w=18u l=0.13u ng=9 rfmode=1 as=3.72p ad=3.72p ps=23.72u pd=23.72u
+* Cex: 90 fF gate to source, moves Re{Zopt} of M1 from 77 to 50 ohm (sizing step 2)
+XCex g src cap_cmim w=7.68u l=7.68u
+* Cdc: 2.5 pF DC block from the gate coil; -26 ohm at 2.44 GHz, tuned out by Lg.
+*      Kept small: the wake precharge charges it from the 100 uA reference.
+XCdc lgo g cap_cmim w=40.8u l=40.8u
+* CT: 1.46 pF tank capacitor; with M2's drain, the buffer's gate and the wiring
+*     (~0.6 pF) it resonates LT = 2 nH at 2.44 GHz (trimmed on the sp bench, tt).
+XCT tank vdd cap_cmim w=31.2u l=31.2u
+* Rt: 180 ohm across the tank: loaded Rp = 460 || 180 = 130 ohm, Q ~ 4 (R7), and it
+*     sets S21 near 17 dB, not far above (R8: the buffer's swing).
+XRt tank vdd vss rppd w=4u l=2.5u b=0
+* Ccas: 2 pF AC ground for M2's gate; its driver in lna_pdwake gives the DC (R1).
+XCcas vcas vss cap_cmim w=36.5u l=36.5u
+* Estimated wire loads until layout replaces them (fF, to vss)
+Cw_mid mid vss 20f
+Cw_g g vss 15f
+Cw_src src vss 20f
+Cw_tank tank vss 30f
+Cw_lgo lgo vss 10f
+Cw_vcas vcas vss 10f
+.ends lna_core

@@ -1,0 +1,207 @@
+"""Wake-up time of the duty-cycled LNA from a sleep-wake-sleep-wake transient.
+
+The bench writes, after `tran`, with `set wr_singlescale` and `set wr_vecnames`,
+`wrdata wake.dat v(en) v(src) v(rfout) v(rfout_ref)`: the enable, the open-circuit
+voltage of the 50 ohm -40 dBm 2.44 GHz tone source, the output under test across
+its 50 ohm load, and the output of a second copy held awake from its operating
+point. The reference's settled tone is the true final level (design review R9):
+a level taken from the circuit's own late window hides a slow bias tail.
+
+Rules:
+- every signal is resampled onto a uniform grid (32 points a carrier cycle) and
+  demodulated (I/Q at 2.44 GHz, mean over a sliding window of 2 whole cycles);
+- `en` edges are its crossings of half its maximum; two wakes or more are needed;
+  a wake runs from a rising edge to the next falling edge (or the run's end);
+- final level: the tone fitted over the reference's last 20 ns (whole cycles);
+  its two halves must agree within 0.1 dB ("reference not settled");
+- each wake's own last 20 ns is fitted too: `final_diff_db` is the largest
+  difference from the final level (a figure, judged by the bench's limits);
+- sleep: the mean envelope over the 10 ns before each rising edge must be
+  10 dB or more below the final level;
+- spur: in every late window the output less its fitted 2.44 GHz tone (and DC)
+  must be -20 dBc or less;
+- wake time: from the rising edge to the last entry of the envelope into
+  final +-1 dB; an envelope outside the band in the late window never settled.
+"""
+import numpy as np
+
+from .common import ExtractError, Parser, data_path, run
+from .wrdata import read_wrdata
+
+F0 = 2.44e9
+PPC = 32                 # grid points per carrier cycle
+DEMOD_CYCLES = 2         # sliding I/Q window, whole cycles
+LATE = 20e-9             # late window (final level, final_diff, spur)
+SLEEP_WINDOW = 10e-9     # sleep level: mean envelope over this before each rising edge
+BAND_DB = 1.0            # settled: within final +-1 dB
+SLEEP_MIN_DB = 10.0      # sleep must be this far below final
+SPUR_MAX_DBC = -20.0     # off-tone power in the late windows
+DRIFT_MAX_DB = 0.1       # reference: first half vs second half of its late window
+EXTRA_CYCLES = 4         # a wake must outlast the late window by this much
+DEAD_DB = -120.0         # a final tone this far below the source is no tone
+
+
+def db20(x):
+    return 20.0 * np.log10(np.maximum(np.abs(x), 1e-15))
+
+
+def edges(t, en):
+    """(rising, falling) times where EN crosses half its maximum, linearly interpolated."""
+    t, en = np.asarray(t, float), np.asarray(en, float)
+    top = float(np.max(en))
+    if not top > 0.0:
+        raise ExtractError("en never rises above 0")
+    th = 0.5 * top
+    above = en >= th
+    k = np.nonzero(above[1:] != above[:-1])[0]          # crossing between k and k+1
+    tx = t[k] + (th - en[k]) / (en[k + 1] - en[k]) * (t[k + 1] - t[k])
+    return tx[above[k + 1]], tx[~above[k + 1]]
+
+
+def resample(t, x, dt):
+    """X on the uniform grid t[0] + n*DT (linear between ngspice's time points)."""
+    grid = t[0] + dt * np.arange(int(np.floor((t[-1] - t[0]) / dt)) + 1)
+    return grid, np.interp(grid, t, x)
+
+
+def carrier(grid, f0):
+    w = 2.0 * np.pi * f0 * grid
+    return np.cos(w), np.sin(w)
+
+
+def envelope(x, cos, sin, n):
+    """Tone amplitude from I/Q means over every run of N grid points (N = whole cycles)."""
+    def slide(v):
+        c = np.concatenate(([0.0], np.cumsum(v)))
+        return (c[n:] - c[:-n]) / n
+    return 2.0 * np.hypot(slide(x * cos), slide(x * sin))
+
+
+def tone_fit(x, cos, sin):
+    """(amplitude, off-tone power in dBc) of X over whole cycles: fit DC + cos + sin."""
+    a, b = 2.0 * np.mean(x * cos), 2.0 * np.mean(x * sin)
+    amp = float(np.hypot(a, b))
+    rest = x - np.mean(x) - a * cos - b * sin
+    if amp == 0.0:
+        return 0.0, np.inf
+    return amp, float(10.0 * np.log10(max(np.mean(rest ** 2), 1e-300) / (amp ** 2 / 2.0)))
+
+
+def analyse(t, en, src, out, ref, late=LATE, f0=F0, ppc=PPC):
+    """All figures (times in ns, levels in dB) from the four waveforms on time T."""
+    t = np.asarray(t, float)
+    if t.size < 2 or np.any(np.diff(t) < 0) or not t[-1] > t[0]:
+        raise ExtractError("time does not rise")
+    keep = np.concatenate((np.diff(t) > 0, [True]))      # ngspice may repeat a time point
+    t, en, src, out, ref = (np.asarray(v, float)[keep] for v in (t, en, src, out, ref))
+
+    rise, fall = edges(t, en)
+    if rise.size < 2:
+        raise ExtractError(f"{rise.size} rising edge(s) of en: the run needs two wakes")
+
+    dt = 1.0 / (f0 * ppc)
+    grid, xs = resample(t, src, dt)
+    xo, xr = np.interp(grid, t, out), np.interp(grid, t, ref)
+    cos, sin = carrier(grid, f0)
+    n_late = int(np.floor(late * f0 + 1e-6))             # whole cycles in the late window
+    if n_late < 4:
+        raise ExtractError(f"late window {late * 1e9:g} ns is under 4 cycles")
+    n_fit, half = n_late * ppc, (n_late // 2) * ppc
+    if grid.size < n_fit:
+        raise ExtractError("run shorter than the late window")
+
+    def fit(x, stop, n):                                 # the N grid points before index STOP
+        sl = slice(stop - n, stop)
+        return tone_fit(x[sl], cos[sl], sin[sl])
+
+    # Final level: the reference's late window at the end of the run.
+    end = grid.size
+    a_src, _ = fit(xs, end, n_fit)
+    if a_src == 0.0:
+        raise ExtractError("the source carries no 2.44 GHz tone")
+    a_fin, spur = fit(xr, end, n_fit)
+    if db20(a_fin / a_src) < DEAD_DB:
+        raise ExtractError("no 2.44 GHz tone at the reference output (dead circuit)")
+    if spur > SPUR_MAX_DBC:
+        raise ExtractError(f"reference output: off-tone power {spur:.1f} dBc > {SPUR_MAX_DBC:g} dBc")
+    drift = db20(fit(xr, end, half)[0] / fit(xr, end - half, half)[0])
+    if abs(drift) >= DRIFT_MAX_DB:
+        raise ExtractError(f"reference not settled: its late window drifts {drift:+.3f} dB "
+                           f"(limit {DRIFT_MAX_DB:g} dB)")
+
+    n_env = DEMOD_CYCLES * ppc
+    env = envelope(xo, cos, sin, n_env)
+    tc = grid[: env.size] + 0.5 * (n_env - 1) * dt       # centre of each I/Q window
+    err = db20(env / a_fin)                              # dB from final
+    rim = 0.5 * n_env * dt                               # half a demodulation window
+
+    wakes, diffs, sleeps, gain = [], [], [], None
+    for i, r in enumerate(rise, start=1):
+        later = fall[fall > r]
+        stop = min(later[0] if later.size else t[-1], grid[-1])
+        if stop - r < late + EXTRA_CYCLES / f0:
+            raise ExtractError(f"wake {i}: {(stop - r) * 1e9:.1f} ns awake, shorter than the "
+                               f"late window {late * 1e9:g} ns plus {EXTRA_CYCLES} cycles")
+        k_stop = int(np.searchsorted(grid, stop, side="right"))
+        a_out, spur = fit(xo, k_stop, n_fit)
+        if abs(db20(a_out / a_fin)) > BAND_DB:
+            raise ExtractError(f"wake {i}: late-window tone {db20(a_out / a_fin):+.1f} dB from final, "
+                               f"outside +-{BAND_DB:g} dB (never settles)")
+        if spur > SPUR_MAX_DBC:
+            raise ExtractError(f"wake {i}: off-tone power {spur:.1f} dBc > {SPUR_MAX_DBC:g} dBc")
+        diffs.append(abs(db20(a_out / a_fin)))
+        gain = db20(2.0 * a_out / fit(xs, k_stop, n_fit)[0])
+
+        if r - SLEEP_WINDOW < tc[0]:
+            raise ExtractError(f"wake {i}: less than {SLEEP_WINDOW * 1e9:g} ns of run before en rises")
+        before = (tc >= r - SLEEP_WINDOW) & (tc <= r - rim)
+        sleep = db20(np.mean(env[before]) / a_fin)
+        if sleep > -SLEEP_MIN_DB:
+            raise ExtractError(f"wake {i}: sleep level {sleep:.1f} dB from final, "
+                               f"not {SLEEP_MIN_DB:g} dB below")
+        sleeps.append(sleep)
+
+        awake = np.nonzero((tc >= r) & (tc <= stop - rim))[0]
+        e = err[awake]
+        outside = np.abs(e) > BAND_DB
+        if np.any(outside & (tc[awake] >= stop - late)):
+            raise ExtractError(f"wake {i}: output outside final +-{BAND_DB:g} dB in its late "
+                               f"window (never settles)")
+        if not np.any(outside):
+            wakes.append(tc[awake[0]] - r)
+            continue
+        j = int(np.nonzero(outside)[0][-1])              # last point outside the band
+        target = np.sign(e[j]) * BAND_DB
+        t_in = tc[awake[j]] + (target - e[j]) / (e[j + 1] - e[j]) * dt
+        wakes.append(t_in - r)
+
+    return {
+        "wake1_ns": wakes[0] * 1e9,
+        "wake2_ns": wakes[1] * 1e9,
+        "wake_ns": max(wakes) * 1e9,
+        "gain_db": float(gain),
+        "final_diff_db": float(max(diffs)),
+        "sleep_db": float(max(sleeps)),
+    }
+
+
+def main(argv=None):
+    def body(argv):
+        ap = Parser(prog="python3 -m tabwakelna.wake", description=__doc__.splitlines()[0])
+        ap.add_argument("file", nargs="?", help="wrdata file (default $SIGNOFF_DIR/wake.dat)")
+        ap.add_argument("--en", default="v(en)", help="enable column")
+        ap.add_argument("--src", default="v(src)", help="open-circuit source column")
+        ap.add_argument("--out", default="v(rfout)", help="output column of the circuit under test")
+        ap.add_argument("--ref", default="v(rfout_ref)", help="output column of the reference copy")
+        ap.add_argument("--late-ns", type=float, default=LATE * 1e9, help="late window, ns (default 20)")
+        args = ap.parse_args(argv)
+        names = (args.en, args.src, args.out, args.ref)
+        cols = read_wrdata(data_path(args.file, "wake.dat"), ("time",) + names)
+        if any(np.iscomplexobj(cols[n]) for n in names):
+            raise ExtractError("complex columns: not a transient")
+        return analyse(cols["time"], *(cols[n] for n in names), late=args.late_ns * 1e-9)
+    return run(body, argv)
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
