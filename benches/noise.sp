@@ -3,7 +3,9 @@
 * F = 1 + inoise^2 / (4 k 290 K 50 ohm) is referred to 290 K at every corner
 * (design review R2). The IP is awake (benches/awake.inc). ngspice writes
 * noise.dat; `python3 -m tabwakelna.noise` prints nf_db. The per-device output
-* noise (ptsprsum = 1) goes to noise_parts.txt for the contributor breakdown (R10).
+* noise (ptsprsum = 1) goes to noise_parts.txt, from which
+* `python3 -m tabwakelna.noise_parts` prints each group's share of the noise
+* power and M1's gate-resistance share (R5, R10).
 .include benches/awake.inc
 Vs src 0 dc 0 ac 1
 Rs src rfin 50 noisy=0

@@ -7,7 +7,7 @@
 *   vdd, vss - supply
 * Core leg: M3 carries M1's finger (2 um, L = 0.13 um) at M1's density, so M1 (135
 * fingers) runs at 45 x 100 uA = 4.5 mA. Buffer leg: M4 copies M3's 100 uA, MP1/MP2
-* turn it into M5, one 3.5 um finger at L = 0.5 um of the buffer sink (70 fingers):
+* turn it into M5, one 7 um finger at L = 0.25 um of the buffer sink (70 fingers):
 * sink = 70 x 100 uA = 7 mA. Static draw from vdd: 2 x 100 uA (0.24 mW) plus the
 * reference's 100 uA when taken from the same 1.2 V (0.36 mW in all).
 * Wake (R3, R6): lna_pdwake grounds g and vbs in sleep and bypasses Rf, Rb and Rq
@@ -43,9 +43,14 @@ XMP1 vpm vpm vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
 + as=5.3p ad=3.8p ps=32.12u pd=21.52u
 XMP2 vsd vpm vdd vdd sg13_lv_pmos w=20u l=0.5u ng=4
 + as=5.3p ad=3.8p ps=32.12u pd=21.52u
-* M5: buffer-leg diode, one finger of the sink (3.5 um, L = 0.5 um): 1:70 to its 70.
-XM5 vsd vsd vss vss sg13_lv_nmos w=3.5u l=0.5u ng=1
-+ as=1.19p ad=1.19p ps=7.68u pd=7.68u
+* M5: buffer-leg diode, one finger of the sink (7 um, L = 0.25 um): 1:70 to its 70.
+XM5 vsd vsd vsf vss sg13_lv_nmos w=7u l=0.25u ng=1
++ as=2.38p ad=2.38p ps=14.68u pd=14.68u
+* MFR: replica of the buffer's footer switch, one of its 70 fingers (2.2 um, L = 0.13
+*      um), gate at vdd: the same ~20 mV under M5 as under the sink, so the 1:70
+*      ratio holds. No current flows here in sleep (the reference is off).
+XMFR vsf vdd vss vss sg13_lv_nmos w=2.2u l=0.13u ng=1
++ as=0.748p ad=0.748p ps=5.08u pd=5.08u
 * Rq: 10 kohm, with Cq and the sink's own gate (~1.2 pF) a ~10 MHz low-pass: keeps M5's
 *     and the mirror's noise (x70 in the sink) off vbs (-46 dB at 2.44 GHz); bypassed
 *     while `pre` (R3).
@@ -58,4 +63,5 @@ Cw_vbd vbd vss 5f
 Cw_vbf vbf vss 5f
 Cw_vpm vpm vss 5f
 Cw_vsd vsd vss 5f
+Cw_vsf vsf vss 2f
 .ends lna_bias

@@ -13,14 +13,14 @@
 .include ../../design/lna_buf.spice
 iin 0 lgo dc 0 ac 1
 xc lgo g src tank vcas vdd 0 lna_core
-xb tank vbs rfout vddb 0 lna_buf
+xb tank vbs vddb rfout vddb 0 lna_buf
 rload rfout 0 50
 xlt tank vdd coil l=2n
 ls src sx 1n
 rls sx 0 0.1
 vgb gb 0 {vgs}
 rb gb g 5k
-vsb vbs 0 0.55
+vsb vbs 0 0.45
 vcas vcas 0 1.2
 vdd vdd 0 1.2
 vddb vddb 0 1.2

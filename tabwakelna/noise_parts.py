@@ -1,0 +1,101 @@
+"""Noise contributors at 2.44 GHz from ngspice's per-device output noise.
+
+The noise bench runs `.noise ... lin 1 2.44g 2.44g 1` (a summary point, so that
+ngspice keeps each device's output noise) and then `print all > noise_parts.txt`
+in the noise plot: one `name = value` line a vector, for example
+
+    onoise_spectrum = 2.1452883221e-09
+    onoise_n.xdut.xcore.xm1a.nsg13_lv_nmos = 2.8510441489e-10
+    onoise_n.xdut.xcore.xm1a.nsg13_lv_nmos_rgate = 1.4552909874e-10
+    onoise_rb = 9.6319e-10
+
+A device's own line is its output noise (V/sqrt(Hz)); lines that extend a
+device's name by `_PART` are its parts (channel, gate resistance, ...). Each
+group's share is its noise power over the sum of all devices' noise power, in
+percent (ngspice's total also holds the correlation of a device's own channel
+and gate noise, so the shares are of the uncorrelated sum, and say so).
+Prints noise_<group>_pct for every group below and m1_rgate_pct, the share of
+M1's gate resistance (design review R5, R10).
+"""
+import re
+
+from .common import ExtractError, Parser, data_path, read_text, run
+
+LINE = re.compile(r"^\s*(\S.*?)\s*=\s*(\S+)\s*$")   # names may hold spaces ("nr1_body 1/f noise")
+
+# Group of a device, by its instance path inside the IP (first match wins).
+GROUPS = (
+    ("m1", r"^xdut\.xcore\.xm1"),
+    ("m2", r"^xdut\.xcore\.xm2"),
+    ("rt", r"^xdut\.xcore\.xrt"),
+    ("lg", r"^xdut\.xlg(\.|$)"),
+    ("ls", r"^xdut\.xls(\.|$)"),
+    ("lt", r"^xdut\.xlt(\.|$)"),
+    ("rb", r"^xdut\.xbias\.xrb"),
+    ("bias", r"^xdut\.xbias\."),
+    ("buf", r"^xdut\.xbuf\."),
+    ("pdwake", r"^xdut\.xpd\."),
+    ("other", r""),
+)
+
+
+def parse(text):
+    """{name: value} of every `name = value` line; any other line is an error."""
+    values = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        m = LINE.match(line)
+        if not m:
+            raise ExtractError(f"line {number} is not 'name = value': {line.strip()[:60]}")
+        try:
+            values[m.group(1)] = float(m.group(2))
+        except ValueError:
+            raise ExtractError(f"line {number}: {m.group(2)!r} is not a number") from None
+    return values
+
+
+def instance(name):
+    """'onoise_n.xdut.xcore.xm1a.nsg13_lv_nmos' -> 'xdut.xcore.xm1a'; 'onoise_rb' -> 'rb'."""
+    body = name[len("onoise_"):]
+    parts = body.split(".")
+    if len(parts) == 1:
+        return body
+    return ".".join(parts[1:-1]) if len(parts) > 2 else parts[1]
+
+
+def shares(values):
+    """Percent of the summed device noise power, by group, and M1's gate-resistance share."""
+    if "onoise_spectrum" not in values:
+        raise ExtractError("no onoise_spectrum: not a noise plot")
+    names = [n for n in values if n.startswith("onoise_") and n != "onoise_spectrum"]
+    devices = [n for n in names if not any(n.startswith(o + "_") for o in names if o != n)]
+    if not devices:
+        raise ExtractError("no per-device noise: run .noise with a summary point (ptsprsum = 1)")
+    power = {n: values[n] ** 2 for n in devices}
+    total = sum(power.values())
+    if not total > 0:
+        raise ExtractError("the devices' noise adds up to zero")
+    figs = {f"noise_{g}_pct": 0.0 for g, _ in GROUPS}
+    for n, p in power.items():
+        where = instance(n)
+        group = next(g for g, pattern in GROUPS if re.search(pattern, where))
+        figs[f"noise_{group}_pct"] += 100.0 * p / total
+    rgate = [n for n in names if re.search(r"\.xcore\.xm1[^.]*\.[^.]*_rgate$", n)]
+    if not rgate:
+        raise ExtractError("no gate-resistance noise of M1 (rfmode=1 gives it)")
+    figs["m1_rgate_pct"] = 100.0 * sum(values[n] ** 2 for n in rgate) / total
+    return figs
+
+
+def main(argv=None):
+    def body(argv):
+        ap = Parser(prog="python3 -m tabwakelna.noise_parts", description=__doc__.splitlines()[0])
+        ap.add_argument("file", nargs="?", help="print-all file (default $SIGNOFF_DIR/noise_parts.txt)")
+        args = ap.parse_args(argv)
+        return shares(parse(read_text(data_path(args.file, "noise_parts.txt"))))
+    return run(body, argv)
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

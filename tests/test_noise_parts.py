@@ -1,0 +1,79 @@
+"""Noise contributors from ngspice's per-device print-out (design review R5, R10)."""
+import pytest
+
+from runners import run_cli
+from tabwakelna import noise_parts
+from tabwakelna.common import ExtractError
+
+# A print-out in ngspice's form: device lines and their parts, names with spaces too.
+# Powers (V^2/Hz, x1e-20): M1 cells 3 + 1 = 4 (rgate 1 of it), Lg 4, Rt 2, a bench
+# resistor 0 (a zero line), so the sum is 10.
+TEXT = """frequency = 2.4400000000e+09
+inoise_spectrum = 6.4e-10
+onoise_spectrum = 3.0e-10
+onoise_n.xdut.xcore.xm1a.nsg13_lv_nmos = {m1a:.10e}
+onoise_n.xdut.xcore.xm1a.nsg13_lv_nmos_idid = {m1a_id:.10e}
+onoise_n.xdut.xcore.xm1a.nsg13_lv_nmos_rgate = {m1a_rg:.10e}
+onoise_n.xdut.xcore.xm1b.nsg13_lv_nmos = {m1b:.10e}
+onoise_n.xdut.xcore.xm1b.nsg13_lv_nmos_rgate = 0.0
+onoise_r.xdut.xlg.r1 = 2.0e-10
+onoise_r.xdut.xlg.r1_thermal = 2.0e-10
+onoise_n.xdut.xcore.xrt.nr1 = {rt:.10e}
+onoise_n.xdut.xcore.xrt.nr1_body thermal noise = {rt:.10e}
+onoise_rpre = 0.0
+"""
+
+
+def make(**kw):
+    v = dict(m1a=(3e-20) ** 0.5, m1a_id=(2e-20) ** 0.5, m1a_rg=(1e-20) ** 0.5, m1b=(1e-20) ** 0.5,
+             rt=(2e-20) ** 0.5)
+    v.update(kw)
+    return TEXT.format(**v)
+
+
+def test_known_shares():
+    figs = noise_parts.shares(noise_parts.parse(make()))
+    assert figs["noise_m1_pct"] == pytest.approx(40.0)
+    assert figs["noise_lg_pct"] == pytest.approx(40.0)
+    assert figs["noise_rt_pct"] == pytest.approx(20.0)
+    assert figs["m1_rgate_pct"] == pytest.approx(10.0)
+    assert figs["noise_other_pct"] == 0.0
+    # shares of power, not of voltage: a factor of 2 in a voltage is 4 in power
+    figs2 = noise_parts.shares(noise_parts.parse(make(rt=2 * (2e-20) ** 0.5)))
+    assert figs2["noise_rt_pct"] == pytest.approx(50.0)
+
+
+def test_parts_are_not_counted_twice():
+    figs = noise_parts.shares(noise_parts.parse(make()))
+    assert sum(v for k, v in figs.items() if k.startswith("noise_")) == pytest.approx(100.0)
+
+
+def test_cli(tmp_path):
+    (tmp_path / "noise_parts.txt").write_text(make())
+    res = run_cli("noise_parts", env={"SIGNOFF_DIR": str(tmp_path)})
+    assert res.returncode == 0, res.stderr
+    lines = dict(line.split(" = ") for line in res.stdout.split("\n") if line)
+    assert float(lines["noise_lg_pct"]) == pytest.approx(40.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("text, says", [
+    (make().replace("onoise_spectrum = 3.0e-10\n", ""), "not a noise plot"),
+    (make().replace("= 2.0e-10\nonoise_r.xdut.xlg.r1_thermal", "= 2.0e-1O\nonoise_r.xdut.xlg.r1_thermal"), "not a number"),
+    (make() + "this line is garbled\n", "not 'name = value'"),
+    ("frequency = 2.44e9\nonoise_spectrum = 1e-9\n", "no per-device noise"),
+    (make().replace("_rgate", "_rgx"), "gate-resistance"),
+])
+def test_bad_input_fails(tmp_path, text, says):
+    with pytest.raises(ExtractError, match=says):
+        noise_parts.shares(noise_parts.parse(text))
+    (tmp_path / "p.txt").write_text(text)
+    res = run_cli("noise_parts", tmp_path / "p.txt")
+    assert res.returncode != 0 and res.stderr.startswith("error:") and res.stdout == ""
+
+
+def test_missing_and_cut_file(tmp_path):
+    res = run_cli("noise_parts", tmp_path / "absent.txt")
+    assert res.returncode != 0 and "error:" in res.stderr
+    (tmp_path / "cut.txt").write_text(make().rstrip("\n"))
+    res = run_cli("noise_parts", tmp_path / "cut.txt")
+    assert res.returncode != 0 and "cut" in res.stderr

@@ -1,0 +1,104 @@
+# tabwakelna — design notes
+
+Each design failure met while building the IP, with its cause and its fix.
+Figures are from the schematic at the typical corner unless a line says
+otherwise; each names the run that showed it.
+
+## Sizing
+
+1. **A single 135-finger M1 read NF 3.70 dB.** Run: an early noise deck of the
+   core and buffer with ideal bias, tt. Cause: with rfmode=1 the kit's model
+   card adds a gate resistance offset `rgo = 40 ohm` per instance, whatever its
+   fingers (one 18 um, 9-finger instance shows Re{Zin} = 50 ohm at 2.44 GHz, one
+   270 um, 135-finger instance 41 ohm: the offset is not divided by the
+   fingers). One instance put 40 ohm in series with the gate: 0.8 of F. Fix: M1
+   and M2 are 15 unit cells of 9 fingers, each its own instance with its own
+   gate strap (as the layout will draw them), the follower 20 cells of 10;
+   `sizing/mos_rf.sp` sweeps the unit cell and scales by the number of cells.
+   NF at tt went to 1.85 dB on the same deck.
+2. **The NFmin-against-density curve has no sharp minimum.** Run: `make
+   sizing`. NFmin falls to 0.30 dB near 120 uA/um and is within 0.1 dB of that
+   from about 19 uA/um on, while at the fixed 4.5 mA a higher density means a
+   narrower M1, a larger Rn and a longer gate coil (whose loss at Q = 15 is
+   noise). Fix: step 1 takes the lowest density within 0.1 dB of the least
+   NFmin (a stated rule, printed by `make sizing`), then rounds W1 to 45 times
+   M3's three fingers.
+3. **Lg from an M1-only impedance deck put the input resonance at 2.33 GHz.**
+   Run: a core-and-buffer sp deck, tt: S11 at 2.44 GHz was -14.6 dB, Zin = 39 +
+   12.8j ohm. Cause: the first `sizing/zin.sp` held M2's drain at AC ground and
+   had no wire loads, tank or bias resistor. Fix: steps 3 and 4 now simulate the
+   design's own `lna_core` and `lna_buf` netlists (after checking that
+   lna_core holds M1 and Cex as steps 1 and 2 chose them); S11 at 2.44 GHz went
+   below -35 dB.
+4. **Cdc of 6 pF would not precharge in time.** Cause: the DC block hangs from
+   `g` to the source, so the reference must charge it with the gate at every
+   wake; 6 pF alone at 0.58 V takes 35 ns of the 100 uA. Fix: Cdc = 2.5 pF
+   (the review's ~4 pF a leg), its -26 ohm tuned out by a longer Lg (+1.1 nH,
+   +0.02 in F).
+
+## Bias and wake switches (block bench `benches/dev/bias_wake.sp`)
+
+5. **Switch charge kicked `g`.** With transmission gates of NMOS 10 um and PMOS
+   30 um, the PMOS charge dominated at switch-off: `g` jumped +4.5 mV, M1's
+   current +5 %, 179 ns to within 1 %. Fix: equal NMOS and PMOS widths.
+6. **ss_cold dead zone of the transmission gates.** At 1.08 V and -40 C, between
+   about 0.45 and 0.6 V neither half of a gate with its n-well at vdd conducts
+   well: `g` lagged `vbd` by up to 90 mV and was -17 mV off final at the fall of
+   `pre`. Fix: the PMOS n-wells tied to the driven end, gates widened to 40 um,
+   Cf cut from 0.5 to 0.2 pF; the error is now -2.5 mV at ss_cold.
+7. **Switch-off order.** `prep` was made from `preb` one inverter later, so the
+   PMOS opened first and `g` kept +3 mV at tt. Fix: `prep` gets its own
+   two-inverter path and `preb`'s pull-up was weakened: +0.4 mV, M1 within 1 %
+   60.3 ns after enable.
+
+## Sequencer and its drive (`benches/dev/seq_check.sp`)
+
+8. **A reset held low from time 0 was not seen by Icarus.** The d_cosim input
+   starts at 0 before the flop's process waits for an edge, so a reset low from
+   0 is no falling edge and the count stayed X (with the R4 fault planted, `pre`
+   showed X for 0.67 ns). Fix: `benches/seq.inc` lets the RTL read `rst_n`
+   high for its first 1 ns, then follows the bench: a real falling edge.
+9. **A root-relative `sim_args` path failed under the signoff command**, since
+   ngspice runs in the run folder. Fix: `$ROOT/build/rtl/lna_seq.vvp`.
+10. **A second transient in one ngspice process does not rerun the RTL** ("This
+    VVP simulation has already run"). Fix: one transient a deck; the check deck
+    takes one launch delay a run (`--at tl=0.5n,5n`).
+11. **A binary count could glitch `pre` and `rdy`** when several bits change at
+    once. Fix: a thermometer count; each output is `en` and one flop.
+
+## Benches and extractors
+
+12. **`wrs2p` wrote no file** ("No Rbase vector given") and ngspice still exited
+    0. Fix: the sp deck sets `let Rbase = 50` first; the S-parameter extractor
+    fails on the missing file.
+13. **The wake bench took 24 minutes a corner.** Two copies of the IP (the one
+    woken and the awake reference) with 2 x 50 NQS RF devices, reltol 1e-4:
+    10 ns took 14 s. Fix: KLU and ngspice's default reltol in the wake and
+    supply decks only (KLU breaks .noise), and a shorter schedule (awake 8
+    periods, asleep 3, awake 8): 3.5 minutes at tt.
+14. **Extractor: a dead output with a live reference read "off-tone power inf
+    dBc".** The spur ratio was taken against a zero tone. Fix: each wake's late
+    window is checked against final +-1 dB first ("never settles").
+15. **Extractor: the scikit-rf cross-check mixed frequencies** (`reshape` in
+    Fortran order on an (n, 2, 2) array); a flat test sweep hid it. Fix: S11,
+    S21, S12, S22 stacked explicitly; a test uses frequency-dependent data.
+
+## Power-down and buffer headroom
+
+16. **Power-down current at ff_hot was 7.18 uA (limit 5 uA).** Run: `signoff
+    sim signoff/tabwakelna.toml supply --corner ff_hot`. A DC breakdown in sleep
+    at ff_hot showed the buffer's sink leaking 6.74 uA (245 um at L = 0.5 um,
+    Vgs = 0, ~1.08 V across it, since the follower's gate sits at vdd through
+    LT), the stacked-off core 0.24 uA, bias and drivers about 0.2 uA. Fix: a
+    footer switch under the sink (154 um, gate on `on`, ~20 mV at 7 mA), which
+    stacks a second off device under it in sleep, and a 1:70 replica of it under
+    the bias leg's diode M5 so the mirror ratio holds; `lna_buf` gains the port
+    `on`. Same run after the fix: 0.84 uA.
+17. **The follower's headroom at ss_cold was 0.18 V against the 0.3 V line of
+    R8.** Run: `signoff sim signoff/tabwakelna.toml sp --corner ss_cold`
+    (`buf_headroom_v`). Cause: the sink (245 um at L = 0.5 um) sat at Vov 0.3 V,
+    Vdsat 0.21 to 0.26 V, not near weak inversion as first assumed. Partial fix:
+    the sink is 490 um at L = 0.25 um, the same gate area (the same precharge
+    charge) at four times the W/L: Vdsat 0.14 V at ss_cold. Still open: the
+    follower's own Vgs is 0.69 V at ss_cold (Vth 0.56 V with body effect), so
+    the line reads about 0.22 V (signoff/pending, `buffer_headroom`).
