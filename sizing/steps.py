@@ -193,7 +193,7 @@ def main():
         t = (least + NF_KNEE_DB - nfmin[i0]) / (nfmin[i_knee] - nfmin[i0])
         j_knee = math.exp(math.log(dens[i0]) + t * (math.log(dens[i_knee]) - math.log(dens[i0])))
     say(f"  least NFmin {least:.3f} dB at {dens[np.argmin(nfmin)] * 1e6:.1f} uA/um; the curve is flat past its knee,")
-    say(f"  while at a fixed current a higher density means a narrower M1, a larger Rn and a longer gate coil.")
+    say("  while at a fixed current a higher density means a narrower M1, a larger Rn and a longer gate coil.")
     say(f"  Chosen: the lowest density with NFmin within {NF_KNEE_DB} dB of the least: J = {j_knee * 1e6:.1f} uA/um.")
     ratio = round(I_CORE / I_REF)
     # M1 = ratio x M3 in fingers, and a whole number of unit cells
@@ -232,7 +232,7 @@ def main():
     fmin2, ropt2, xopt2, rn2 = noise_params(*with_shunt(sv, si, c, W0 * cex))
     side = cmim_side(cex)
     say()
-    say(f"Step 2: Cex (cap_cmim, gate to source) until Re{{Zopt}} = 50 ohm")
+    say("Step 2: Cex (cap_cmim, gate to source) until Re{Zopt} = 50 ohm")
     say(f"  Cex = {cex * 1e15:.0f} fF (a cap_cmim of {side:.2f} x {side:.2f} um); NFmin stays {db(fmin2):.2f} dB,"
         f" Zopt = {ropt2:.1f} {xopt2:+.1f}j ohm, Rn = {rn2:.1f} ohm")
     say(f"  The noise match wants a source reactance of {xopt2:+.0f} ohm: Lg + Ls = {xopt2 / W0 * 1e9:.2f} nH.")

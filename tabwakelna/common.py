@@ -52,6 +52,16 @@ def format_figures(figs):
     return "\n".join(lines)
 
 
+def file_body(module, doc, default, what, compute):
+    """The body of an extractor that reads one file: `python3 -m tabwakelna.MODULE [FILE]`,
+    FILE defaulting to DEFAULT in $SIGNOFF_DIR; COMPUTE(path) gives the figures."""
+    def body(argv):
+        ap = Parser(prog=f"python3 -m tabwakelna.{module}", description=doc.splitlines()[0])
+        ap.add_argument("file", nargs="?", help=f"{what} (default $SIGNOFF_DIR/{default})")
+        return compute(data_path(ap.parse_args(argv).file, default))
+    return body
+
+
 def run(body, argv=None):
     """Run BODY(argv) -> figures; print them, or `error:` on stderr and exit 1."""
     try:

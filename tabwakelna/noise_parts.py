@@ -19,7 +19,7 @@ M1's gate resistance (design review R5, R10).
 """
 import re
 
-from .common import ExtractError, Parser, data_path, read_text, run
+from .common import ExtractError, file_body, read_text, run
 
 LINE = re.compile(r"^\s*(\S.*?)\s*=\s*(\S+)\s*$")   # names may hold spaces ("nr1_body 1/f noise")
 
@@ -89,12 +89,8 @@ def shares(values):
 
 
 def main(argv=None):
-    def body(argv):
-        ap = Parser(prog="python3 -m tabwakelna.noise_parts", description=__doc__.splitlines()[0])
-        ap.add_argument("file", nargs="?", help="print-all file (default $SIGNOFF_DIR/noise_parts.txt)")
-        args = ap.parse_args(argv)
-        return shares(parse(read_text(data_path(args.file, "noise_parts.txt"))))
-    return run(body, argv)
+    return run(file_body("noise_parts", __doc__, "noise_parts.txt", "print-all file",
+                         lambda path: shares(parse(read_text(path)))), argv)
 
 
 if __name__ == "__main__":
