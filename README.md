@@ -35,7 +35,32 @@ in ngspice), which prints every size it chose and why.
 
 ## Results
 
-RESULTS-TABLE
+All figures below are from the schematic (transistors with estimated wire
+loads; no layout is drawn yet), made by `signoff run signoff/tabwakelna.toml`
+inside `.ci/run` on a clean clone of commit 8960f56, 2026-12-24, over the five
+locked corners (tt; ss_hot, ss_cold: 1.08 V, 105 / -40 C, wcs passives; ff_hot,
+ff_cold: 1.32 V, 105 / -40 C, bcs passives) and 16 fixed-seed mismatch samples
+at tt. The verdict of that run is SIGNOFF OPEN: every row with a bench is met,
+and the rows whose bench is not built yet stand in `signoff/pending`.
+
+| row | limit | worst (corner) | range over corners | source |
+|---|---|---|---|---|
+| S21 at 2.44 GHz | >= 10 dB | 15.13 dB (ss_hot) | 15.13 to 16.04 dB | schematic |
+| S11, 2.40 to 2.4835 GHz | <= -8 dB | -13.42 dB (ss_cold) | -15.52 to -13.42 dB | schematic |
+| NF at 2.44 GHz | <= 4.5 dB | 2.30 dB (ss_hot) | 1.45 to 2.30 dB | schematic |
+| Rollett K, 0.1 to 10 GHz | > 1 | 14.97 (ff_hot) | 14.97 to 18.46 | schematic |
+| wake-up, enable to within 1 dB | <= 150 ns | 62.2 ns (ss_cold) | 62.1 to 62.2 ns | schematic, sequencer RTL in d_cosim |
+| power-down current | <= 5 uA at ff_hot | 0.84 uA (ff_hot) | | schematic, sequencer as RTL (its own leakage not in it, R12) |
+| active power | <= 18 mW at tt | 14.03 mW (tt) | | schematic |
+| gain after a wake (function_tt) | >= 10 dB at tt | 15.54 dB (tt) | | schematic, transient |
+| gain after a wake (function) | >= 10 dB | 14.57 dB (ss_hot) | 14.57 to 15.85 dB | schematic, transient |
+| S21, 16 mismatch samples | >= 10 dB | 15.62 dB | 15.62 to 16.47 dB | schematic |
+| NF, 16 mismatch samples | <= 4.5 dB | 1.86 dB | 1.75 to 1.86 dB | schematic |
+| wake final level against the awake copy (project row) | <= 0.1 dB | 0.0036 dB (ff_hot) | 0.0013 to 0.0036 dB | schematic |
+| model agreement, logic bench, reset test, flow | see the specification | not built | | pending |
+| NF at tt (stretch) | <= 3.5 dB | 1.83 dB (tt) | | schematic |
+| IIP3 (stretch, model) | >= -10 dBm | not built | | pending |
+| input P1dB (recorded) | no limit | -16.2 dBm (ss_hot) | -18.3 dBm at ss_cold | schematic, short transients |
 
 ## Commands
 

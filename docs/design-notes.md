@@ -101,4 +101,4 @@ otherwise; each names the run that showed it.
     the sink is 490 um at L = 0.25 um, the same gate area (the same precharge
     charge) at four times the W/L: Vdsat 0.14 V at ss_cold. Still open: the
     follower's own Vgs is 0.69 V at ss_cold (Vth 0.56 V with body effect), so
-    the line reads about 0.22 V (signoff/pending, `buffer_headroom`).
+    the line reads 0.21 V with the footer's drop (signoff/pending, `buffer_headroom`).

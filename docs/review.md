@@ -16,7 +16,7 @@ CORNER` (one bench), on the schematic; `python3 -m pytest tests`.
 | R5 | rfmode=0 by default | rfmode=1 on M1, M2 and the follower, in `sizing/mos_rf.sp`, `sizing/zin.sp` and the schematics | `noise` prints `m1_rgate_pct`, M1's gate-resistance share of the noise power (tt: 6.9 %) | shown on the schematic; extracted netlist (kit RF NMOS) not built |
 | R6 | precharge window, NMOS-only switches, reference timing | `en` launched from a clock edge, `pre` >= 57 ns, fixed window, transmission gates with n-wells on the driven end, reference on 5 ns after `en` | `wake` prints `g_err*_mv`, `vbf_err*_mv` at the fall of `pre` at every corner of the signoff run | shown at tt (g 1.8 mV, vbf 0.6 mV); corners in the signoff run |
 | R7 | a bare Q = 15 tank detunes at non-typical corners | Rt = 180 ohm across the tank (loaded Q ~ 4) | `s21` at ss_hot and ff_cold in the signoff run | see README table |
-| R8 | follower clipping and headroom | S21 ~16 dB at tt, buffer 7 mA, wide follower, wide short sink | `p1db` at ss_hot and ss_cold; `sp` prints `buf_headroom_v` | ip1db shown at the slow corners; headroom line open: ~0.22 V at ss_cold against 0.3 V (design notes 17, signoff/pending) |
+| R8 | follower clipping and headroom | S21 ~16 dB at tt, buffer 7 mA, wide follower, wide short sink | `p1db` at ss_hot and ss_cold; `sp` prints `buf_headroom_v` | ip1db shown at the slow corners; headroom line open: 0.21 V at ss_cold against 0.3 V (design notes 17, signoff/pending) |
 | R9 | a wake extractor that takes final from the run's end passes dead or drifting circuits | `tabwakelna.wake`: I/Q on a uniform grid, final level from the awake reference copy, late-window drift < 0.1 dB, sleep >= 10 dB below, last entry into +-1 dB, off-tone <= -20 dBc | `tests/test_wake.py` (step, overshoot, slow tail, dead circuit, truncated and garbled files, both orders) | shown |
 | R10 | NF budget added dB | budget in noise factor | `noise` prints each group's share of the noise power (`noise_m1_pct`, `noise_lg_pct`, ...; tt: Lg 34 %, M1 26 %, Rt 10 %, M2 10 %) from `tabwakelna.noise_parts` | shown |
 | R11 | model compression from `p1db` | the `model` command makes its own transients | not built | pending |
