@@ -102,3 +102,13 @@ otherwise; each names the run that showed it.
     charge) at four times the W/L: Vdsat 0.14 V at ss_cold. Still open: the
     follower's own Vgs is 0.69 V at ss_cold (Vth 0.56 V with body effect), so
     the line reads 0.21 V with the footer's drop (signoff/pending, `buffer_headroom`).
+
+## Observed, not yet explained
+
+18. **The settled gain after a wake reads about 0.35 dB below S21.** At tt the
+    wake bench's `gain_db` is 15.54 dB and the sp bench's `s21_db` 15.89 dB
+    (`.ci/run` at 8960f56). Both are transducer gains of the same circuit into
+    50 ohm; suspects are the transient's integration (gear, 15 ps steps, about
+    27 points a cycle) and the bias settling to a slightly different point in
+    the transient. To be found before the model's S21 is compared with the
+    transistors.
