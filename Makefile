@@ -33,11 +33,13 @@ $(BUILD)/rtl:
 sizing:
 	PDK=ihp-sg13g2 $(PYTHON) sizing/steps.py
 
-# One bench at a time at tt, each with its mismatch samples where a row asks for them.
+# One bench at a time at tt, each with its mismatch samples where a row asks for them;
+# then the rows' table that each run left.
 typical: rtl
 	@set -e; for b in $(BENCHES); do \
 	  $(SIGNOFF) sim signoff/tabwakelna.toml $$b --corner tt; \
 	done
+	@for b in $(BENCHES); do echo "---- $$b"; cat $(BUILD)/signoff/tabwakelna.sim.$$b/spec/table.md; done
 
 test: rtl
 	$(PYTHON) -m pytest -q tests

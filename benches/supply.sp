@@ -8,23 +8,11 @@
 * No tone: the source and load are 50 ohm resistors.
 .include design/coil.spice
 .include design/tabwakelna.spice
-.include benches/seq.inc
 .param tck=31.25n tl=2n
 .param t1={5*tck+tl} t2={18*tck+tl} t3={66*tck+tl}
 * the run ends at 82 periods: 2562.5 ns
 
-Vdd vdd 0 {vdd}
-Vclk clk_s 0 PULSE(0 {vdd} 0 100p 100p {tck/2-100p} {tck})
-Rclk clk_s clk 100
-Vrst rst_s 0 PWL(0 0 10n 0 10.1n {vdd})
-Rrst rst_s rst_n 100
-Ven en_s 0 PWL(0 0 {t1} 0 {t1+100p} {vdd} {t2} {vdd} {t2+100p} 0 {t3} 0 {t3+100p} {vdd})
-Ren en_s en 100
-Xseq clk rst_n en on pre rdy 0 lna_seq_drv
-
-Iref 0 iref PWL(0 0 {t1+5n} 0 {t1+7n} 100u {t2} 100u {t2+2n} 0 {t3+5n} 0 {t3+7n} 100u)
-Rref iref 0 1meg
-Cref iref 0 1p
+.include benches/wakeup.inc
 
 Rs rfin 0 50
 Xdut rfin rfout iref on pre vdd 0 tabwakelna

@@ -11,26 +11,12 @@
 * bias errors at each fall of `pre` (R3, R6).
 .include design/coil.spice
 .include design/tabwakelna.spice
-.include benches/seq.inc
 .param tck=31.25n tl=2n
 .param t1={2*tck+tl} t2={10*tck+tl} t3={13*tck+tl}
 * Asleep from the operating point, awake 8 periods, asleep 3, awake 8: the run
 * ends at 21 periods, 656.25 ns.
 
-* Supply, clock, reset and enable (real edges, through a source resistance)
-Vdd vdd 0 {vdd}
-Vclk clk_s 0 PULSE(0 {vdd} 0 100p 100p {tck/2-100p} {tck})
-Rclk clk_s clk 100
-Vrst rst_s 0 PWL(0 0 10n 0 10.1n {vdd})
-Rrst rst_s rst_n 100
-Ven en_s 0 PWL(0 0 {t1} 0 {t1+100p} {vdd} {t2} {vdd} {t2+100p} 0 {t3} 0 {t3+100p} {vdd})
-Ren en_s en 100
-Xseq clk rst_n en on pre rdy 0 lna_seq_drv
-
-* The reference: 100 uA through 1 Mohm || 1 pF, on 5 ns after enable, off in sleep
-Iref 0 iref PWL(0 0 {t1+5n} 0 {t1+7n} 100u {t2} 100u {t2+2n} 0 {t3+5n} 0 {t3+7n} 100u)
-Rref iref 0 1meg
-Cref iref 0 1p
+.include benches/wakeup.inc
 
 * The tone: -40 dBm available from 50 ohm (6.325 mV peak EMF), to both copies
 Vtone src 0 SIN(0 6.3246m 2.44e9)

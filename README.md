@@ -88,7 +88,7 @@ and runs `make` and `make test`.
 - `design/`: the SPICE subcircuits, one block a file.
 - `rtl/`: the sequencer.
 - `benches/`: ngspice decks named as the specification's rows name them (`sp`,
-  `noise`, `wake`, `supply`, `p1db`), shared parts (`awake.inc`, `seq.inc`), and
+  `noise`, `wake`, `supply`, `p1db`), shared parts (`awake.inc`, `wakeup.inc`, `seq.inc`), and
   development decks (`benches/dev/`) that no row uses.
 - `tabwakelna/`: the extractors (S-parameters, K and mu, NF and its contributors,
   wake time and settled gain), Python on numpy and scikit-rf, run as the
