@@ -96,5 +96,5 @@ and runs `make` and `make test`.
   writes in `tests/cases/`.
 - `signoff/`: the configuration (`tabwakelna.toml`), the locked limits copy and
   `pending`.
-- `docs/`: `review.md` (the design review's findings and what shows each),
+- `doc/`: `review.md` (the design review's findings and what shows each),
   `design-notes.md` (each design failure with its cause and fix).
