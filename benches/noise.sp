@@ -7,6 +7,11 @@
 * `python3 -m tabwakelna.noise_parts` prints each group's share of the noise
 * power and M1's gate-resistance share (R5, R10).
 .include benches/awake.inc
+
+* Ideal supply; the vssrf downbonds are part of Ls
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Xret vssrf 0 downbonds_rf
 Vs src 0 dc 0 ac 1
 Rs src rfin 50 noisy=0
 Rl rfout 0 50 noisy=0

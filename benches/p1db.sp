@@ -7,6 +7,11 @@
 * power where the gain has fallen 1 dB below it, interpolated between levels.
 * Recorded at the slow corners (stretch row, no limit).
 .include benches/awake.inc
+
+* Ideal supply; the vssrf downbonds are part of Ls
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Xret vssrf 0 downbonds_rf
 Vtone src 0 SIN(0 6.3246m 2.44e9)
 Rs src rfin 50
 Rl rfout 0 50

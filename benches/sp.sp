@@ -1,16 +1,17 @@
-* sp: S-parameters of tabwakelna, source to buffer output, 0.1 to 10 GHz
-* 50 ohm ports at rfin and rfout, the IP awake (benches/awake.inc). 10 MHz steps
-* put 2.44 GHz on the grid and nine points in 2.40-2.4835 GHz. ngspice writes
-* sp.s2p (Touchstone, after `let Rbase = 50`, which wrs2p needs); `python3 -m tabwakelna.sparams` prints s21_db, s11_max_db,
-* k_min, mu_min and s22_db. The deck prints the operating point that R1 asks
-* for: M2 (cascode) in saturation, and the core and total supply currents, and
-* the buffer's headroom line of R8: vdd - Vgs(follower) - Vdsat(sink), which is
-* the follower's source less the footer's drop and the sink's Vdsat (the tank
-* input sits at vdd).
+* sp: S-parameters of tabwakelna, 0.1 to 10 GHz
 .include benches/awake.inc
+
+* Ideal supply; the vssrf downbonds are part of Ls
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Xret vssrf 0 downbonds_rf
+
+* 50 ohm ports
 V1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 V2 rfout 0 dc 0 ac 0 portnum 2 z0 50
+
 .control
+* Print the cascode's saturation and the supply currents
 op
 let m2_vds = @n.xdut.xcore.xm2a.nsg13_lv_nmos[vds]
 let m2_vdsat = @n.xdut.xcore.xm2a.nsg13_lv_nmos[vdss]
@@ -24,9 +25,15 @@ echo "m1_vds_v = $&m1_vds"
 echo "m1_vdsat_v = $&m1_vdsat"
 echo "i_core_ma = $&i_core_ma"
 echo "i_vdd_ma = $&i_vdd_ma"
+
+* Print the follower's headroom: vdd - Vgs(follower) - Vdsat(sink), footer drop included
 let buf_hr = v(xdut.xbuf.sfo) - v(xdut.xbuf.sks) - @n.xdut.xbuf.xmsk.nsg13_lv_nmos[vdss]
 echo "buf_headroom_v = $&buf_hr"
+
+* Sweep in 10 MHz steps: 2.44 GHz on the grid, nine points in the band
 sp lin 991 0.1e9 10e9
+
+* Write Touchstone; wrs2p needs Rbase and writes nothing without it
 let Rbase = 50
 wrs2p sp.s2p
 .endc

@@ -8,6 +8,7 @@
 * No tone: the source and load are 50 ohm resistors.
 .include design/coil.spice
 .include design/tabwakelna.spice
+.include design/package.spice
 .param tck=31.25n tl=2n
 .param t1={5*tck+tl} t2={18*tck+tl} t3={66*tck+tl}
 * the run ends at 82 periods: 2562.5 ns
@@ -15,7 +16,8 @@
 .include benches/wakeup.inc
 
 Rs rfin 0 50
-Xdut rfin rfout iref on pre vdd 0 tabwakelna
+Xdut rfin rfout iref on pre vdd 0 vssrf tabwakelna
+Xret vssrf 0 downbonds_rf
 Rl rfout 0 50
 
 .save v(vdd) i(vdd)

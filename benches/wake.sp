@@ -11,6 +11,7 @@
 * bias errors at each fall of `pre` (R3, R6).
 .include design/coil.spice
 .include design/tabwakelna.spice
+.include design/package.spice
 .param tck=31.25n tl=2n
 .param t1={2*tck+tl} t2={10*tck+tl} t3={13*tck+tl}
 * Asleep from the operating point, awake 8 periods, asleep 3, awake 8: the run
@@ -23,11 +24,13 @@ Vtone src 0 SIN(0 6.3246m 2.44e9)
 Rs src rfin 50
 Rs_ref src rfin_ref 50
 
-Xdut rfin rfout iref on pre vdd 0 tabwakelna
+Xdut rfin rfout iref on pre vdd 0 vssrf tabwakelna
+Xret vssrf 0 downbonds_rf
 Rl rfout 0 50
 
 * The reference copy: awake from its operating point
-Xref rfin_ref rfout_ref iref_ref on_ref pre_ref vdd 0 tabwakelna
+Xref rfin_ref rfout_ref iref_ref on_ref pre_ref vdd 0 vssrf_ref tabwakelna
+Xret_ref vssrf_ref 0 downbonds_rf
 Rl_ref rfout_ref 0 50
 Iref_ref 0 iref_ref 100u
 Rref_ref iref_ref 0 1meg
@@ -40,7 +43,10 @@ Rpre_ref pre_ref_d pre_ref 1k
 .save v(vdd) v(en) v(src) v(rfout) v(rfout_ref) v(pre) v(on)
 + v(xdut.g) v(xdut.vbd) v(xdut.vbf) v(xdut.vbs) v(xdut.vsd)
 
-.option klu reltol=1e-3
+* Integrate by the trapezoidal rule, not gear. At 15 ps (27 steps a cycle) gear
+* damps and detunes the tank and input network and reads the tone 0.45 dB low;
+* trap's error is a 0.4 % frequency warp, -0.04 dB (benches/dev/tran_gain.sp).
+.option klu reltol=1e-3 method=trap
 .control
 tran 10p 656.25n 0 15p
 set wr_singlescale

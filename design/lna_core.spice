@@ -51,19 +51,13 @@ XCex g src cap_cmim w=7.68u l=7.68u
 * Cdc: 2.5 pF DC block from the gate coil; -26 ohm at 2.44 GHz, tuned out by Lg.
 *      Kept small: the wake precharge charges it from the 100 uA reference.
 XCdc lgo g cap_cmim w=40.8u l=40.8u
-* CT: 1.46 pF tank capacitor; with M2's drain, the buffer's gate and the wiring
-*     (~0.6 pF) it resonates LT = 2 nH at 2.44 GHz (trimmed on the sp bench, tt).
-XCT tank vdd cap_cmim w=31.2u l=31.2u
-* Rt: 180 ohm across the tank: loaded Rp = 460 || 180 = 130 ohm, Q ~ 4 (R7), and it
-*     sets S21 near 17 dB, not far above (R8: the buffer's swing).
-XRt tank vdd vss rppd w=4u l=2.5u b=0
-* Ccas: 2 pF AC ground for M2's gate; its driver in lna_pdwake gives the DC (R1).
-XCcas vcas vss cap_cmim w=36.5u l=36.5u
-* Estimated wire loads until layout replaces them (fF, to vss)
-Cw_mid mid vss 20f
-Cw_g g vss 15f
-Cw_src src vss 20f
-Cw_tank tank vss 30f
-Cw_lgo lgo vss 10f
-Cw_vcas vcas vss 10f
+* CT: 0.57 pF tank capacitor; with M2's drain, the buffer's gate and the wiring
+*     (~0.66 pF) it resonates LT = 3.5 nH at 2.44 GHz (trimmed on the sp bench, tt)
+XCT tank vdd cap_cmim w=19.44u l=19.44u
+* Rt: 315 ohm across the tank: loaded Rp = 805 || 315 = 226 ohm, Q ~ 4.2, so that
+*     cap_cmim's +-10% costs well under 1 dB
+XRt tank vdd vss rppd w=4u l=4.6u b=0
+* Ccas: 6 pF AC ground for M2's gate (-j11 ohm); its driver in lna_pdwake gives the DC.
+*       At 2 pF the gate's impedance cost a quarter of Re{Zin}.
+XCcas vcas vss cap_cmim w=63.19u l=63.19u
 .ends lna_core

@@ -6,9 +6,10 @@ section 2: power-constrained noise matching with an added gate-source capacitor)
    noise parameters at 2.44 GHz; pick the current density that minimises NFmin
    and fix the input width W1 from the core current budget.
 2. Add Cex (cap_cmim) from gate to source until Re{Zopt} = 50 ohm.
-3. Set Ls (coil, Q = 15) so that Re{Zin} plus the gate coil's loss is 50 ohm.
+3. Set Ls (coil, Q = 15, in series with the vssrf downbonds) so that Re{Zin} plus
+   the gate coil's loss is 50 ohm.
 4. Set Lg to cancel the remaining reactance, Cdc's included.
-Steps 3 and 4 simulate the design's own lna_core and lna_buf (zin.sp), after
+Steps 3 and 4 simulate the design's own four blocks, awake (zin.sp), after
 checking that lna_core holds M1 and Cex as steps 1 and 2 chose them.
 
 Noise algebra: the device's noise is a series voltage en and a shunt current in
@@ -158,6 +159,16 @@ def check_core(ncell, cex, cdc):
             fail(f"lna_core's {name[1:].capitalize()} is {have * 1e15:.0f} fF, sizing chose {want * 1e15:.0f} fF")
 
 
+def top_coil(name):
+    """Inductance (H) of coil NAME in design/tabwakelna.spice."""
+    path = ROOT / "design" / "tabwakelna.spice"
+    for line in path.read_text().splitlines():
+        words = line.split()
+        if words and words[0].upper() == name and words[-1].startswith("l=") and words[-1].endswith("n"):
+            return float(words[-1][2:-1]) * 1e-9
+    fail(f"{path} has no line '{name} ... coil l=<value>n'")
+
+
 def main():
     lines = []
 
@@ -239,7 +250,7 @@ def main():
 
     # ---- Steps 3 and 4: Ls and Lg from the simulated Zin of the design's core
     check_core(ncell, cex, CDC)
-    params = f".param vgs={vgs1:.5f}\n"
+    params = f".param lt={top_coil('XLT'):.4g}\n"
     zin = []
     id1 = None
     for line in run_ngspice("zin.sp", params).splitlines():
@@ -259,22 +270,22 @@ def main():
     lg = float(np.interp(ls, ls_v, lg_of))
     zr_ls = float(np.interp(ls, ls_v, zr))
     say()
-    say(f"Step 3: Ls (coil, Q = {Q_COIL:.0f}) for Re{{Zin}} = 50 ohm, the gate coil's series loss included")
-    say(f"  lna_core's M1 at Vgs = {vgs1:.3f} V draws {id1 * 1e3:.2f} mA in zin.sp (budget {I_CORE * 1e3:.1f} mA)")
-    say("  Ls(nH)  Re{Zin}(ohm)  Im{Zin}(ohm)")
+    say(f"Step 3: Ls coil (Q = {Q_COIL:.0f}) in series with the vssrf downbonds, for Re{{Zin}} = 50 ohm,")
+    say("  the gate coil's series loss included")
+    say(f"  lna_core's M1, biased by lna_bias, draws {id1 * 1e3:.2f} mA in zin.sp (budget {I_CORE * 1e3:.1f} mA)")
+    say("  coil(nH)  Re{Zin}(ohm)  Im{Zin}(ohm)")
     for i in range(len(ls_v)):
         say(f"  {ls_v[i] * 1e9:5.2f}  {zr[i]:11.1f}  {zi[i]:11.1f}")
-    say(f"  Ls = {ls * 1e9:.3f} nH: Re{{Zin}} = {zr_ls:.1f} ohm behind Cdc, + {W0 * lg / Q_COIL:.1f} ohm of Lg's loss")
+    say(f"  Ls coil = {ls * 1e9:.3f} nH: Re{{Zin}} = {zr_ls:.1f} ohm behind Cdc, + {W0 * lg / Q_COIL:.1f} ohm of Lg's loss")
     say()
     say(f"Step 4: Lg cancels Im{{Zin}} behind Cdc ({CDC * 1e12:.1f} pF: {-1 / (W0 * CDC):.1f} ohm)")
-    say(f"  Lg = {lg * 1e9:.2f} nH (series loss {W0 * lg / Q_COIL:.1f} ohm); Lg + Ls = {(lg + ls) * 1e9:.2f} nH"
-        f" against {xopt2 / W0 * 1e9:.2f} nH for the noise match")
+    say(f"  Lg = {lg * 1e9:.2f} nH (series loss {W0 * lg / Q_COIL:.1f} ohm)")
     say()
     say("Sizes for design/:")
     say(f"  M1, M2: each {ncell} instances of sg13_lv_nmos rfmode=1 l=0.13u w={W_REF * 1e6:.0f}u ng={NG_CELL}")
     say(f"  M3: sg13_lv_nmos l=0.13u w={n3 * WF * 1e6:.0f}u ng={n3} (mirror ratio {ratio})")
     say(f"  Cex: cap_cmim w=l={side:.2f}u ({cex * 1e15:.0f} fF)")
-    say(f"  Cdc: {CDC * 1e12:.1f} pF (cap_cmim w=l={cmim_side(CDC):.2f}u);  Ls = {ls * 1e9:.2f} nH;  Lg = {lg * 1e9:.2f} nH")
+    say(f"  Cdc: {CDC * 1e12:.1f} pF (cap_cmim w=l={cmim_side(CDC):.2f}u);  Ls coil = {ls * 1e9:.2f} nH;  Lg = {lg * 1e9:.2f} nH")
     (OUT / "sizes.txt").write_text("\n".join(lines) + "\n")
 
 

@@ -1,27 +1,29 @@
-* zin.sp: input impedance of the drawn core at 2.44 GHz against Ls.
-* Steps 3 and 4 of the sizing, on the design's own netlists: lna_core (M1 and
-* Cex from steps 1 and 2, Cdc, the cascode, the tank's CT and Rt) loaded by
-* lna_buf, with LT as a coil, Ls as a coil of Q = 15 (alter-able here: L and its
-* series R written out), and the bias as ideal sources through Rb = 5 kohm.
-* A 1 A AC current into `lgo` makes v(lgo) = Zin behind Cdc; the core current is
-* the current of `vdd` (the follower has its own supply here). sizing/steps.py
-* reads the "ZIN ls re im" lines and takes Lg = -Im{Zin}/w.
+* zin.sp: input impedance of the core at 2.44 GHz against the Ls coil
+* The design's four blocks awake as in the top level (on high, pre low, 100 uA
+* reference), with LT from the top level, and Lg left out: a 1 A AC current into
+* `lgo` makes v(lgo) = Zin behind Cdc. Ls is the coil (L and its Q = 15 loss
+* written out, so that they can be altered) in series with the vssrf downbonds of
+* the package model. The buffer has its own supply, so the current of `vdd` is the
+* core's and the bias legs'.
 
 .include params.inc
 .include ../../design/coil.spice
 .include ../../design/lna_core.spice
+.include ../../design/lna_bias.spice
+.include ../../design/lna_pdwake.spice
 .include ../../design/lna_buf.spice
+.include ../../design/package.spice
 iin 0 lgo dc 0 ac 1
 xc lgo g src tank vcas vdd 0 lna_core
+xbias iref vbd vbf g vsd vbs vdd 0 lna_bias
+xpd vdd 0 vbd vbf g vsd vbs vcas vdd 0 lna_pdwake
 xb tank vbs vddb rfout vddb 0 lna_buf
 rload rfout 0 50
-xlt tank vdd coil l=2n
+xlt tank vdd coil l={lt}
 ls src sx 1n
-rls sx 0 0.1
-vgb gb 0 {vgs}
-rb gb g 5k
-vsb vbs 0 0.45
-vcas vcas 0 1.2
+rls sx vssrf 0.1
+xret vssrf 0 downbonds_rf
+iref 0 iref 100u
 vdd vdd 0 1.2
 vddb vddb 0 1.2
 
@@ -29,7 +31,8 @@ vddb vddb 0 1.2
 set num_threads=1
 op
 let idv = -i(vdd)
-echo ID1 $&idv
+let id1 = 15*@n.xc.xm1a.nsg13_lv_nmos[ids]
+echo ID1 $&id1
 foreach lsv 0.1e-9 0.2e-9 0.3e-9 0.4e-9 0.5e-9 0.6e-9 0.7e-9 0.8e-9 1.0e-9
   alter ls = $lsv
   let rv = 2*pi*2.44e9*$lsv/15

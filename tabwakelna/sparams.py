@@ -97,6 +97,7 @@ def figures(f, s):
         "s21_db": float(db20(interp_complex(f, s[:, 1, 0], F0))),
         "s11_max_db": band_max_db(f, s[:, 0, 0]),
         "s22_db": float(db20(interp_complex(f, s[:, 1, 1], F0))),
+        "s22_max_db": band_max_db(f, s[:, 1, 1]),
         "k_min": range_min(f, rollett_k(s)),
         "mu_min": range_min(f, edwards_mu(s)),
     }

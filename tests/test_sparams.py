@@ -25,6 +25,7 @@ def test_ngspice_pad(tmp_path, loss_db):
     assert figs["k_min"] == pytest.approx(want["k_min"], rel=1e-5)
     assert figs["mu_min"] == pytest.approx(want["mu_min"], rel=1e-5)
     assert figs["s11_max_db"] < -250 and figs["s22_db"] < -250   # matched: only rounding left
+    assert figs["s22_max_db"] < -250
 
 
 def test_ngspice_matched_and_shorted_port(tmp_path):
@@ -37,12 +38,25 @@ def test_ngspice_matched_and_shorted_port(tmp_path):
     assert all(np.isfinite(v) for v in list(matched.values()) + list(shorted.values()))
 
 
+def test_ngspice_matched_and_shorted_output_port(tmp_path):
+    run_deck("port_sp.cir", tmp_path / "m", rterm2=50)
+    run_deck("port_sp.cir", tmp_path / "s", rterm2="1u")
+    run_deck("port_sp.cir", tmp_path / "h", rterm2=150)
+    matched = sparams.figures(*sparams.load_s2p(tmp_path / "m" / "sp.s2p"))
+    shorted = sparams.figures(*sparams.load_s2p(tmp_path / "s" / "sp.s2p"))
+    high = sparams.figures(*sparams.load_s2p(tmp_path / "h" / "sp.s2p"))
+    assert matched["s22_max_db"] == -300.0
+    assert shorted["s22_max_db"] == pytest.approx(0.0, abs=1e-4)
+    assert high["s22_max_db"] == pytest.approx(20 * np.log10(0.5), abs=1e-4)   # (150-50)/(150+50)
+    assert shorted["s11_max_db"] == -300.0                       # port 1 untouched
+
+
 def test_cli_prints_figures(tmp_path):
     run_deck("pad_sp.cir", tmp_path, loss_db=6)
     res = run_cli("sparams", env={"SIGNOFF_DIR": str(tmp_path)})
     assert res.returncode == 0, res.stderr
     figs = dict(line.split(" = ") for line in res.stdout.splitlines())
-    assert list(figs) == ["s21_db", "s11_max_db", "s22_db", "k_min", "mu_min"]
+    assert list(figs) == ["s21_db", "s11_max_db", "s22_db", "s22_max_db", "k_min", "mu_min"]
     assert float(figs["s21_db"]) == pytest.approx(-6.0, abs=1e-4)
 
 
@@ -102,6 +116,22 @@ def test_s11_worst_at_either_band_edge(worst_at):
     assert sparams.band_max_db(f, s11) == pytest.approx(20 * np.log10(0.30), abs=1e-9)
     inside = (f >= lo) & (f <= hi)
     assert sparams.band_max_db(f, s11) > np.max(sparams.db20(s11[inside])) + 0.3
+
+
+@pytest.mark.parametrize("worst_at", ["low", "high"])
+def test_s22_worst_at_either_band_edge(worst_at):
+    f = np.arange(2.307e9, 2.6e9, 10e6)
+    lo, hi = sparams.BAND
+    ramp = (f - lo) / (hi - lo) if worst_at == "high" else (hi - f) / (hi - lo)
+    s = np.zeros((len(f), 2, 2), complex)
+    s[:, 1, 0] = s[:, 0, 1] = 0.1
+    s[:, 1, 1] = 0.1 + 0.2 * ramp                              # 0.1 at one edge, 0.3 at the other
+    s[:, 0, 0] = 0.9                                           # S11 must not leak into S22
+    f_full = np.concatenate([np.arange(0.1e9, 2.3e9, 10e6), f, np.arange(2.6e9, 10.01e9, 10e6)])
+    s_full = np.concatenate([np.repeat(s[:1], 220, 0), s, np.repeat(s[-1:], len(f_full) - 220 - len(f), 0)])
+    figs = sparams.figures(f_full, s_full)
+    assert figs["s22_max_db"] == pytest.approx(20 * np.log10(0.3), abs=1e-9)
+    assert figs["s11_max_db"] == pytest.approx(20 * np.log10(0.9), abs=1e-9)
 
 
 @pytest.mark.parametrize("at", [0, -1])

@@ -1,9 +1,10 @@
-* Port 1 terminated in rterm (50: matched, S11 = 0; 1u: shorted, S11 = -1), port 2 in 50 ohm
+* Two ports, each terminated in its own resistor (50: matched; 1u: shorted)
 .param rterm = 50
+.param rterm2 = 50
 V1 p1 0 dc 0 ac 1 portnum 1 z0 50
 V2 p2 0 dc 0 ac 1 portnum 2 z0 50
 R1 p1 0 {rterm}
-R2 p2 0 50
+R2 p2 0 {rterm2}
 .control
 set num_threads=1
 sp lin 991 0.1g 10g
