@@ -1,21 +1,7 @@
-* lna_bias: ratioed-mirror bias of tabwakelna (the tabwakelna specification, section 3).
-* Ports: iref vbd vbf g vsd vbs vdd vss
-*   iref - reference input, 100 uA sourced from outside (off, 0 A, in power-down)
-*   vbd  - core leg's diode node M3          vbf - Rf/Cf filter node (Rb's quiet end)
-*   g    - M1's gate, fed through Rb         vsd - buffer leg's diode node M5
-*   vbs  - buffer sink's gate, behind Rq/Cq
-*   vdd, vss - supply
-* Core leg: M3 carries M1's finger (2 um, L = 0.13 um) at M1's density, so M1 (135
-* fingers) runs at 45 x 100 uA = 4.5 mA. Buffer leg: M4 copies M3's 100 uA, MP1/MP2
-* turn it into M5, one 7 um finger at L = 0.25 um of the buffer sink (70 fingers):
-* sink = 70 x 100 uA = 7 mA. Static draw from vdd: 2 x 100 uA (0.24 mW) plus the
-* reference's 100 uA when taken from the same 1.2 V (0.36 mW in all).
-* Wake (R3, R6): lna_pdwake grounds g and vbs in sleep and bypasses Rf, Rb and Rq
-* while `pre` is high, so the charge each leg must move stays small: core leg ~3.2 pF
-* at g + Cf + the reference pin's 1 pF, buffer leg ~1.4 pF (sink gate + Cq).
-* Run against: benches/dev/bias_wake.sp (with lna_pdwake and kit-device stand-ins for
-* M1 and the buffer sink) at tt, and once at ss_cold and ff_hot; not yet drawn.
+* lna_bias ratioed-mirror bias
 .subckt lna_bias iref vbd vbf g vsd vbs vdd vss
+
+* Core leg
 * Rin: 500 ohm from the pin to the diode; keeps the reference line's capacitance one RC
 *      away from vbd; small, so that the precharge current drops only ~50 mV on it.
 XRin iref vbd vss rppd w=1u l=1.7u b=0
@@ -28,12 +14,14 @@ XM3 vbd vbd vss vss sg13_lv_nmos w=6u l=0.13u ng=3
 *     (-30 dB or more at 2.44 GHz).
 XRf vbd vbf vss rppd w=0.5u l=19.4u b=0
 * Cf: 0.2 pF, the filter's shunt (326 ohm at 2.44 GHz); no larger, since the precharge
-*     charges it with g from the same 100 uA (R6).
+*     charges it with g from the same 100 uA.
 XCf vbf vss cap_cmim w=11.5u l=11.5u
 * Rb: 10 kohm RF block into the gate (>= 5 kohm). By hand, its noise current adds
 *     dF ~ |Z back from g|^2 / (50 ohm * Rb) ~ 0.04 (~140 ohm back from g), the
 *     budget's line; bypassed while `pre`, so it costs no wake time.
 XRb vbf g vss rppd w=0.5u l=19.4u b=0
+
+* Buffer leg
 * M4: copy of M3 (same fingers), takes the buffer leg's 100 uA from vbd.
 XM4 vpm vbd vss vss sg13_lv_nmos w=6u l=0.13u ng=3
 + as=1.44p ad=1.44p ps=9.44u pd=9.44u
@@ -53,10 +41,10 @@ XMFR vsf vdd vss vss sg13_lv_nmos w=2.2u l=0.13u ng=1
 + as=0.748p ad=0.748p ps=5.08u pd=5.08u
 * Rq: 10 kohm, with Cq and the sink's own gate (~1.2 pF) a ~10 MHz low-pass: keeps M5's
 *     and the mirror's noise (x70 in the sink) off vbs (-46 dB at 2.44 GHz); bypassed
-*     while `pre` (R3).
+*     while `pre`.
 XRq vsd vbs vss rppd w=0.5u l=19.4u b=0
 * Cq: 0.2 pF at the sink's gate: with the sink's own Cgs it holds vbs against the output
-*     swing fed back through the sink's Cgd; small, since the leg charges it at wake (R6).
+*     swing fed back through the sink's Cgd; small, since the leg charges it at wake.
 XCq vbs vss cap_cmim w=11.5u l=11.5u
 * Estimated wire loads until layout replaces them (fF, to vss)
 Cw_vbd vbd vss 5f

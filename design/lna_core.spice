@@ -1,19 +1,10 @@
-* lna_core: the cascode core of tabwakelna, the block that is drawn.
-* Ports: lgo g src tank vcas vdd vss
-*   lgo  - gate coil Lg's inner end (DC-blocked by Cdc)   g    - M1's gate (bias from lna_bias)
-*   src  - M1's source, to Ls                             tank - output node, LT to vdd outside
-*   vcas - M2's gate (driven by lna_pdwake, decoupled here by Ccas)
-* Sizes trace to `make sizing` (sizing/steps.py): density 16.7 uA/um at the NFmin
-* knee, W1 from the 4.5 mA core budget, Cex for Re{Zopt} = 50 ohm, Cdc kept small
-* for the wake precharge. Tank: LT = 2 nH (outside) with CT and Rt for a loaded
-* Q of about 4, so cap_cmim's +-10% costs well under 1 dB (design review R7).
-* Simulated at tt in the sp and noise benches (benches/); not yet drawn.
+* lna_core cascode core
 .subckt lna_core lgo g src tank vcas vdd vss
-* M1: input device, 135 fingers of 2 um at L = 0.13 um = 270 um: 4.5 mA at 16.7 uA/um
-*     (sizing step 1); rfmode=1 for gate resistance, substrate and NQS terms (R5).
-*     Drawn as 15 unit cells of 9 fingers, each with its own gate strap: the RF
-*     model adds rgo = 40 ohm per instance, so one 135-finger instance would put
-*     40 ohm in series with the gate (sizing/mos_rf.sp's header).
+
+* Input device
+* M1: 135 fingers of 2 um at L = 0.13 um = 270 um, 4.5 mA at 16.7 uA/um (make sizing).
+*     Fifteen cells of 9 fingers, each its own instance, because the RF model adds
+*     rgo = 40 ohm per instance: one 135-finger instance would put 40 ohm in the gate.
 XM1a mid g src vss sg13_lv_nmos w=18u l=0.13u ng=9 rfmode=1 as=3.72p ad=3.72p ps=23.72u pd=23.72u
 XM1b mid g src vss sg13_lv_nmos w=18u l=0.13u ng=9 rfmode=1 as=3.72p ad=3.72p ps=23.72u pd=23.72u
 XM1c mid g src vss sg13_lv_nmos w=18u l=0.13u ng=9 rfmode=1 as=3.72p ad=3.72p ps=23.72u pd=23.72u
@@ -29,8 +20,9 @@ XM1l mid g src vss sg13_lv_nmos w=18u l=0.13u ng=9 rfmode=1 as=3.72p ad=3.72p ps
 XM1m mid g src vss sg13_lv_nmos w=18u l=0.13u ng=9 rfmode=1 as=3.72p ad=3.72p ps=23.72u pd=23.72u
 XM1n mid g src vss sg13_lv_nmos w=18u l=0.13u ng=9 rfmode=1 as=3.72p ad=3.72p ps=23.72u pd=23.72u
 XM1o mid g src vss sg13_lv_nmos w=18u l=0.13u ng=9 rfmode=1 as=3.72p ad=3.72p ps=23.72u pd=23.72u
-* M2: cascode, the same 15 cells as M1, so that `mid` sits near 0.57 V with vcas
-*     = vdd; shields M1's Cgd from the tank (reverse isolation, stability).
+
+* Cascode
+* M2: the same 15 cells as M1, so that `mid` sits near 0.57 V with vcas at vdd
 XM2a tank vcas mid vss sg13_lv_nmos w=18u l=0.13u ng=9 rfmode=1 as=3.72p ad=3.72p ps=23.72u pd=23.72u
 XM2b tank vcas mid vss sg13_lv_nmos w=18u l=0.13u ng=9 rfmode=1 as=3.72p ad=3.72p ps=23.72u pd=23.72u
 XM2c tank vcas mid vss sg13_lv_nmos w=18u l=0.13u ng=9 rfmode=1 as=3.72p ad=3.72p ps=23.72u pd=23.72u
@@ -46,10 +38,12 @@ XM2l tank vcas mid vss sg13_lv_nmos w=18u l=0.13u ng=9 rfmode=1 as=3.72p ad=3.72
 XM2m tank vcas mid vss sg13_lv_nmos w=18u l=0.13u ng=9 rfmode=1 as=3.72p ad=3.72p ps=23.72u pd=23.72u
 XM2n tank vcas mid vss sg13_lv_nmos w=18u l=0.13u ng=9 rfmode=1 as=3.72p ad=3.72p ps=23.72u pd=23.72u
 XM2o tank vcas mid vss sg13_lv_nmos w=18u l=0.13u ng=9 rfmode=1 as=3.72p ad=3.72p ps=23.72u pd=23.72u
-* Cex: 90 fF gate to source, moves Re{Zopt} of M1 from 77 to 50 ohm (sizing step 2)
+
+* Matching and tank
+* Cex: 90 fF gate to source, moves Re{Zopt} of M1 from 77 to 50 ohm (make sizing)
 XCex g src cap_cmim w=7.68u l=7.68u
-* Cdc: 2.5 pF DC block from the gate coil; -26 ohm at 2.44 GHz, tuned out by Lg.
-*      Kept small: the wake precharge charges it from the 100 uA reference.
+* Cdc: 2.5 pF DC block from the gate coil (-26 ohm, tuned out by Lg). Kept small,
+*      because the wake precharge charges it from the 100 uA reference.
 XCdc lgo g cap_cmim w=40.8u l=40.8u
 * CT: 0.57 pF tank capacitor; with M2's drain, the buffer's gate and the wiring
 *     (~0.66 pF) it resonates LT = 3.5 nH at 2.44 GHz (trimmed on the sp bench, tt)

@@ -1,35 +1,14 @@
-* lna_pdwake: power-down and fast-wake switch network of tabwakelna (the tabwakelna
-* specification, section 3; design review R1, R3, R6).
-* Ports: on pre vbd vbf g vsd vbs vcas vdd vss
-*   on   - high while awake (from the sequencer, through a kit buffer's ~1 kohm)
-*   pre  - precharge, high for the first two clock edges of a wake (>= 57 ns)
-*   vbd, vbf, g - core bias nets of lna_bias (across Rf: vbd-vbf, across Rb: vbf-g)
-*   vsd, vbs    - buffer bias nets of lna_bias (across Rq)
-*   vcas - the cascode M2's gate (Ccas in lna_core)
-*   vdd, vss - supply
-* Awake: vcas = vdd. Sleep: vcas, g and vbs at vss, so the core is stacked off and the
-* buffer sink is off (R1); with the reference off only leakage flows (with lna_bias:
-* 0.2 uA at ff_hot in benches/dev/bias_wake.sp).
-* While `pre`: transmission gates short Rf, Rb and Rq, so the reference charges g, Cf
-* and the pin at once and the buffer leg charges vbs (R3). Transmission gates, not NMOS
-* alone: at ss_cold (1.08 V, -40 C) an NMOS passing ~0.66 V is off (R6). Each gate's
-* PMOS has its n-well on its driven end (the end nearer the diode): without the
-* reverse body bias of a well at vdd its threshold drops and, at ss_cold, its
-* resistance at 0.55-0.65 V falls 2 to 6 times.
-* The gates' NMOS and PMOS halves are switched off together (preb and prep come from
-* `pre` through one slow and through two fast inverters), so that their opposite
-* charges cancel on g instead of the PMOS kicking the whole bias network first.
-* Run against: benches/dev/bias_wake.sp (with lna_bias and kit-device stand-ins for
-* M1 and the buffer sink) at tt, and once at ss_cold and ff_hot; not yet drawn.
+* lna_pdwake power-down and fast-wake switches
 .subckt lna_pdwake on pre vbd vbf g vsd vbs vcas vdd vss
-* ---- drivers (inverters of sg13_lv MOS)
+
+* Drivers
 * on -> onb: small input (~5 fF on `on`); onb drives the pull-downs and the vcas driver.
 XN1 onb on vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XP1 onb on vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* vcas driver (R1): PMOS 8 um charges Ccas (~2 pF): vcas is at 90 % of vdd 2.0 ns after
-*     the enable edge at tt (3.1 ns at ss_cold); the NMOS only empties it in sleep.
+* vcas driver: vdd while awake, vss in sleep, so the core is stacked off. The PMOS
+*     (8 um) charges Ccas (6 pF) in a few ns; the NMOS only empties it in sleep.
 XN2 vcas onb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XP2 vcas onb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
@@ -50,14 +29,21 @@ XN4 prep pren vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 + as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XP4 prep pren vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
 + as=2.72p ad=1.52p ps=17.36u pd=8.76u
-* ---- sleep pull-downs (gate onb: on in sleep)
+
+* Sleep pull-downs
 * g: 2 um empties the ~3 pF at g in a few ns after `on` falls; its junction at g is ~2 fF.
 XNG g onb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * vbs: the same for the sink's gate (~1.2 pF): the buffer is off in sleep.
 XNS vbs onb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u
-* ---- precharge bypasses (on while `pre`), Ron*C <= 3 ns at ss_cold (R6)
+
+* Precharge bypasses
+* While `pre` is high, transmission gates short Rf, Rb and Rq, so the reference charges
+* g, Cf and the pin at once and the buffer leg charges vbs; Ron*C <= 3 ns at ss_cold.
+* An NMOS alone passing ~0.66 V is off at ss_cold (1.08 V, -40 C), hence the PMOS.
+* Each PMOS has its n-well on its driven end (nearer the diode): with the well at vdd
+* its reverse body bias would raise its resistance at 0.55-0.65 V 2 to 6 times.
 * TGF across Rf and TGB across Rb: in series they carry the charge of g (~3.2 pF).
 *     PMOS 40 um (well on the driven end): ~0.3 kohm at 0.66 V at ss_cold, where the
 *     NMOS is off; NMOS 40 um carries the ramp's first 0.5 V and cancels the PMOS's
