@@ -1,12 +1,5 @@
-* lna_seq_drv: the sequencer RTL (rtl/lna_seq.sv, compiled by `make rtl`) run
-* through d_cosim (Icarus), bridged to the analog nets of a bench.
-*   inputs  clk rst_n en: logic 1 above vdd/2 (to vss)
-*   outputs on pre rdy:   0 .. vdd with 100 ps edges through 1 kohm, a kit
-*                         buffer's drive; the load is the bench's
-* Every XSPICE delay is set here (XSPICE's default is 1 ns).
-* Use: .include benches/seq.inc
-*      xseq clk rst_n en on pre rdy 0 lna_seq_drv
-* The clock, rst_n and en are the bench's own sources, with real edges.
+* seq.inc: the sequencer RTL in d_cosim, bridged to a bench
+* Every XSPICE delay is set here, because XSPICE's default is 1 ns.
 
 .subckt lna_seq_drv clk rst_n en on pre rdy vss
 

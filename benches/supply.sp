@@ -1,17 +1,12 @@
-* supply: power-down current and active power of tabwakelna, transistors
-* Sleep, wake, sleep, wake with the sequencer acting (d_cosim, benches/seq.inc),
-* the clock running throughout. ipd_ua: mean supply current over 32 whole clock
-* periods of the sleep after the first wake (from its 16th period on, so that
-* the wake's charge has gone), reference off. p_active_mw: supply power over 8
-* whole periods late in the second wake. The sequencer runs as RTL, so its own
-* supply current is not in ipd_ua (design review R12).
-* No tone: the source and load are 50 ohm resistors.
+* supply: power-down current and active power of tabwakelna
 .include design/coil.spice
 .include design/tabwakelna.spice
 .include design/package.spice
 .param tck=31.25n tl=2n
 .param t1={5*tck+tl} t2={18*tck+tl} t3={66*tck+tl}
-* the run ends at 82 periods: 2562.5 ns
+
+* Sleep, wake, sleep, wake with the clock running, the sequencer as RTL (its own
+* supply current is not in ipd_ua); the run ends at 82 periods, 2562.5 ns
 
 .include benches/wakeup.inc
 
@@ -25,7 +20,8 @@ Rl rfout 0 50
 .option klu reltol=1e-3
 .control
 tran 50p 2562.5n 0 200p
-* windows on whole clock periods (clock rises at k * 31.25 ns)
+* Average over whole clock periods: the sleep after the first wake from its 16th
+* period on (the wake's charge gone), and 8 periods late in the second wake
 meas tran ipd_a avg i(vdd) from=1.0625e-6 to=2.0625e-6
 meas tran iact_a avg i(vdd) from=2.3125e-6 to=2.5625e-6
 let ipd = -1e6*ipd_a

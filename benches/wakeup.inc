@@ -1,9 +1,6 @@
-* wakeup.inc: supply, clock, reset, enable, sequencer and reference of the
-* sleep-wake-sleep-wake benches (wake, supply). The deck sets .param tck (clock
-* period) and t1, t2, t3 (enable rises at t1, falls at t2, rises again at t3:
-* each 2 ns after a rising clock edge, design review R4, R6).
-* Real edges (100 ps) through a source resistance; the RTL runs in d_cosim and
-* drives `on` and `pre` through 1 kohm (benches/seq.inc).
+* wakeup.inc: sources and sequencer of the sleep-wake-sleep-wake benches
+* The deck sets tck and t1, t2, t3: enable rises at t1, falls at t2 and rises at t3,
+* each 2 ns after a rising clock edge, with 100 ps edges through a source resistance.
 .include benches/seq.inc
 Vdd vdd 0 {vdd}
 Vclk clk_s 0 PULSE(0 {vdd} 0 100p 100p {tck/2-100p} {tck})
