@@ -11,18 +11,14 @@ V1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 V2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
 .control
-* Print the cascode's saturation and the supply currents
+* Print the cascode's drain-source voltages and the core and supply currents
 op
-let m2_vds = @n.xdut.xcore.xm2a.nsg13_lv_nmos[vds]
-let m2_vdsat = @n.xdut.xcore.xm2a.nsg13_lv_nmos[vdss]
-let m1_vds = @n.xdut.xcore.xm1a.nsg13_lv_nmos[vds]
-let m1_vdsat = @n.xdut.xcore.xm1a.nsg13_lv_nmos[vdss]
-let i_core_ma = 15e3*@n.xdut.xcore.xm1a.nsg13_lv_nmos[ids]
+let m2_vds = v(xdut.tank) - v(xdut.xcore.mid)
+let m1_vds = v(xdut.xcore.mid) - v(xdut.src)
+let i_core_ma = 1e3*i(l.xdut.xls.l1)
 let i_vdd_ma = -1e3*i(vdd)
 echo "m2_vds_v = $&m2_vds"
-echo "m2_vdsat_v = $&m2_vdsat"
 echo "m1_vds_v = $&m1_vds"
-echo "m1_vdsat_v = $&m1_vdsat"
 echo "i_core_ma = $&i_core_ma"
 echo "i_vdd_ma = $&i_vdd_ma"
 

@@ -45,9 +45,9 @@ XCex g src cap_cmim w=7.68u l=7.68u
 * Cdc: 2.5 pF DC block from the gate coil (-26 ohm, tuned out by Lg). Kept small,
 *      because the wake precharge charges it from the 100 uA reference.
 XCdc lgo g cap_cmim w=40.8u l=40.8u
-* CT: 0.57 pF tank capacitor; with M2's drain, the buffer's gate and the wiring
+* CT: 0.60 pF tank capacitor; with M2's drain, the buffer's gate and the wiring
 *     (~0.66 pF) it resonates LT = 3.5 nH at 2.44 GHz (trimmed on the sp bench, tt)
-XCT tank vdd cap_cmim w=19.44u l=19.44u
+XCT tank vdd cap_cmim w=19.95u l=19.95u
 * Rt: 315 ohm across the tank: loaded Rp = 805 || 315 = 226 ohm, Q ~ 4.2, so that
 *     cap_cmim's +-10% costs well under 1 dB
 XRt tank vdd vss rppd w=4u l=4.6u b=0

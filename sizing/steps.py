@@ -159,16 +159,6 @@ def check_core(ncell, cex, cdc):
             fail(f"lna_core's {name[1:].capitalize()} is {have * 1e15:.0f} fF, sizing chose {want * 1e15:.0f} fF")
 
 
-def top_coil(name):
-    """Inductance (H) of coil NAME in design/tabwakelna.spice."""
-    path = ROOT / "design" / "tabwakelna.spice"
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if words and words[0].upper() == name and words[-1].startswith("l=") and words[-1].endswith("n"):
-            return float(words[-1][2:-1]) * 1e-9
-    fail(f"{path} has no line '{name} ... coil l=<value>n'")
-
-
 def main():
     lines = []
 
@@ -250,10 +240,9 @@ def main():
 
     # ---- Steps 3 and 4: Ls and Lg from the simulated Zin of the design's core
     check_core(ncell, cex, CDC)
-    params = f".param lt={top_coil('XLT'):.4g}\n"
     zin = []
     id1 = None
-    for line in run_ngspice("zin.sp", params).splitlines():
+    for line in run_ngspice("zin.sp").splitlines():
         if line.startswith("ZIN"):
             zin.append([float(v) for v in line.split()[1:4]])
         elif line.startswith("ID1"):

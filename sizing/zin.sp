@@ -1,12 +1,11 @@
 * zin.sp: input impedance of the core at 2.44 GHz against the Ls coil
 * The design's four blocks awake as in the top level (on high, pre low, 100 uA
-* reference), with LT from the top level, and Lg left out: a 1 A AC current into
+* reference), with the top level's LT, and Lg left out: a 1 A AC current into
 * `lgo` makes v(lgo) = Zin behind Cdc. Ls is the coil (L and its Q = 15 loss
 * written out, so that they can be altered) in series with the vssrf downbonds of
 * the package model. The buffer has its own supply, so the current of `vdd` is the
 * core's and the bias legs'.
 
-.include params.inc
 .include ../../design/coil.spice
 .include ../../design/lna_core.spice
 .include ../../design/lna_bias.spice
@@ -19,7 +18,7 @@ xbias iref vbd vbf g vsd vbs vdd 0 lna_bias
 xpd vdd 0 vbd vbf g vsd vbs vcas vdd 0 lna_pdwake
 xb tank vbs vddb rfout vddb 0 lna_buf
 rload rfout 0 50
-xlt tank vdd coil l={lt}
+xlt tank vdd coil l={lt_coil}
 ls src sx 1n
 rls sx vssrf 0.1
 xret vssrf 0 downbonds_rf

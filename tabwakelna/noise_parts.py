@@ -15,19 +15,24 @@ group's share is its noise power over the sum of all devices' noise power, in
 percent (ngspice's total also holds the correlation of a device's own channel
 and gate noise, so the shares are of the uncorrelated sum, and say so).
 Prints noise_<group>_pct for every group below and m1_rgate_pct, the share of
-M1's gate resistance (design review R5, R10).
+M1's gate resistance.
+
+The core's devices are told apart by their nets in the run's netlist
+(cells.spice beside the print-out), since an extracted core numbers its
+fingers X0, X1, ...: a MOS with its gate on `g` is M1, on `vcas` M2, and the
+rppd across `tank` and `vdd` is Rt.
 """
+import os
 import re
 
 from .common import ExtractError, file_body, read_text, run
 
 LINE = re.compile(r"^\s*(\S.*?)\s*=\s*(\S+)\s*$")   # names may hold spaces ("nr1_body 1/f noise")
 
-# Group of a device, by its instance path inside the IP (first match wins).
+# Group of a device, by its instance path inside the IP (first match wins);
+# the core's M1, M2 and Rt come from their nets first.
+CORE = "xdut.xcore."
 GROUPS = (
-    ("m1", r"^xdut\.xcore\.xm1"),
-    ("m2", r"^xdut\.xcore\.xm2"),
-    ("rt", r"^xdut\.xcore\.xrt"),
     ("lg", r"^xdut\.xlg(\.|$)"),
     ("ls", r"^xdut\.xls(\.|$)"),
     ("lt", r"^xdut\.xlt(\.|$)"),
@@ -37,6 +42,32 @@ GROUPS = (
     ("pdwake", r"^xdut\.xpd\."),
     ("other", r""),
 )
+ROLES = ("m1", "m2", "rt")
+
+
+def core_roles(netlist):
+    """{instance name (lower case): 'm1' | 'm2' | 'rt'} of lna_core's devices in NETLIST text."""
+    roles, inside = {}, False
+    for line in netlist.splitlines():
+        words = line.lower().split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            inside = len(words) > 1 and words[1] == "lna_core"
+            continue
+        if words[0] == ".ends":
+            inside = False
+            continue
+        if not inside or not words[0].startswith("x"):
+            continue
+        if len(words) > 5 and words[5] == "sg13_lv_nmos" and words[2] in ("g", "vcas"):
+            roles[words[0]] = "m1" if words[2] == "g" else "m2"
+        elif len(words) > 4 and words[4] == "rppd" and {words[1], words[2]} == {"tank", "vdd"}:
+            roles[words[0]] = "rt"
+    found = set(roles.values())
+    if found != set(ROLES):
+        raise ExtractError(f"the netlist's lna_core has no {', '.join(sorted(set(ROLES) - found))}")
+    return roles
 
 
 def parse(text):
@@ -64,7 +95,16 @@ def instance(name):
     return ".".join(parts[1:-1]) if len(parts) > 2 else parts[1]
 
 
-def shares(values):
+def group_of(where, roles):
+    """The group of the device at instance path WHERE."""
+    if where.startswith(CORE):
+        role = roles.get(where[len(CORE):].split(".")[0])
+        if role:
+            return role
+    return next(g for g, pattern in GROUPS if re.search(pattern, where))
+
+
+def shares(values, roles):
     """Percent of the summed device noise power, by group, and M1's gate-resistance share."""
     if "onoise_spectrum" not in values:
         raise ExtractError("no onoise_spectrum: not a noise plot")
@@ -76,21 +116,24 @@ def shares(values):
     total = sum(power.values())
     if not total > 0:
         raise ExtractError("the devices' noise adds up to zero")
-    figs = {f"noise_{g}_pct": 0.0 for g, _ in GROUPS}
+    figs = {f"noise_{g}_pct": 0.0 for g in ROLES + tuple(g for g, _ in GROUPS)}
     for n, p in power.items():
-        where = instance(n)
-        group = next(g for g, pattern in GROUPS if re.search(pattern, where))
-        figs[f"noise_{group}_pct"] += 100.0 * p / total
-    rgate = [n for n in names if re.search(r"\.xcore\.xm1[^.]*\.[^.]*_rgate$", n)]
+        figs[f"noise_{group_of(instance(n), roles)}_pct"] += 100.0 * p / total
+    rgate = [n for n in names if n.endswith("_rgate") and group_of(instance(n), roles) == "m1"]
     if not rgate:
         raise ExtractError("no gate-resistance noise of M1 (rfmode=1 gives it)")
     figs["m1_rgate_pct"] = 100.0 * sum(values[n] ** 2 for n in rgate) / total
     return figs
 
 
+def figures(path):
+    """Shares from the print-out at PATH and the netlist cells.spice in the same folder."""
+    netlist = os.path.join(os.path.dirname(os.path.abspath(path)), "cells.spice")
+    return shares(parse(read_text(path)), core_roles(read_text(netlist)))
+
+
 def main(argv=None):
-    return run(file_body("noise_parts", __doc__, "noise_parts.txt", "print-all file",
-                         lambda path: shares(parse(read_text(path)))), argv)
+    return run(file_body("noise_parts", __doc__, "noise_parts.txt", "print-all file", figures), argv)
 
 
 if __name__ == "__main__":

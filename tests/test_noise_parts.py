@@ -1,4 +1,4 @@
-"""Noise contributors from ngspice's per-device print-out (design review R5, R10)."""
+"""Noise contributors from ngspice's per-device print-out and the run's netlist."""
 import pytest
 
 from runners import run_cli
@@ -24,6 +24,30 @@ onoise_rpre = 0.0
 """
 
 
+# The run's netlist as signoff writes it (cells.spice): the schematic's names, and an
+# extracted core whose fingers are X0, X1, ... in another order.
+NETLIST = """.subckt lna_core lgo g src tank vcas vdd vss
+XM1a mid g src vss sg13_lv_nmos w=18u l=0.13u ng=9 rfmode=1
+XM1b mid g src vss sg13_lv_nmos w=18u l=0.13u ng=9 rfmode=1
+XM2a tank vcas mid vss sg13_lv_nmos w=18u l=0.13u ng=9 rfmode=1
+XRt tank vdd vss rppd w=4u l=4.6u b=0
+XCex g src cap_cmim w=7.68u l=7.68u
+.ends lna_core
+.subckt lna_bias iref vbd vbf g vsd vbs vdd vss
+XM3 vbd vbd vss vss sg13_lv_nmos w=6u l=0.13u ng=3
+.ends lna_bias
+"""
+EXTRACTED = """.subckt lna_core lgo g src tank vcas vdd vss
+X0 tank vcas mid vss sg13_lv_nmos ad=0.7p w=2u l=0.13u pre_layout=0 rfmode=1
+X7 vdd tank vss rppd l=4.6u w=4u
+X12 mid g src vss sg13_lv_nmos ad=0.39p w=2u l=0.13u pre_layout=0 rfmode=1
+X13 src g mid vss sg13_lv_nmos ad=0.39p w=2u l=0.13u pre_layout=0 rfmode=1
+X30 vss vss vss vss sg13_lv_nmos w=2u l=0.13u pre_layout=0 rfmode=1
+.ends
+"""
+ROLES = noise_parts.core_roles(NETLIST)
+
+
 def make(**kw):
     v = dict(m1a=(3e-20) ** 0.5, m1a_id=(2e-20) ** 0.5, m1a_rg=(1e-20) ** 0.5, m1b=(1e-20) ** 0.5,
              rt=(2e-20) ** 0.5)
@@ -32,24 +56,49 @@ def make(**kw):
 
 
 def test_known_shares():
-    figs = noise_parts.shares(noise_parts.parse(make()))
+    figs = noise_parts.shares(noise_parts.parse(make()), ROLES)
     assert figs["noise_m1_pct"] == pytest.approx(40.0)
     assert figs["noise_lg_pct"] == pytest.approx(40.0)
     assert figs["noise_rt_pct"] == pytest.approx(20.0)
     assert figs["m1_rgate_pct"] == pytest.approx(10.0)
     assert figs["noise_other_pct"] == 0.0
     # shares of power, not of voltage: a factor of 2 in a voltage is 4 in power
-    figs2 = noise_parts.shares(noise_parts.parse(make(rt=2 * (2e-20) ** 0.5)))
+    figs2 = noise_parts.shares(noise_parts.parse(make(rt=2 * (2e-20) ** 0.5)), ROLES)
     assert figs2["noise_rt_pct"] == pytest.approx(50.0)
 
 
 def test_parts_are_not_counted_twice():
-    figs = noise_parts.shares(noise_parts.parse(make()))
+    figs = noise_parts.shares(noise_parts.parse(make()), ROLES)
     assert sum(v for k, v in figs.items() if k.startswith("noise_")) == pytest.approx(100.0)
+
+
+def test_extracted_core_by_nets():
+    roles = noise_parts.core_roles(EXTRACTED)
+    assert roles == {"x0": "m2", "x7": "rt", "x12": "m1", "x13": "m1"}
+    text = make().replace("xcore.xm1a", "xcore.x12").replace("xcore.xm1b", "xcore.x13").replace("xcore.xrt", "xcore.x7")
+    figs = noise_parts.shares(noise_parts.parse(text), roles)
+    assert figs["noise_m1_pct"] == pytest.approx(40.0) and figs["noise_rt_pct"] == pytest.approx(20.0)
+    assert figs["m1_rgate_pct"] == pytest.approx(10.0)
+    # an M2 finger is not M1: its gate resistance must not count as M1's
+    swapped = make().replace("xcore.xm1a", "xcore.x0").replace("xcore.xm1b", "xcore.x13").replace("xcore.xrt", "xcore.x7")
+    figs = noise_parts.shares(noise_parts.parse(swapped.replace("x13.nsg13_lv_nmos_rgate = 0.0", "x13.nsg13_lv_nmos_rgate = 1e-12")), roles)
+    assert figs["noise_m2_pct"] == pytest.approx(30.0) and figs["noise_m1_pct"] == pytest.approx(10.0)
+    assert figs["m1_rgate_pct"] < 1e-3
+
+
+@pytest.mark.parametrize("netlist, says", [
+    (NETLIST.replace("XM2a tank vcas", "XM2a tank vbias"), "no m2"),
+    (NETLIST.replace("XRt tank vdd", "XRt tank vss"), "no rt"),
+    (NETLIST.replace(".subckt lna_core", ".subckt lna_other"), "no m1, m2, rt"),
+])
+def test_netlist_without_a_role_fails(netlist, says):
+    with pytest.raises(ExtractError, match=says):
+        noise_parts.core_roles(netlist)
 
 
 def test_cli(tmp_path):
     (tmp_path / "noise_parts.txt").write_text(make())
+    (tmp_path / "cells.spice").write_text(NETLIST)
     res = run_cli("noise_parts", env={"SIGNOFF_DIR": str(tmp_path)})
     assert res.returncode == 0, res.stderr
     lines = dict(line.split(" = ") for line in res.stdout.split("\n") if line)
@@ -65,8 +114,9 @@ def test_cli(tmp_path):
 ])
 def test_bad_input_fails(tmp_path, text, says):
     with pytest.raises(ExtractError, match=says):
-        noise_parts.shares(noise_parts.parse(text))
+        noise_parts.shares(noise_parts.parse(text), ROLES)
     (tmp_path / "p.txt").write_text(text)
+    (tmp_path / "cells.spice").write_text(NETLIST)
     res = run_cli("noise_parts", tmp_path / "p.txt")
     assert res.returncode != 0 and res.stderr.startswith("error:") and res.stdout == ""
 
@@ -74,6 +124,9 @@ def test_bad_input_fails(tmp_path, text, says):
 def test_missing_and_cut_file(tmp_path):
     res = run_cli("noise_parts", tmp_path / "absent.txt")
     assert res.returncode != 0 and "error:" in res.stderr
+    (tmp_path / "noise_parts.txt").write_text(make())
+    res = run_cli("noise_parts", tmp_path / "noise_parts.txt")              # no cells.spice beside it
+    assert res.returncode != 0 and "cells.spice" in res.stderr and res.stdout == ""
     (tmp_path / "cut.txt").write_text(make().rstrip("\n"))
     res = run_cli("noise_parts", tmp_path / "cut.txt")
     assert res.returncode != 0 and "cut" in res.stderr

@@ -1,0 +1,36 @@
+* core_zin: input impedance of lna_core behind Cdc at 2.44 GHz
+.include design/coil.spice
+.include design/package.spice
+
+* Core with the coils of the top level, its vssrf downbonds and the buffer as load
+Xcore lgo g src tank vcas vdd vss lna_core
+XLs src vssrf coil l={ls_coil}
+Xret vssrf vss downbonds_rf
+XLT tank vdd coil l={lt_coil}
+* the input capacitance of lna_buf at 2.44 GHz, tt
+Cload tank vss 0.33p
+
+* Ideal supplies and the core leg of the bias mirror
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+Vcas vcas 0 {vdd}
+Iref 0 vbd 100u
+XM3 vbd vbd vss vss sg13_lv_nmos w=6u l=0.13u ng=3 as=1.36p ad=1.36p ps=8.72u pd=8.72u
+Cbd vbd 0 100p
+Rb vbd g 10k
+
+* Test current into lgo, so that v(lgo) is Zin; the 1 Gohm gives lgo a DC path
+Iin 0 lgo dc 0 ac 1
+Rdc lgo 0 1g
+
+.control
+op
+let id_core_ma = -1e3*i(vdd)
+echo "id_core_ma = $&id_core_ma"
+ac lin 1 2.44e9 2.44e9
+let rin = real(v(lgo))
+let xin = imag(v(lgo))
+echo "rin_ohm = $&rin"
+echo "xin_ohm = $&xin"
+.endc
+.end

@@ -1,0 +1,395 @@
+#!/usr/bin/env python3
+# lna_core layout
+import json
+import os
+import re
+import subprocess
+import sys
+
+import gdstk
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+NETLIST = os.path.join(ROOT, "design", "lna_core.spice")
+BUILD = os.path.join(ROOT, "build", "layout")
+PCELLS = os.path.join(BUILD, "pcells")
+OUT = os.path.join(BUILD, "lna_core.gds")
+
+# Kit layers (GDS layer, datatype)
+LAYER = {
+    "Activ": (1, 0), "Cont": (6, 0), "pSD": (14, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
+    "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
+    "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
+}
+PIN = 2
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
+
+# Cut size, space, enclosure below and above
+CUT = {
+    "Cont": (0.16, 0.20, 0.10, 0.05),
+    "Via1": (0.19, 0.29, 0.05, 0.05),
+    "Via2": (0.19, 0.29, 0.05, 0.05),
+    "Via3": (0.19, 0.29, 0.05, 0.05),
+    "Via4": (0.19, 0.29, 0.05, 0.05),
+    "TopVia1": (0.42, 0.42, 0.10, 0.42),
+}
+
+# Ring widths of the rfnmos PCell
+GATE_RING = 0.30
+GUARD_RING = 0.32
+
+# Wire widths
+STUB = 0.39
+STACK = 2.1
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def parse_si(text):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+    match = re.fullmatch(r"([-+0-9.eE]+)([fpnumk]?)", text)
+    if not match:
+        sys.exit(f"error: cannot read the value {text!r} in {NETLIST}")
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+def read_devices(path):
+    devices = {}
+    with open(path) as handle:
+        text = re.sub(r"\n\+", " ", handle.read())
+    for line in text.splitlines():
+        words = line.split()
+        if not words or not words[0].upper().startswith("X"):
+            continue
+        params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+        devices[words[0]] = {key: parse_si(value) if key in ("w", "l") else value
+                             for key, value in params.items()}
+    return devices
+
+
+class Block:
+    def __init__(self, name):
+        self.library = gdstk.Library(name, unit=1e-6, precision=5e-9)
+        self.cell = self.library.new_cell(name)
+
+    def rect(self, layer, x0, y0, x1, y1, datatype=None):
+        number, kind = LAYER[layer]
+        self.cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))),
+                                      (snap(max(x0, x1)), snap(max(y0, y1))),
+                                      layer=number, datatype=kind if datatype is None else datatype))
+
+    def place(self, device, x, y):
+        self.cell.add(gdstk.Reference(device, (snap(x), snap(y))))
+
+    def cuts(self, cut, x0, y0, x1, y1):
+        # Fill the rectangle with a centred array of cuts
+        size, space = CUT[cut][:2]
+        pitch = size + space
+        columns = int((x1 - x0 + space) / pitch + 1e-6)
+        rows = int((y1 - y0 + space) / pitch + 1e-6)
+        if columns < 1 or rows < 1:
+            sys.exit(f"error: no room for {cut} in ({x0:.3f}, {y0:.3f}) ({x1:.3f}, {y1:.3f})")
+        left = snap((x0 + x1 - columns * pitch + space) / 2)
+        bottom = snap((y0 + y1 - rows * pitch + space) / 2)
+        for column in range(columns):
+            for row in range(rows):
+                x = left + column * pitch
+                y = bottom + row * pitch
+                self.rect(cut, x, y, x + size, y + size)
+
+    def stack(self, lower, upper, x0, y0, x1, y1, top=None):
+        # Draw the metals and cuts between two layers; top is a larger TopMetal1 pad
+        levels = METALS[METALS.index(lower):METALS.index(upper) + 1]
+        for metal in levels:
+            self.rect(metal, *(top if metal == "TopMetal1" and top else (x0, y0, x1, y1)))
+        for metal in levels[:-1]:
+            cut = VIAS[METALS.index(metal)]
+            below, above = CUT[cut][2:]
+            cover = top if cut == "TopVia1" and top else (x0, y0, x1, y1)
+            self.cuts(cut, max(x0 + below, cover[0] + above), max(y0 + below, cover[1] + above),
+                      min(x1 - below, cover[2] - above), min(y1 - below, cover[3] - above))
+
+    def tap(self, x0, y0, x1, y1):
+        # Draw a substrate tie
+        self.rect("Activ", x0, y0, x1, y1)
+        self.rect("pSD", x0 - 0.03, y0 - 0.03, x1 + 0.03, y1 + 0.03)
+        self.rect("Metal1", x0, y0, x1, y1)
+        self.cuts("Cont", x0 + 0.10, y0 + 0.10, x1 - 0.10, y1 - 0.10)
+
+    def port(self, net, layer, x, y):
+        number = LAYER[layer][0]
+        self.rect(layer, x - 0.1, y - 0.1, x + 0.1, y + 0.1, datatype=PIN)
+        self.cell.add(gdstk.Label(net, (snap(x), snap(y)), layer=number, texttype=PIN))
+
+    def load(self, path):
+        # Read a PCell without its pins and texts
+        source = gdstk.read_gds(path).top_level()[0]
+        cell = gdstk.Cell(source.name)
+        cell.add(*[polygon for polygon in source.polygons if polygon.datatype != PIN and polygon.layer != 63])
+        self.library.add(cell)
+        return cell
+
+
+def pcell_path(pcell, params):
+    tag = "_".join(f"{key}{value}" for key, value in sorted(params.items()))
+    return os.path.join(PCELLS, re.sub(r"[^A-Za-z0-9]+", "_", f"{pcell}_{tag}").strip("_") + ".gds")
+
+
+def make_pcells(requests):
+    # Generate the PCells not made yet, or made by an older pcells.py, one at a time
+    script = os.path.join(ROOT, "layout", "pcells.py")
+    missing = [request for request in requests if not os.path.exists(request["out"])
+               or os.path.getmtime(request["out"]) < os.path.getmtime(script)]
+    if not missing:
+        return
+    if not os.environ.get("PDK_ROOT"):
+        sys.exit("error: PDK_ROOT is not set")
+    os.makedirs(PCELLS, exist_ok=True)
+    listing = os.path.join(PCELLS, "requests.json")
+    with open(listing, "w") as handle:
+        json.dump(missing, handle, indent=1)
+    kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
+    command = ["klayout", "-zz", "-r", script, "-rd", f"requests={listing}"]
+    subprocess.run(command, check=True, env=dict(os.environ, KLAYOUT_PATH=kit))
+    for request in missing:
+        if not os.path.exists(request["out"]):
+            sys.exit(f"error: KLayout wrote no {request['out']}")
+
+
+def boxes(cell, layer, corners=4):
+    found = [polygon.bounding_box() for polygon in cell.polygons
+             if (polygon.layer, polygon.datatype) == LAYER[layer] and len(polygon.points) == corners]
+    return sorted(((x0, y0, x1, y1) for (x0, y0), (x1, y1) in found), key=lambda box: (box[1], box[0]))
+
+
+def main():
+    print(f"reading {os.path.relpath(NETLIST, ROOT)}")
+    devices = read_devices(NETLIST)
+    inputs = sorted(name for name in devices if re.fullmatch(r"XM1[a-z]+", name))
+    cascodes = sorted(name for name in devices if re.fullmatch(r"XM2[a-z]+", name))
+    units = {(devices[name]["w"], devices[name]["l"], devices[name]["ng"]) for name in inputs + cascodes}
+    if len(units) != 1 or len(inputs) != len(cascodes):
+        sys.exit("error: M1 and M2 must be equal unit cells, as many of each")
+    width, length, fingers = units.pop()
+
+    def size(name):
+        return devices[name]["w"] * 1e6, devices[name]["l"] * 1e6
+
+    # Request the PCells
+    request = {"M": ("rfnmos", {"w": f"{width * 1e6:g}u", "l": f"{length * 1e6:g}u", "ng": fingers})}
+    for name in ("XCex", "XCdc", "XCT", "XCcas"):
+        w, l = size(name)
+        request[name] = ("cmim", {"w": f"{w:g}u", "l": f"{l:g}u"})
+    w, l = size("XRt")
+    request["XRt"] = ("rppd", {"w": f"{w:g}u", "l": f"{l:g}u", "b": devices["XRt"].get("b", "0")})
+    for name, (pcell, params) in request.items():
+        print(f"{name}: {pcell} {params}")
+    make_pcells([{"pcell": pcell, "params": params, "out": pcell_path(pcell, params)}
+                 for pcell, params in request.values()])
+    block = Block("lna_core")
+    cells = {name: block.load(pcell_path(*request[name])) for name in request}
+
+    # Measure the unit cell
+    (cell_x0, cell_y0), (pitch_x, pitch_y) = cells["M"].bounding_box()
+    if abs(cell_x0) > 1e-6 or abs(cell_y0) > 1e-6:
+        sys.exit("error: the rfnmos PCell does not start at the origin")
+
+    # Source strips are the even ones, drain strips the odd ones
+    strips = boxes(cells["M"], "Metal2")
+    strip_x0, strip_x1 = strips[0][0], strips[0][2]
+    guard = boxes(cells["M"], "Activ", corners=10)[0][0]
+    ring_x0, ring_y0, ring_x1, ring_y1 = boxes(cells["M"], "Metal1", corners=10)[0]
+
+    # Split the strips between two straps 0.28 um apart, as wide Metal3 needs 0.24 um
+    strap = snap((strip_x1 - strip_x0 - 0.28) / 2)
+    columns = len(inputs) + 2
+    top = 2 * pitch_y
+    centre = snap(columns * pitch_x / 2)
+    first = pitch_x
+    last = (columns - 2) * pitch_x
+    print(f"array: {columns} columns of {pitch_x:.2f} x {top:.2f} um, the two end columns dummies")
+
+    # Place M1 below M2, a column for each pair, dummies at both ends
+    for column in range(columns):
+        for row in range(2):
+            block.place(cells["M"], column * pitch_x, row * pitch_y)
+
+    # Merge the guard rings of neighbouring cells
+    for layer in ("Activ", "Metal1"):
+        for column in range(1, columns):
+            x = column * pitch_x
+            block.rect(layer, x - guard - GUARD_RING, guard, x + guard + GUARD_RING, top - guard)
+        block.rect(layer, guard, pitch_y - guard - GUARD_RING, columns * pitch_x - guard,
+                   pitch_y + guard + GUARD_RING)
+
+    def strip_cuts(x0, x1, y, parity):
+        for index, (_, strip_y0, _, strip_y1) in enumerate(strips):
+            if index % 2 == parity:
+                block.cuts("Via2", x0 + 0.05, y + strip_y0, x1 - 0.05, y + strip_y1)
+
+    def gate_pad(x, y):
+        block.rect("Metal2", x + ring_x0, y, x + ring_x1, y + GATE_RING)
+        block.cuts("Via1", x + ring_x0 + 0.05, y + 0.055, x + ring_x1 - 0.05, y + GATE_RING - 0.055)
+
+    # Tie the dummies to the guard ring
+    for x in (0.0, (columns - 1) * pitch_x):
+        for y in (0.0, pitch_y):
+            gate_pad(x, y + ring_y0)
+            block.rect("Metal2", x + ring_x0, y + guard, x + ring_x1, y + ring_y0 + GATE_RING)
+            block.cuts("Via1", x + ring_x0 + 0.05, y + guard + 0.065, x + ring_x1 - 0.05,
+                       y + guard + GUARD_RING - 0.065)
+            block.rect("Metal3", x + strip_x0, y + ring_y0, x + strip_x1, y + strips[-1][3] + 0.05)
+            strip_cuts(x + strip_x0, x + strip_x1, y, 0)
+            strip_cuts(x + strip_x0, x + strip_x1, y, 1)
+            block.cuts("Via2", x + strip_x0 + 0.05, y + ring_y0 + 0.055, x + strip_x1 - 0.05,
+                       y + ring_y0 + GATE_RING - 0.055)
+
+    # Bus heights
+    src_bus = (-3.0, -0.6)
+    g_bus = (-6.3, -3.9)
+    vcas_bus = (top + 0.6, top + 2.1)
+    tank_bus = (top + 3.0, top + 5.4)
+
+    # Wire every pair alike
+    for column in range(1, columns - 1):
+        x = column * pitch_x
+        left = (x + strip_x0, x + strip_x0 + strap)
+        right = (x + strip_x1 - strap, x + strip_x1)
+
+        # M1 gate to the g bus
+        gate_pad(x, ring_y0)
+        block.rect("Metal2", x + ring_x0, g_bus[0], x + ring_x0 + STUB, ring_y0 + GATE_RING)
+        block.rect("Metal2", x + ring_x1 - STUB, g_bus[0], x + ring_x1, ring_y0 + GATE_RING)
+
+        # M1 sources to the src bus
+        block.rect("Metal3", left[0], src_bus[0], left[1], strips[-2][3] + 0.05)
+        strip_cuts(*left, 0.0, 0)
+
+        # M1 drains and M2 sources
+        block.rect("Metal3", right[0], strips[1][1] - 0.05, right[1], pitch_y + strips[-2][3] + 0.05)
+        strip_cuts(*right, 0.0, 1)
+        strip_cuts(*right, pitch_y, 0)
+
+        # M2 drains to the tank bus
+        block.rect("Metal3", left[0], pitch_y + strips[1][1] - 0.05, left[1], tank_bus[1])
+        strip_cuts(*left, pitch_y, 1)
+
+        # M2 gate to the vcas bus
+        gate_pad(x, pitch_y + ring_y1 - GATE_RING)
+        block.rect("Metal2", x + ring_x0, pitch_y + ring_y1 - GATE_RING, x + ring_x0 + STUB, vcas_bus[1])
+        block.rect("Metal2", x + ring_x1 - STUB, pitch_y + ring_y1 - GATE_RING, x + ring_x1, vcas_bus[1])
+
+    # Draw the buses
+    vcas_end = columns * pitch_x + 3.0
+    block.stack("Metal3", "Metal4", first + strip_x0, src_bus[0], last + strip_x0 + strap, src_bus[1])
+    block.rect("Metal2", first + ring_x0, g_bus[0], last + ring_x1, g_bus[1])
+    block.rect("Metal2", first + ring_x0, vcas_bus[0], vcas_end, vcas_bus[1])
+    block.rect("Metal3", first + strip_x0, tank_bus[0], last + strip_x0 + strap, tank_bus[1])
+    block.rect("Metal3", first + strip_x1 - strap, pitch_y - 0.45, last + strip_x1, pitch_y + 0.45)
+
+    # Place Cex under the array centre and Cdc left of it
+    plate_top = g_bus[0] - 2.5
+    cex_w, cex_l = size("XCex")
+    cex_x, cex_y = centre - cex_w / 2, plate_top - 0.6 - cex_l
+    block.place(cells["XCex"], cex_x, cex_y)
+    cdc_w, cdc_l = size("XCdc")
+    cdc_right = cex_x - 0.6 - 2.0 - 0.6
+    cdc_x, cdc_y = cdc_right - cdc_w, plate_top - 0.6 - cdc_l
+    block.place(cells["XCdc"], cdc_x, cdc_y)
+
+    # Keep the g strap within the top plate of Cex, as TopMetal1 is 1.64 um wide at least
+    g_x0 = max(centre - 2.45, cex_x + 0.06)
+    g_x1 = min(g_x0 + STACK, cex_x + cex_w - 0.06)
+    src_x0 = max(centre + 0.35, g_x1 + 0.5)
+    src_x1 = src_x0 + STACK
+
+    # Join the top plate of Cex to the g bus
+    block.stack("Metal2", "TopMetal1", g_x0, g_bus[0], g_x1, g_bus[1],
+                top=(g_x0, cex_y + cex_l - 0.5, g_x1, g_bus[1]))
+
+    # Join the bottom plate of Cex to the src bus
+    block.stack("Metal4", "Metal5", src_x0, src_bus[0], src_x1, src_bus[1])
+    block.rect("Metal5", src_x0, plate_top - 0.5, src_x1, src_bus[1])
+
+    # Join the bottom plate of Cdc to the g bus
+    block.stack("Metal2", "Metal5", cdc_right + 0.6 - 2.6, g_bus[0], cdc_right + 0.6 - 0.5, g_bus[1])
+    block.rect("Metal5", cdc_right + 0.6 - 2.6, plate_top - 0.5, cdc_right + 0.6 - 0.5, g_bus[1])
+
+    # Place CT past the array under the tank bus, and Rt on the bus above CT
+    ct_w, ct_l = size("XCT")
+    ct_x, ct_y = vcas_end + STACK, tank_bus[0] - 1.0 - 0.6 - ct_l
+    block.place(cells["XCT"], ct_x, ct_y)
+    rt_w, rt_l = size("XRt")
+    rt_x, rt_y = ct_x + 1.0, tank_bus[1] - 0.07
+    block.place(cells["XRt"], rt_x, rt_y)
+    tank_x = snap(ct_x + ct_w - 1.0)
+    if rt_x + rt_w + 0.5 > tank_x - STACK:
+        sys.exit("error: Rt is too wide to sit beside the tank strap of CT")
+
+    # Place Ccas right of Cex, under the vcas strap, and below CT where they would meet
+    cas_w, cas_l = size("XCcas")
+    cas_x = max(cex_x + cex_w + 0.6 + 3.0 + 0.6, vcas_end + 0.5 - cas_w)
+    cas_top = plate_top
+    if cas_x + cas_w + 0.6 + 3.0 > ct_x - 0.6:
+        cas_top = min(plate_top, ct_y - 0.6 - 3.0)
+    cas_y = cas_top - 0.6 - cas_l
+    block.place(cells["XCcas"], cas_x, cas_y)
+
+    # Run the tank bus on over CT
+    block.rect("Metal3", last, tank_bus[0], ct_x + ct_w, tank_bus[1])
+
+    # Join Rt to the tank bus and to the bottom plate of CT (vdd)
+    block.stack("Metal1", "Metal3", rt_x + 0.02, rt_y - 0.43, rt_x + rt_w - 0.02, rt_y - 0.13)
+    block.stack("Metal1", "Metal5", rt_x + 0.02, rt_y + rt_l + 0.13, rt_x + rt_w - 0.02, rt_y + rt_l + 0.43)
+    block.rect("Metal5", rt_x + 0.02, ct_y + ct_l, rt_x + rt_w - 0.02, rt_y + rt_l + 0.43)
+
+    # Join the top plate of CT to the tank bus
+    block.stack("Metal3", "TopMetal1", tank_x - STACK, tank_bus[0], tank_x, tank_bus[1],
+                top=(tank_x - STACK, ct_y + ct_l - 1.0, tank_x, tank_bus[1]))
+
+    # Join the top plate of Ccas to the vcas bus
+    block.stack("Metal2", "TopMetal1", vcas_end - STACK, vcas_bus[0], vcas_end, vcas_bus[1],
+                top=(vcas_end - STACK, cas_y + cas_l - 1.0, vcas_end, vcas_bus[1]))
+
+    # Ring the block with a substrate tie
+    (low_x, low_y), (high_x, high_y) = block.cell.bounding_box()
+    ring_x0, ring_y0 = snap(low_x - 3.0), snap(low_y - 3.0)
+    ring_x1, ring_y1 = snap(high_x + 3.0), snap(high_y + 3.0)
+    block.tap(ring_x0, ring_y0, ring_x1, ring_y0 + 1.0)
+    block.tap(ring_x0, ring_y1 - 1.0, ring_x1, ring_y1)
+    block.tap(ring_x0, ring_y0 + 1.0, ring_x0 + 1.0, ring_y1 - 1.0)
+    block.tap(ring_x1 - 1.0, ring_y0 + 1.0, ring_x1, ring_y1 - 1.0)
+
+    # Tie the guard rings of the array to the ring
+    for y in (pitch_y / 2, 1.5 * pitch_y):
+        block.rect("Metal1", ring_x0 + 0.5, y - 0.5, guard + GUARD_RING, y + 0.5)
+        block.rect("Metal1", columns * pitch_x - guard - GUARD_RING, y - 0.5, ring_x1 - 0.5, y + 0.5)
+
+    # Tie the bottom plate of Ccas to the ring
+    cas_middle = cas_y + cas_l / 2
+    block.rect("Metal5", cas_x + cas_w, cas_middle - 1.0, ring_x1, cas_middle + 1.0)
+    block.stack("Metal1", "Metal5", ring_x1 - 1.0, cas_middle - 1.0, ring_x1, cas_middle + 1.0)
+
+    # Label the ports
+    label_x = (first + last + pitch_x) / 2 - 6.0
+    block.port("lgo", "TopMetal1", cdc_x + cdc_w / 2, cdc_y + cdc_l / 2)
+    block.port("g", "Metal2", label_x, sum(g_bus) / 2)
+    block.port("src", "Metal3", label_x, sum(src_bus) / 2)
+    block.port("tank", "Metal3", label_x, sum(tank_bus) / 2)
+    block.port("vcas", "Metal2", label_x, sum(vcas_bus) / 2)
+    block.port("vdd", "Metal5", rt_x + rt_w / 2, ct_y + ct_l + 0.3)
+    block.port("vss", "Metal1", (ring_x0 + ring_x1) / 2, ring_y0 + 0.5)
+
+    # Write the GDS
+    os.makedirs(BUILD, exist_ok=True)
+    block.library.write_gds(OUT)
+    print(f"core: {ring_x1 - ring_x0:.2f} x {ring_y1 - ring_y0:.2f} um = "
+          f"{(ring_x1 - ring_x0) * (ring_y1 - ring_y0):.0f} um2")
+    print(f"wrote {os.path.relpath(OUT, ROOT)}")
+
+
+if __name__ == "__main__":
+    main()

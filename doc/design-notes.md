@@ -112,3 +112,58 @@ otherwise; each names the run that showed it.
     27 points a cycle) and the bias settling to a slightly different point in
     the transient. To be found before the model's S21 is compared with the
     transistors.
+
+## Output match, gain and package
+
+19. **S22 was -2.8 to -4.9 dB at the corners.** Run: `signoff sim
+    signoff/tabwakelna.toml sp --corner tt` on the first cut (s22_db -3.6 dB).
+    Cause: the follower's output impedance is 10.3 - 4.7j ohm at 2.44 GHz (tt),
+    far below the filter port's 50 ohm. Fix: a 27 ohm rppd back-termination
+    (Rbt) between the follower and Cout. An ideal-resistor sweep at 20, 25, 30
+    and 35 ohm gave S22 at ff_cold of -10.5, -13.0, -15.8 and -19.2 dB and S21
+    at tt of 12.6, 12.1, 11.6 and 11.1 dB; 27 ohm leaves margin for the rppd's
+    bcs value. Schematic after the fix: S22 -12.7 dB at ff_cold, the worst corner.
+20. **The back-termination cost 2.5 to 3 dB of S21.** Fix: LT from 2 to 3.5 nH
+    at the same loaded Q (4.2): Rt from 180 to 315 ohm, CT from 1.46 to 0.57 pF.
+    The tank's capacitance is now half device and wiring capacitance, so cap_cmim's
+    +-10% moves the tank less than before. Schematic: S21 15.8 to 16.7 dB over
+    the five corners.
+21. **The sizing deck missed the cascode gate and the bias switches.** After the
+    return and tank changes the input resonance sat at 2.34 GHz at tt, with Zin
+    = 40.5 + 14.7j ohm at 2.44 GHz. Cause: `sizing/zin.sp` held `vcas` ideal and
+    fed `g` from an ideal source through 5 kohm. On the real circuit Ccas (2 pF,
+    -j33 ohm) behind the PMOS driver is a poor AC ground for M2's gate, and the
+    transmission gates' junctions load `g`. At a 0.5 nH coil, Re{Zin} read 41.7
+    ohm in the old deck and 33.4 ohm with the four blocks. Fix: `zin.sp` runs the
+    four blocks awake, and Ccas went from 2 to 6 pF (-j11 ohm). Sizing then gave
+    a 0.73 nH Ls coil and Lg = 7.94 nH, and S11 is -19.3 dB or lower at every corner.
+22. **In the package the gain peak fell to 2.24 GHz.** Run: the `pkg` bench
+    with a 2 nH + 0.2 ohm vdd wire, a 1 nH + 0.1 ohm vss wire and the four vssrf
+    downbonds, at the five corners: K 2.1 to 2.4, but S21 12.7 to 13.1 dB and
+    S11 -9.5 dB. Wire by wire at tt: the vss wire alone gave S11 -3.3 dB and S21
+    17.9 dB, because the output's AC current reaches `vss` through the sink's
+    drain junction and `vss` is M1's bulk; the vdd wire alone gave S21 13.5 dB
+    with the peak at 2.35 GHz, because the follower's drain current and the tank
+    return through it. A damped 20 to 100 pF from vdd to vss with the single vss
+    wire moved the peak to 2.54 GHz and lowered K to 1.11 at ff_cold; from vdd
+    to vssrf it left the peak at 2.26 GHz. Fix: vss is bonded with two downbonds
+    (0.33 nH), and lna_buf holds 20 pF + 3 ohm from vdd to vss beside the
+    follower. Packaged, S21 is 15.05 to 15.9 dB, S11 -17.4 dB or lower and K
+    3.65 or more at the five corners.
+23. **The follower's headroom line stays below 0.3 V at ss_cold** (second and
+    third attempts after note 17). Run: the sp bench's `buf_headroom_v` at
+    ss_cold with netlist variants. Wider followers of 30, 40 and 60 cells read
+    0.236, 0.253 and 0.274 V, but the larger Cgd detuned the tank and S21 fell
+    to 16.1, 14.3 and 10.8 dB. The follower's bulk on its source (an isolated
+    p-well, no body effect) read 0.245 V. At 1.08 V the follower's Vgs of 0.69 V,
+    the sink's Vdsat of 0.14 V and the footer's 0.02 V leave 0.23 V, and the body
+    effect is only 0.035 V of it. The line is out of reach with an NMOS follower
+    at its 7 mA. The design keeps the 20-cell follower (0.21 V) and the line
+    stays in `signoff/pending`.
+24. **Planted fault (1) is not caught by `s11`.** With Cex at a tenth (9 fF),
+    S11 reads -13.8, -14.2, -14.7, -12.4 and -13.0 dB at tt, ss_hot, ss_cold,
+    ff_hot and ff_cold (`signoff sim ... sp` on a patched copy): Cex is a small
+    part of the gate's capacitance, and the input stays matched. The fault
+    entry stays as a listed miss. `make sizing` catches the slip, since it
+    compares lna_core's Cex with the size that step 2 chose, and a second fault
+    entry holds that.
