@@ -1,9 +1,12 @@
 # tabwakelna: builds what the benches and the sign-off read, and runs them.
-#   make          everything that is built (the sequencer RTL for d_cosim)
+#   make          everything that is built (the sequencer RTL for d_cosim, the core's GDS)
 #   make rtl      the sequencer RTL, compiled for the benches' d_cosim (Icarus)
+#   make layout   the drawn core's GDS from the kit's PCells (build/layout/lna_core.gds)
 #   make sizing   the four sizing steps of the input stage (prints every size)
 #   make typical  every bench at the typical corner, then the table of figures
 #   make test     pytest, `signoff run` on every configuration, signoff/pending
+#   make pkg-spread the pkg bench with the bond wires varied, outside CI (doc/package-spread.md)
+#   make crossings  sp, noise, supply and wake at the crossing corners, outside CI (doc/crossings.md)
 
 IVERILOG  ?= iverilog
 BUILD     := build
@@ -18,9 +21,9 @@ CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES   := sp noise wake supply p1db
 
 .DELETE_ON_ERROR:
-.PHONY: all rtl sizing typical test
+.PHONY: all rtl sizing typical test layout
 
-all: rtl
+all: rtl layout
 
 rtl: $(RTL_VVP)
 
@@ -29,6 +32,11 @@ $(RTL_VVP): $(RTL_SRC) | $(BUILD)/rtl
 
 $(BUILD)/rtl:
 	mkdir -p $@
+
+layout: $(BUILD)/layout/lna_core.gds
+
+$(BUILD)/layout/lna_core.gds: layout/lna_core.py layout/pcells.py design/lna_core.spice
+	$(PYTHON) layout/lna_core.py
 
 sizing:
 	PDK=ihp-sg13g2 $(PYTHON) sizing/steps.py
@@ -46,3 +54,30 @@ test: rtl
 	@set -e; for c in $(CONFIGS); do $(SIGNOFF) run $$c; done
 	@echo "---- signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
+
+# Crossings: the corners of crossings/tabwakelna.toml that the locked five do not
+# cover, three at a time, one core each, without mismatch samples. The table is
+# written even when a run fails, and then the target fails.
+CROSSING_CONFIG  := crossings/tabwakelna.toml
+CROSSING_CORNERS := ff_hot_low ss_hot_bcs ss_cold_bcs ff_hot_wcs ff_cold_wcs
+CROSSING_BENCHES := sp noise supply wake
+CROSSING_JOBS    := 3
+CROSSING_FLAGS   ?=
+
+.PHONY: pkg-spread
+pkg-spread: all
+	$(PYTHON) benches/pkg_spread.py
+
+.PHONY: crossings
+crossings: all
+	@mkdir -p $(BUILD)/crossings
+	@status=0; \
+	printf '%s\n' $(CROSSING_CORNERS) | xargs -P $(CROSSING_JOBS) -I{} sh -c \
+	  'echo "crossings: {} started"; \
+	   $(SIGNOFF) sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner {} --samples 0 -j 1 \
+	     $(CROSSING_FLAGS) --out $(BUILD)/crossings/{} > $(BUILD)/crossings/{}.log 2>&1; \
+	   echo "crossings: {} finished, signoff exit $$?"' || status=1; \
+	$(PYTHON) crossings/table.py --runs $(BUILD)/crossings --benches "$(CROSSING_BENCHES)" \
+	  --command "make crossings$(if $(CROSSING_FLAGS), CROSSING_FLAGS=$(CROSSING_FLAGS))" \
+	  $(CROSSING_CORNERS) || status=1; \
+	exit $$status
