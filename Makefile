@@ -1,12 +1,13 @@
 # tabwakelna: builds what the benches and the sign-off read, and runs them.
 #   make          everything that is built (the sequencer RTL for d_cosim, the core's GDS)
 #   make rtl      the sequencer RTL, compiled for the benches' d_cosim (Icarus)
-#   make layout   the drawn core's GDS from the kit's PCells (build/layout/lna_core.gds)
+#   make layout   the drawn core's GDS from the kit's PCells, and its extracted netlist
+#                 with the RF fingers regrouped into the drawn cells (build/extracted/)
 #   make sizing   the four sizing steps of the input stage (prints every size)
 #   make typical  every bench at the typical corner, then the table of figures
 #   make test     pytest, `signoff run` on every configuration, signoff/pending
 #   make pkg-spread the pkg bench with the bond wires varied, outside CI (doc/package-spread.md)
-#   make crossings  sp, noise, supply and wake at the crossing corners, outside CI (doc/crossings.md)
+#   make crossings  the benches at the crossing corners, outside CI (doc/crossings.md)
 
 IVERILOG  ?= iverilog
 BUILD     := build
@@ -33,10 +34,14 @@ $(RTL_VVP): $(RTL_SRC) | $(BUILD)/rtl
 $(BUILD)/rtl:
 	mkdir -p $@
 
-layout: $(BUILD)/layout/lna_core.gds
+layout: $(BUILD)/extracted/lna_core_cells.spice
 
 $(BUILD)/layout/lna_core.gds: layout/lna_core.py layout/pcells.py design/lna_core.spice
 	$(PYTHON) layout/lna_core.py
+
+$(BUILD)/extracted/lna_core_cells.spice: $(BUILD)/layout/lna_core.gds layout/cells_netlist.py
+	$(SIGNOFF) extract signoff/lna_core.toml lna_core
+	$(PYTHON) layout/cells_netlist.py
 
 sizing:
 	PDK=ihp-sg13g2 $(PYTHON) sizing/steps.py
@@ -60,7 +65,7 @@ test: rtl
 # written even when a run fails, and then the target fails.
 CROSSING_CONFIG  := crossings/tabwakelna.toml
 CROSSING_CORNERS := ff_hot_low ss_hot_bcs ss_cold_bcs ff_hot_wcs ff_cold_wcs
-CROSSING_BENCHES := sp noise supply wake
+CROSSING_BENCHES := sp pkg noise supply wake
 CROSSING_JOBS    := 3
 CROSSING_FLAGS   ?=
 

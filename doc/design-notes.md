@@ -167,3 +167,30 @@ otherwise; each names the run that showed it.
     entry stays as a listed miss. `make sizing` catches the slip, since it
     compares lna_core's Cex with the size that step 2 chose, and a second fault
     entry holds that.
+
+## Extracted core
+
+25. **The transient benches ran ten times longer on the extracted core.**
+    Run: `signoff sim signoff/tabwakelna.toml wake --corner ss_cold` on Magic's
+    netlist, stopped after 24 CPU minutes (2.7 minutes on the schematic at tt).
+    Cause: Magic writes each of the 270 RF fingers as its own device, so each
+    copy of the IP has 270 non-quasi-static RF models instead of 30. The form is
+    also unlike the drawn cell: each one-finger device gets the model's
+    few-finger gate charge (about 20 % more gate capacitance) and its own 40 ohm
+    gate offset, 270 in parallel. At tt the same layout read S21 17.10 dB finger
+    by finger, 17.65 dB with each drawn 9-finger cell as one RF device and
+    `pre_layout=0`, and 15.92 dB with `pre_layout=1` (which counts the fringe
+    twice). Fix: `layout/cells_netlist.py` regroups Magic's fingers into the
+    drawn cells (one RF device each, as the kit's LVS reads an rfnmos cell),
+    keeps every wiring capacitance and drops the 36 dummies; the models
+    configuration simulates that netlist (`extracted`), and signoff matches it
+    against the schematic. Lg was trimmed from 7.80 to 8.45 nH on it, since the
+    input resonance had moved to 2.53 GHz.
+26. **Re-centring after extraction.** The first extracted run (finger by finger)
+    put the tank's peak at 2.47 GHz and the input's minimum at 2.42 GHz at tt:
+    extraction replaced the estimated wire loads (10 to 30 fF a net) with 140 to
+    230 fF on `tank`, `g`, `src` and `mid`, mostly between nets. CT went from
+    0.57 to 0.60 pF, and Lg is trimmed on the regrouped netlist (note 25). The
+    sizing script (`make sizing`) runs on the schematic core and gives the
+    starting values (Ls coil 0.64 nH, Lg 8.06 nH); the coil values in
+    `design/coil.spice` are those trimmed on the extracted core.
