@@ -1,7 +1,7 @@
 * p1db: input 1 dB compression of tabwakelna, short transients, schematic
 * The IP awake (benches/awake.inc), a 2.44 GHz tone from 50 ohm at fifteen
 * available powers from -40 to 0 dBm; each level is one short transient from the
-* operating point (1 ns to start, then nine whole cycles), the output's
+* operating point (3 ns to start, then nine whole cycles), the output's
 * fundamental found by I/Q integration over those cycles into the 50 ohm load.
 * The gain at -40 dBm is the small-signal gain; ip1db_dbm is the available input
 * power where the gain has fallen 1 dB below it, interpolated between levels.
@@ -25,13 +25,19 @@ set gprev = 0
 set found = 0
 set first = 1
 foreach p -40 -30 -25 -22 -20 -18 -16 -14 -12 -10 -8 -6 -4 -2 0
+  * Reset before each level, then set the tone. Without it, an operating point taken
+  * after a transient is wrong with the coupled vssrf downbonds (core current 2.5 mA
+  * instead of 4.3 mA at tt) and the level reads 0.4 dB low. Reset undoes the alter.
+  reset
   let a = sqrt(8*50*1e-3*10^($p/10))
   alter @vtone[sin] = [ 0 $&a 2.44e9 ]
-  tran 2p 4.7n 1n
+  * Start the window at 3 ns: the tone's start-up through the input network
+  * still reads 0.2 dB low at 1 ns and 0.003 dB at 3 ns.
+  tran 2p 6.7n 3n
   let ci = v(rfout)*cos(w*time)
   let sq = v(rfout)*sin(w*time)
-  meas tran ii integ ci from=1n to=4.68852n
-  meas tran qq integ sq from=1n to=4.68852n
+  meas tran ii integ ci from=3n to=6.68852n
+  meas tran qq integ sq from=3n to=6.68852n
   let g = 20*log10(2*(2*sqrt(ii^2+qq^2)/tw)/a)
   echo P1DB $p $&g
   if $first = 1

@@ -17,7 +17,9 @@ Rl rfout 0 50
 
 .save v(vdd) i(vdd)
 
-.option klu reltol=1e-3
+* Integrate by the trapezoidal rule, with abstol 0.1 nA and chgtol 0.1 fC: in sleep
+* the extracted core's `mid` floats on its wiring capacitance at pA currents
+.option klu reltol=1e-3 method=trap abstol=1e-10 chgtol=1e-13
 .control
 tran 50p 2562.5n 0 200p
 * Average over whole clock periods: the sleep after the first wake from its 16th

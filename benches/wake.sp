@@ -43,12 +43,16 @@ Rpre_ref pre_ref_d pre_ref 1k
 .save v(vdd) v(en) v(src) v(rfout) v(rfout_ref) v(pre) v(on)
 + v(xdut.g) v(xdut.vbd) v(xdut.vbf) v(xdut.vbs) v(xdut.vsd)
 
-* Integrate by the trapezoidal rule, not gear. At 15 ps (27 steps a cycle) gear
-* damps and detunes the tank and input network and reads the tone 0.45 dB low;
-* trap's error is a 0.4 % frequency warp, -0.04 dB (benches/dev/tran_gain.sp).
-.option klu reltol=1e-3 method=trap
+* Integrate by the trapezoidal rule at steps of 10 ps at most. Gear at 15 ps (27
+* steps a cycle) damps and detunes the input network and tank, and read the tone
+* 0.3 to 0.7 dB below S21. Trap only warps the frequency (0.2 % at 10 ps) and
+* reads 0.01 to 0.03 dB low (benches/dev/tran_gain.sp).
+* Loosen abstol to 0.1 nA and chgtol to 0.1 fC: in sleep the extracted core's `mid`
+* floats on its wiring capacitance at pA currents, and the default tolerances took
+* the cold corners past 20 minutes. The sleep current is 0.2 uA or more.
+.option klu reltol=1e-3 method=trap abstol=1e-10 chgtol=1e-13
 .control
-tran 10p 656.25n 0 15p
+tran 10p 656.25n 0 10p
 set wr_singlescale
 set wr_vecnames
 wrdata wake.dat v(en) v(src) v(rfout) v(rfout_ref)

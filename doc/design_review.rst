@@ -1,0 +1,204 @@
+Design review
+=============
+
+The plan of tabwakelna was reviewed before design work (R1 to R13), its first
+whole circuit was reviewed on the schematic at the five corners (R14 to R17),
+and the changed plan was reviewed again with short runs (R18 to R22). A second
+reading of the plan gave one more case (C1). Each finding below has the case
+that failed, its severity, the fix (or the reason for none), the test or run
+that covers it, and its state. "Shown" means that the named run was made and
+printed what the line says.
+
+Severity: *critical* (the IP does not work), *major* (a locked row or a stated
+budget is missed, or a figure is untrustworthy), *minor* (a record, the plan
+or the style).
+
+The runs are ``signoff run signoff/tabwakelna.toml`` (all corners and the
+mismatch samples), ``signoff run signoff/lna_core.toml`` (the drawn core),
+``signoff sim signoff/tabwakelna.toml BENCH --corner CORNER`` (one bench) and
+``python3 -m pytest tests``. Figures marked *extracted* come from the drawn
+core's extracted netlist with the other blocks as schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 25 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - R1
+     - ``vcas`` had no DC driver, so M2 was off and the core drew no current.
+     - critical
+     - ``lna_pdwake`` drives ``vcas`` to vdd when on and to vss in sleep;
+       Ccas in the core (6 pF since design note 21).
+     - ``sp`` prints ``m2_vds_v``; ``supply`` prints ``ipd_ua``
+     - shown
+   * - R2
+     - ``temp=16.85`` on the source resistor reads 317 K in ngspice 45, so
+       NF at the hot corner was off by 0.4 to 0.7 dB.
+     - major
+     - Source and load ``noisy=0``; F = 1 + v_in,added^2 / (4k 290 K 50 ohm).
+     - ``tests/test_noise.py``: matched pads at 27 C and 105 C
+     - shown
+   * - R3
+     - The buffer sink's gate came back through an unbypassed filter:
+       about 190 ns to within 1 dB.
+     - major
+     - Own 100 uA buffer leg, Rq bypassed while ``pre``, short sink.
+     - ``wake`` prints ``vbs_err1_mv`` and ``vbs_err2_mv``
+     - shown
+   * - R4
+     - The gated counter never got its clearing edge, so the second wake
+       had no precharge.
+     - critical
+     - Clock-gate enable ``en | busy``; ``wake`` and ``supply`` run
+       sleep, wake, sleep, wake; ``wake_ns`` is the worse wake.
+     - ``wake`` prints ``pre1_ns`` and ``pre2_ns``;
+       ``benches/dev/seq_check.sp``
+     - shown on the benches; the logic bench and fault (4) are not built
+   * - R5
+     - ``sg13_lv_nmos`` defaults to rfmode=0: no gate resistance, substrate
+       or NQS terms.
+     - major
+     - rfmode=1 on M1, M2 and the follower; the drawn cells are the kit's
+       rfnmos, extracted as RF devices.
+     - ``noise`` prints ``m1_rgate_pct``
+     - shown, schematic and extracted
+   * - R6
+     - The precharge window depended on the enable's phase, NMOS-only
+       switches turned off at ss_cold, and the reference's arrival was the
+       most favourable one.
+     - major
+     - ``en`` launched from a clock edge, ``pre`` of two clock edges,
+       transmission gates with their wells on the driven end, reference 5 ns
+       after ``en``.
+     - ``wake`` prints ``g_err*_mv`` and ``vbf_err*_mv`` at every corner
+     - shown
+   * - R7
+     - A bare Q = 15 tank on cap_cmim +-10% detuned by 4.5 %.
+     - major
+     - Loaded Q ~4.2 with Rt (315 ohm across 3.5 nH).
+     - ``s21`` at ss_hot and ff_cold
+     - shown, extracted
+   * - R8
+     - A class-A follower at 6 mA clipped at 0.3 V peak; headroom at
+       ss_cold about 0.1 V.
+     - major
+     - Buffer at 7 mA, wide follower, wide short sink. The headroom line
+       (>= 0.3 V at ss_cold) was tried three times and is out of reach with
+       an NMOS follower at 7 mA (design notes 17 and 23).
+     - ``sp`` prints ``buf_headroom_v``; ``p1db`` at the slow corners
+     - open: 0.21 V at ss_cold (``signoff/pending``)
+   * - R9
+     - A wake extractor that takes the final level from the run's end passes
+       a dead or drifting circuit.
+     - major
+     - I/Q on a uniform grid, final level from the awake reference copy,
+       drift, sleep and spur checks, last entry into +-1 dB.
+     - ``tests/test_wake.py``
+     - shown
+   * - R10
+     - The NF budget added dB per contributor.
+     - minor
+     - Budget in noise factor; ``noise`` prints each group's share.
+     - ``noise`` prints ``noise_*_pct``
+     - shown, extracted
+   * - R11
+     - The model's compression came from ``p1db``, which runs at the slow
+       corners only.
+     - minor
+     - The ``model`` command makes its own compression runs at each corner.
+     - ``model`` at tt and ff_cold
+     - not built
+   * - R12
+     - The power-down figure ran the sequencer as RTL, without its own
+       supply current.
+     - major
+     - ``ipd`` holds the sequencer only once ``supply`` runs its gate
+       netlist; no clock buffer ahead of the gate.
+     - ``supply`` at ff_hot with the gate netlist
+     - open (``signoff/pending``)
+   * - R13
+     - Planned fault (2) fed the buffer from ``mid``, which is no port.
+     - minor
+     - Fault (2) feeds the buffer from ``g``.
+     - fault (2) caught by ``model_s21``
+     - not built
+   * - R14
+     - S22 was -2.8 to -4.9 dB: the follower's ~10 ohm drove a 50 ohm port.
+     - major
+     - 27 ohm rppd back-termination after the follower; project row
+       ``s22`` at every corner (design note 19).
+     - ``sp`` prints ``s22_max_db``; ``tests/test_sparams.py``
+     - shown, extracted
+   * - R15
+     - With bond wires on ``vdd`` and ``vss`` K fell to 0.89 at tt.
+     - major
+     - The input stage returns on its own pin ``vssrf``; a stated package
+       model in the ``pkg`` bench; project row ``k_pkg`` at every corner;
+       the wire spread recorded outside CI (``make pkg-spread``).
+     - ``pkg``; ``doc/package-spread.md``
+     - shown, extracted
+   * - R16
+     - The settled transient gain after a wake read 0.35 dB below S21 at tt.
+     - major
+     - Cause found: gear integration at 27 steps a cycle damps the input
+       network and tank (design note 18).
+     - ``benches/dev/tran_gain.sp``; ``wake`` against ``sp``
+     - shown
+   * - R17
+     - Source files opened with port summaries and cited the review; the
+       review table had no severity.
+     - minor
+     - Title-only headers, reasons beside devices, this table.
+     - read over the files that changed
+     - done for the files of this round
+   * - R18
+     - The back-termination and the separate return spent the same S21
+       margin twice: 9.80 dB at ss_hot.
+     - major
+     - LT from 2 to 3.5 nH at the same loaded Q; Ls sized with its return
+       (design notes 20 and 21).
+     - ``s21`` at every corner; ``p1db`` at the slow corners
+     - shown, extracted
+   * - R19
+     - Damped decoupling across ``vdd`` and ``vss`` lowered K with a single
+       vss wire.
+     - major
+     - 20 pF + 3 ohm from vdd to vss, with two vss downbonds; kept because
+       ``pkg`` shows K > 1 at every corner and over the wire spread
+       (design note 22).
+     - ``pkg``; ``doc/package-spread.md``
+     - shown
+   * - R20
+     - A separate supply and return for the buffer oscillated.
+     - critical
+     - The buffer stays on the core's ``vdd`` and ``vss``.
+     - ``pkg``
+     - shown
+   * - R21
+     - A 1 nH return wire was larger than the whole Ls, and its +-20 %
+       moved S11 to -7.6 dB.
+     - major
+     - Ls = coil plus four parallel vssrf downbonds (0.24 nH of about
+       0.97 nH), sized together in sizing steps 3 and 4.
+     - ``make sizing``; ``doc/package-spread.md``
+     - shown
+   * - R22
+     - A follower near 20 mS cannot swing at ss_cold.
+     - major
+     - Back-termination with the follower at its first-cut current.
+     - ``p1db`` at the slow corners
+     - shown
+   * - C1
+     - A slow bias tail can pass as final: a late window 200 ns after
+       ``pre`` reads 0.97 dB low but drifts only 0.05 dB.
+     - major
+     - The final level comes from a second copy of the IP held awake;
+       ``final_diff_db`` is held to 0.1 dB by the project row
+       ``wake_final``.
+     - ``tests/test_wake.py``; ``wake`` at every corner
+     - shown
