@@ -194,3 +194,15 @@ otherwise; each names the run that showed it.
     sizing script (`make sizing`) runs on the schematic core and gives the
     starting values (Ls coil 0.64 nH, Lg 8.06 nH); the coil values in
     `design/coil.spice` are those trimmed on the extracted core.
+27. **The cold corners' sleep crawled on the extracted core.** Run: the wake
+    bench at ss_cold and ff_cold on the regrouped netlist. With the default
+    tolerances the run passed 20 CPU minutes at ff_cold (2.7 minutes for the
+    whole bench on the schematic at tt); cut at 330 and 420 ns it took 143 s
+    and over 5 minutes, so the sleep between the wakes was the slow part.
+    Removing the 92 fF between `mid` and `tank` (M2's drain and source strips)
+    made it fast, as did dropping all wiring capacitance: in sleep `mid` floats
+    on that capacitance between two off devices at pA currents. Fix: abstol
+    0.1 nA and chgtol 0.1 fC in the wake and supply decks (the sleep current
+    is 0.2 uA or more). Both benches then took 2.5 minutes and under 35 s at
+    ff_cold, ss_cold and tt, with gain_db within 0.04 dB of S21 and ipd_ua
+    unchanged (0.82 uA at ff_hot).
