@@ -103,15 +103,24 @@ otherwise; each names the run that showed it.
     follower's own Vgs is 0.69 V at ss_cold (Vth 0.56 V with body effect), so
     the line reads 0.21 V with the footer's drop (signoff/pending, `buffer_headroom`).
 
-## Observed, not yet explained
+## Transient benches
 
-18. **The settled gain after a wake reads about 0.35 dB below S21.** At tt the
-    wake bench's `gain_db` is 15.54 dB and the sp bench's `s21_db` 15.89 dB
-    (`.ci/run` at 8960f56). Both are transducer gains of the same circuit into
-    50 ohm; suspects are the transient's integration (gear, 15 ps steps, about
-    27 points a cycle) and the bias settling to a slightly different point in
-    the transient. To be found before the model's S21 is compared with the
-    transistors.
+18. **The settled gain after a wake read 0.35 dB below S21.** Cause: the wake
+    bench integrated with gear at steps of up to 15 ps (27 a cycle), which
+    damps and detunes the input network and tank. Run: `benches/dev/tran_gain.sp`
+    at tt on the first whole circuit, against S21 of 15.890 dB from .ac: gear at
+    15 ps read 0.452 dB low (0.70 dB at ss_hot), at 5 ps 0.030 dB, at 2 ps
+    0.009 dB; trap at 15 ps 0.040 dB and at 10 ps 0.019 dB. The supply current
+    (11.697 mA against 11.693 mA at .op) and vbs did not move, and the
+    extractor returns a synthetic tone within 0.005 dB. Trap's residue is its
+    frequency warp: S21 at the warped frequency matches it within 0.01 dB at the
+    five corners. Fix: the wake bench integrates with trap at 10 ps at most, and
+    gain_db is within 0.01 to 0.04 dB of S21 at every corner. The p1db bench
+    read 0.2 dB low for another reason: its window began while the tone was
+    still starting, and it now begins at 3 ns. With the coupled vssrf downbonds,
+    an operating point taken after a transient in the same run is wrong (src at
+    44 mV, 2.47 mA of core current instead of 4.27 mA), so p1db resets before
+    each level.
 
 ## Output match, gain and package
 
