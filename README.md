@@ -49,7 +49,43 @@ over the wires' spread in `doc/package-spread.md`.
 
 ## Results
 
-RESULTS_TABLE
+The figures below are from `signoff run` inside `.ci/run` on a clean clone of
+commit 4283046, 2026-12-24, over the five locked corners (tt; ss_hot, ss_cold: 1.08 V,
+105 / -40 C, wcs passives; ff_hot, ff_cold: 1.32 V, 105 / -40 C, bcs passives)
+and 16 fixed-seed mismatch samples at tt. The core (`lna_core`) is the
+extracted layout (Magic's capacitance, each drawn rfnmos cell one RF device);
+the bias, switch and buffer blocks are schematic with estimated wire loads, so
+signoff labels the rows "on the schematic". `signoff run signoff/lna_core.toml`
+ends in SIGNOFF PASS (zero DRC errors, LVS match, core 126 x 105 um). The
+verdict of the models configuration is SIGNOFF OPEN: every row with a bench is
+met, and the rest stands in `signoff/pending`.
+
+| row | limit | worst (corner) | range over corners |
+|---|---|---|---|
+| S21 at 2.44 GHz | >= 10 dB | 16.95 dB (ss_hot) | 16.95 to 18.01 dB |
+| S11, 2.40 to 2.4835 GHz | <= -8 dB | -17.95 dB (ff_hot) | -22.08 to -17.95 dB |
+| NF at 2.44 GHz | <= 4.5 dB | 2.04 dB (ss_hot) | 1.27 to 2.04 dB |
+| Rollett K, 0.1 to 10 GHz | > 1 | 27.0 (ff_hot) | 27.0 to 30.6 |
+| wake-up, enable to within 1 dB | <= 150 ns | 62.2 ns (ff_hot) | 62.0 to 62.2 ns |
+| power-down current | <= 5 uA at ff_hot | 0.82 uA (sequencer as RTL, its own leakage not in it) | |
+| active power | <= 18 mW at tt | 13.99 mW | |
+| gain after a wake (function_tt, function) | >= 10 dB | 16.92 dB (ss_hot) | 16.92 to 17.97 dB |
+| S21, 16 mismatch samples | >= 10 dB | 17.43 dB | 17.43 to 18.10 dB |
+| NF, 16 mismatch samples | <= 4.5 dB | 1.64 dB | 1.56 to 1.64 dB |
+| S22, 2.40 to 2.4835 GHz (project row) | <= -10 dB | -12.74 dB (ff_cold) | -21.39 to -12.74 dB |
+| K in the package (project row) | > 1 | 2.65 (ff_cold) | 2.65 to 3.58 |
+| wake final level against the awake copy (project row) | <= 0.1 dB | 0.003 dB (ff_hot) | |
+| core input resistance, core alone (lna_core.toml) | 35 to 70 ohm | met at tt, ss_hot, ff_cold | |
+| LU.b and wide-line spacing (lna_core.toml) | 0 violations | 0 | |
+| NF at tt (stretch) | <= 3.5 dB | 1.62 dB | |
+| input P1dB (recorded) | no limit | -20.0 dBm (ss_hot) | -22.1 dBm at ss_cold |
+| model agreement, IIP3, logic bench, reset test, flow | see the specification | not built (pending) | |
+
+The package's wire spread is in `doc/package-spread.md` (least K 1.29, with
+the vss downbonds twice as long at ff_cold; `make pkg-spread`, schematic
+buffer and extracted core). The crossings in `doc/crossings.md` were run on
+the schematic before the core was extracted; their rerun on the extracted core
+is open (`signoff/pending`).
 
 ## Commands
 
