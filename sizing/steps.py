@@ -68,7 +68,7 @@ def fail(msg):
     sys.exit(1)
 
 
-def run_ngspice(deck, extra=""):
+def run_ngspice(deck):
     """Run a sizing deck at the typical corner, 27 C; return its stdout."""
     if shutil.which("ngspice") is None:
         fail("ngspice is not on PATH")
@@ -85,8 +85,6 @@ def run_ngspice(deck, extra=""):
     title, body = text.split("\n", 1)
     run = OUT / deck
     run.write_text(title + "\n" + LIBS + body)
-    if extra:
-        (OUT / "params.inc").write_text(extra)
     proc = subprocess.run(["ngspice", "-b", run.name], cwd=OUT, capture_output=True, text=True, timeout=600)
     (OUT / (deck + ".log")).write_text(proc.stdout + proc.stderr)
     bad = [l for l in (proc.stdout + proc.stderr).splitlines() if l.lower().startswith(("error", "fatal"))]
