@@ -201,7 +201,7 @@ otherwise; each names the run that showed it.
     230 fF on `tank`, `g`, `src` and `mid`, mostly between nets. CT went from
     0.57 to 0.60 pF, and Lg is trimmed on the regrouped netlist (note 25). The
     sizing script (`make sizing`) runs on the schematic core and gives the
-    starting values (Ls coil 0.64 nH, Lg 8.06 nH); the coil values in
+    starting values (Ls coil 0.61 nH, Lg 7.92 nH with the final CT); the coil values in
     `design/coil.spice` are those trimmed on the extracted core.
 27. **The cold corners' sleep crawled on the extracted core.** Run: the wake
     bench at ss_cold and ff_cold on the regrouped netlist. With the default
