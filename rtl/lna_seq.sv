@@ -1,21 +1,4 @@
-// lna_seq: wake sequencer of the tabwakelna LNA (R4, R6, R12).
-//
-// en comes from the radio controller, launched from a rising clk edge (32 MHz,
-// 31.25 ns) within 5 ns. Counting the rising clk edges after en rose:
-//   on  = en                               bias and cascode on at once
-//   pre = en, until the 2nd edge           precharge: filters bypassed for
-//                                          62.5 ns less the launch delay, >= 57.5 ns
-//   rdy = en, from the 4th edge on         two more cycles to settle
-// en low drops all three at once; the count goes back to zero at the next edge.
-//
-// The count is a thermometer code: bit i is set from the (i+1)th edge on. Each
-// output is en and one flop, so pre and rdy cannot glitch when the count steps
-// (a binary count's decode can), and the logic is a few gates.
-// The counter's clock is gated for the power-down current. The gate is enabled
-// by en | busy (busy: count not zero), so the clearing edge after en falls
-// always arrives and a second wake, even after a sleep of one cycle, starts
-// from zero and gets its full precharge (R4). The window is fixed: there is no
-// setting of its length (R6).
+// lna_seq: wake sequencer of the tabwakelna LNA
 `timescale 1ns / 1ps
 
 module lna_seq (
@@ -27,22 +10,29 @@ module lna_seq (
     output logic rdy     // LNA settled
 );
 
-  logic [3:0] cnt_q;  // thermometer count of rising clk edges since en rose
-  logic       busy;   // count not yet cleared
-  logic       gclk;   // counter clock, running only while en | busy
+  // Count edges as a thermometer code (bit i set from the (i+1)th edge on), so that
+  // each output is en and one flop and cannot glitch when the count steps.
+  logic [3:0] cnt_q;  // rising clk edges since en rose
+  logic       clr_n;  // count held at zero: reset, or en low
+  logic       gclk;   // counter clock, running only while en is high
 
-  assign busy = cnt_q[0];  // a thermometer code is zero exactly when its first bit is
+  // Clear the count as soon as en falls, not at the next edge. A clearing edge can
+  // coincide with the launch of the next wake, and rdy would then pulse on the
+  // last wake's count and pre rise late.
+  assign clr_n = rst_n & en;
 
+  // Gate the counter clock with en: the count needs no clearing edge, so the clock
+  // is idle through the whole sleep.
   lna_seq_icg u_icg (
       .clk (clk),
-      .gate(en | busy),
+      .gate(en),
       .gclk(gclk)
   );
 
-  // Shifts in en: ones while awake, all zero at the first edge with en low.
-  always_ff @(posedge gclk or negedge rst_n) begin
-    if (!rst_n) cnt_q <= '0;
-    else cnt_q <= en ? {cnt_q[2:0], 1'b1} : '0;
+  // Shift in ones while awake
+  always_ff @(posedge gclk or negedge clr_n) begin
+    if (!clr_n) cnt_q <= '0;
+    else cnt_q <= {cnt_q[2:0], 1'b1};
   end
 
   assign on  = en;

@@ -1,15 +1,12 @@
-// lna_seq_icg: latch-based clock gate of the wake sequencer.
-//
-// The enable is caught by a latch that is transparent while clk is low, so
-// gclk only ever carries whole clk high phases: a change of the enable while
-// clk is high waits for the next low phase. This is the function of the kit's
-// sg13g2_lgcp_1 (CLK, GATE -> GCLK); the module is kept as a block of its own
-// so that the gate netlist places that cell here.
+// lna_seq_icg: latch-based clock gate of the wake sequencer
 `timescale 1ns / 1ps
 
+// Kept as a module of its own so that the gate netlist places the kit's clock gate
+// (sg13g2_lgcp_1, same function) here. The latch is transparent while clk is low,
+// so gclk only carries whole clk high phases.
 (* keep_hierarchy *)
 module lna_seq_icg (
-    input  logic clk,   // free-running clock, straight from the pin (no buffer ahead, R12)
+    input  logic clk,   // free-running clock, straight from the pin: a buffer ahead would leak in sleep
     input  logic gate,  // clock enable, settles while clk is high
     output logic gclk   // gated clock
 );
