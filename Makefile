@@ -1,39 +1,20 @@
-# tabwakelna: builds what the benches and the sign-off read, and runs them.
-#   make          everything that is built (the sequencer RTL for d_cosim, the core's GDS)
-#   make rtl      the sequencer RTL, compiled for the benches' d_cosim (Icarus)
-#   make layout   the drawn core's GDS from the kit's PCells, and its extracted netlist
-#                 with the RF fingers regrouped into the drawn cells (build/extracted/)
-#   make sizing   the four sizing steps of the input stage (prints every size)
-#   make typical  every bench at the typical corner, then the table of figures
-#   make test     pytest, `signoff run` on every configuration, signoff/pending
-#   make pkg-spread the pkg bench with the bond wires varied, outside CI (doc/package-spread.md)
-#   make crossings  the benches at the crossing corners, outside CI (doc/crossings.md)
+# tabwakelna
 
-IVERILOG  ?= iverilog
 BUILD     := build
-
-RTL_TOP   := lna_seq
-RTL_SRC   := rtl/lna_seq.sv rtl/lna_seq_icg.sv
-RTL_VVP   := $(BUILD)/rtl/$(RTL_TOP).vvp
-
 PYTHON    ?= python3
 SIGNOFF   ?= signoff
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCHES   := sp noise wake supply p1db
 
 .DELETE_ON_ERROR:
-.PHONY: all rtl sizing typical test layout
+.PHONY: all sizing typical test layout datasheet
 
-all: rtl layout
+# Everything the benches and the sign-off read: the core's GDS and extracted netlist,
+# and the sequencer's gate netlist
+all: layout flow
 
-rtl: $(RTL_VVP)
-
-$(RTL_VVP): $(RTL_SRC) | $(BUILD)/rtl
-	$(IVERILOG) -g2012 -Wall -s $(RTL_TOP) -o $@ $(RTL_SRC)
-
-$(BUILD)/rtl:
-	mkdir -p $@
-
+# The drawn core's GDS from the kit's PCells, and its extracted netlist with the RF
+# fingers regrouped into the drawn cells (build/extracted/)
 layout: $(BUILD)/extracted/lna_core_cells.spice
 
 $(BUILD)/layout/lna_core.gds: layout/lna_core.py layout/pcells.py design/lna_core.spice
@@ -43,24 +24,84 @@ $(BUILD)/extracted/lna_core_cells.spice: $(BUILD)/layout/lna_core.gds layout/cel
 	$(SIGNOFF) extract signoff/lna_core.toml lna_core
 	$(PYTHON) layout/cells_netlist.py
 
+# The sequencer through the stock ORFS flow: flow/bench.sh runs it into FLOW_OUT and
+# prints the router's violations and the slack at slow and fast; flow/gate_spice.py
+# writes its gate netlist on kit cells (build/flow/lna_seq.spice).
+FLOW_OUT   := $(BUILD)/flow
+FLOW_FINAL := $(FLOW_OUT)/work/results/ihp-sg13g2/lna_seq/base/6_final.v
+FLOW_SRC   := flow/bench.sh flow/config.mk flow/constraint.sdc $(wildcard flow/*.tcl) \
+              rtl/lna_seq.sv rtl/lna_seq_icg_sg13g2.sv tabwakelna/flow.py
+
+.PHONY: flow cold-start
+flow: $(FLOW_OUT)/lna_seq.spice
+
+$(FLOW_FINAL): $(FLOW_SRC)
+	SIGNOFF_DIR=$(FLOW_OUT) sh flow/bench.sh
+
+$(FLOW_OUT)/lna_seq.spice: $(FLOW_FINAL) flow/gate_spice.py
+	$(PYTHON) flow/gate_spice.py $(FLOW_FINAL) $@
+
+# The cold start, outside CI: one hand-made run of benches/cold_start.sp at tt (1.2 V, 27 C) with
+# the extracted core, the other blocks as schematic and the gate netlist, then the wake
+# extractor on its wake.dat.
+# The deck's relative includes are made absolute, since it runs in COLD_OUT.
+COLD_OUT    := $(BUILD)/cold_start
+KIT_NGSPICE := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice
+KIT_MODELS  := cornerMOSlv.lib:mos_tt cornerMOShv.lib:mos_tt cornerRES.lib:res_typ \
+               cornerCAP.lib:cap_typ cornerHBT.lib:hbt_typ cornerDIO.lib:dio_tt
+
+cold-start: layout flow
+	rm -rf $(COLD_OUT) && mkdir -p $(COLD_OUT)
+	cp $(KIT_NGSPICE)/.spiceinit $(COLD_OUT)/.spiceinit
+	echo 'set num_threads=1' >> $(COLD_OUT)/.spiceinit
+	{ echo '* cold_start at tt, 1.2 V, 27 C (make cold-start)'; \
+	  for m in $(KIT_MODELS); do echo ".lib $(KIT_NGSPICE)/models/$${m%%:*} $${m##*:}"; done; \
+	  echo '.include $(KIT_NGSPICE)/models/sg13g2_bondpad.lib'; \
+	  echo '.option seed=1'; echo '.temp 27'; echo '.param vdd=1.2'; \
+	  echo '.include $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice'; \
+	  echo '.include $(CURDIR)/$(BUILD)/extracted/lna_core_cells.spice'; \
+	  for c in lna_bias lna_pdwake lna_buf; do echo ".include $(CURDIR)/design/$$c.spice"; done; \
+	  echo '.include $(CURDIR)/$(FLOW_OUT)/lna_seq.spice'; \
+	  sed -e 1d -e 's#^\.include #.include $(CURDIR)/#' benches/cold_start.sp; } > $(COLD_OUT)/run.sp
+	@echo "cold-start: ngspice on $(COLD_OUT)/run.sp (a few minutes)"
+	cd $(COLD_OUT) && PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2>&1 || { tail -n 20 run.log; exit 1; }
+	@if grep -q -i -e 'error' -e 'failed' -e 'timestep too small' $(COLD_OUT)/run.log; then \
+	  grep -i -e 'error' -e 'failed' -e 'timestep too small' $(COLD_OUT)/run.log; exit 1; fi
+	@grep -E '^[a-z_0-9]+ *= ' $(COLD_OUT)/run.log
+	$(PYTHON) -m tabwakelna.wake $(COLD_OUT)/wake.dat
+
+# The four sizing steps of the input stage (prints every size)
 sizing:
 	PDK=ihp-sg13g2 $(PYTHON) sizing/steps.py
 
 # One bench at a time at tt, each with its mismatch samples where a row asks for them;
 # then the rows' table that each run left.
-typical: rtl
+typical: all
 	@set -e; for b in $(BENCHES); do \
 	  $(SIGNOFF) sim signoff/tabwakelna.toml $$b --corner tt; \
 	done
 	@for b in $(BENCHES); do echo "---- $$b"; cat $(BUILD)/signoff/tabwakelna.sim.$$b/spec/table.md; done
 
-test: rtl
+# pytest, `signoff run` on every configuration, then signoff/pending
+test: all
 	$(PYTHON) -m pytest -q tests
 	@set -e; for c in $(CONFIGS); do $(SIGNOFF) run $$c; done
 	@echo "---- signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
 
-# Crossings: the corners of crossings/tabwakelna.toml that the locked five do not
+# The datasheet's curves and results table, from the last whole `signoff run` (its
+# spec folder) and a sweep of the reference current's arrival in the wake bench at tt
+DATASHEET_SWEEP  := $(BUILD)/datasheet/tiref
+DATASHEET_TIREF  := 0n,5n,10n,15n,20n,30n
+DATASHEET_SOURCE ?= signoff run signoff/tabwakelna.toml
+
+datasheet: all
+	test -f $(BUILD)/signoff/tabwakelna/spec/table.md || { echo "datasheet: run signoff run signoff/tabwakelna.toml first"; exit 1; }
+	$(SIGNOFF) sim signoff/tabwakelna.toml wake --corner tt --samples 0 --at tiref=$(DATASHEET_TIREF) \
+	  --out $(DATASHEET_SWEEP)
+	$(PYTHON) doc/datasheet.py --source "$(DATASHEET_SOURCE)"
+
+# Crossings, outside CI (doc/crossings.md): the corners of crossings/tabwakelna.toml that the locked five do not
 # cover, three at a time, one core each, without mismatch samples. The table is
 # written even when a run fails, and then the target fails.
 CROSSING_CONFIG  := crossings/tabwakelna.toml
@@ -69,6 +110,7 @@ CROSSING_BENCHES := sp pkg noise supply wake
 CROSSING_JOBS    := 3
 CROSSING_FLAGS   ?=
 
+# The pkg bench with the bond wires varied, outside CI (doc/package-spread.md)
 .PHONY: pkg-spread
 pkg-spread: all
 	$(PYTHON) benches/pkg_spread.py

@@ -5,8 +5,9 @@
 .param tck=31.25n tl=2n
 .param t1={5*tck+tl} t2={18*tck+tl} t3={66*tck+tl}
 
-* Sleep, wake, sleep, wake with the clock running, the sequencer as RTL (its own
-* supply current is not in ipd_ua); the run ends at 82 periods, 2562.5 ns
+* Sleep, wake, sleep, wake with the clock running; the sequencer is its gate netlist
+* on kit cells, fed from vdd, so its leakage and its clock gate's clock load are in
+* ipd_ua. The run ends at 82 periods, 2562.5 ns.
 
 .include benches/wakeup.inc
 

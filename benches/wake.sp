@@ -1,14 +1,16 @@
 * wake: tabwakelna woken by its sequencer, -40 dBm 2.44 GHz tone, transistors
-* Sleep, wake, sleep, wake (design review R4): `en` is launched 2 ns after a rising
-* edge of the 32 MHz clock; the RTL (rtl/lna_seq.sv) runs in d_cosim and drives
-* `on` and `pre` through 1 kohm (benches/seq.inc). The reference current arrives
-* 5 ns after each enable edge, ramped in 2 ns, and goes off in sleep (R6).
+
+* Sleep, wake, sleep, wake, so that the second wake shows the count cleared: `en`
+* is launched 2 ns after a rising edge of the 32 MHz clock; the sequencer's gate
+* netlist on kit cells (lna_seq, make flow) drives `on` and `pre` from the IP's
+* vdd (benches/wakeup.inc). The reference current arrives 5 ns after each enable
+* edge, ramped in 2 ns, and goes off in sleep.
 * A second copy of the IP (Xref) in the same run is held awake from its operating
 * point (`on` high, `pre` low, reference on): its settled output is the final
 * level that both wakes are measured against, so a slow bias tail cannot pass for
 * a settled output. `python3 -m tabwakelna.wake` reads wake.dat and prints
-* wake_ns (the worse wake), gain_db and final_diff_db (R9). The deck prints the
-* bias errors at each fall of `pre` (R3, R6).
+* wake_ns (the worse wake), gain_db and final_diff_db. The deck prints the bias
+* errors at each fall of `pre`.
 .include design/coil.spice
 .include design/tabwakelna.spice
 .include design/package.spice
