@@ -1,0 +1,25 @@
+* model buf_two: two-tone intermodulation of the buffer alone into 50 ohm
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/model/awake.inc
+
+* Buffer with its bias and power-down blocks; two tones at the tank about vdd
+Xbias iref vbd vbf g vsd vbs vdd vss lna_bias
+Xpd on pre vbd vbf g vsd vbs vcas vdd vss lna_pdwake
+Xbuf tank vbs on rfout vdd vss lna_buf
+Vtdc tank tone1 dc {vdd}
+Vtone1 tone1 tone2 SIN(0 @LEVEL@ @F1@)
+Vtone2 tone2 0 SIN(0 @LEVEL@ @F2@)
+Rl rfout 0 50
+.option klu
+
+.control
+set wr_singlescale
+set wr_vecnames
+
+* Settle, then run one window of whole beats, written on a 4 ps grid
+tran 4p @TSTOP@ @TSTART@ 4p
+linearize v(rfout)
+wrdata buf_two.dat v(rfout)
+.endc
+.end
