@@ -1,4 +1,5 @@
 * awake.inc: tabwakelna held awake for the small-signal benches
+
 * The bench supplies vdd, vss and the vssrf return, the RF source and the load.
 .include design/coil.spice
 .include design/tabwakelna.spice

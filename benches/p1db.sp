@@ -1,11 +1,4 @@
-* p1db: input 1 dB compression of tabwakelna, short transients, schematic
-* The IP awake (benches/awake.inc), a 2.44 GHz tone from 50 ohm at fifteen
-* available powers from -40 to 0 dBm; each level is one short transient from the
-* operating point (3 ns to start, then nine whole cycles), the output's
-* fundamental found by I/Q integration over those cycles into the 50 ohm load.
-* The gain at -40 dBm is the small-signal gain; ip1db_dbm is the available input
-* power where the gain has fallen 1 dB below it, interpolated between levels.
-* Recorded at the slow corners (stretch row, no limit).
+* p1db: input 1 dB compression of tabwakelna
 .include benches/awake.inc
 
 * Ideal supply; the vssrf downbonds are part of Ls
@@ -17,6 +10,11 @@ Rs src rfin 50
 Rl rfout 0 50
 .option klu reltol=1e-4
 .control
+
+* Step the tone from -40 to 0 dBm available, one short transient a level. The
+* fundamental is taken by I/Q over nine whole cycles into the 50 ohm load, the gain
+* at -40 dBm is the small-signal gain, and ip1db_dbm is interpolated where the gain
+* has fallen 1 dB below it.
 let w = 2*pi*2.44e9
 let tw = 9/2.44e9
 set g0 = 0

@@ -1,4 +1,5 @@
 * Package model of tabwakelna
+
 * One pin wire
 .subckt bondwire a b l=1n r=0.1
 L1 a m {l}

@@ -1,15 +1,4 @@
-* mos_rf.sp: sg13_lv_nmos (rfmode=1, L = 0.13 um) against gate bias at 2.44 GHz.
-* Step 1 of the sizing (the tabwakelna specification, section 2): per bias point it
-* prints one line "ROW vgs id gm cgg_h21 ..." with the drain current, gm, the
-* short-circuit current gain at 2.44 GHz (for fT) and the input-referred noise
-* voltage of the device for five source impedances Zs = Rs + jXs (noiseless
-* source parts), from which sizing/steps.py fits the noise parameters.
-* Reference device: the unit cell of M1 and M2, one instance of 9 fingers of
-* 2 um (W = 18 um). rfmode=1 gives each instance a gate resistance offset
-* (rgo = 40 ohm in the kit's model card) whatever its fingers, so the input
-* devices are drawn and simulated as parallel unit cells; n cells in parallel
-* have the noise parameters Sv/n, n*Si and the same correlation.
-* Run by `make sizing` with the kit's models at the typical corner, 27 C.
+* mos_rf.sp: sg13_lv_nmos (rfmode=1, L = 0.13 um) against gate bias at 2.44 GHz
 
 .param wf=2u nfing=9 vds=0.55
 * noise path: vsrc -- Rs (noiseless) -- Lx -- Cx -- gate; gate bias through 1 H
@@ -24,6 +13,13 @@ vmeas d dx 0
 vd dx 0 {vds}
 hout out 0 vmeas 1
 
+* Print one line "ROW vgs id gm cgg_h21 ..." a bias point: drain current, gm, the
+* short-circuit current gain at 2.44 GHz (for fT) and the input-referred noise voltage
+* for five source impedances Zs = Rs + jXs, from which sizing/steps.py fits the noise
+* parameters. The device is the unit cell of M1 and M2 (9 fingers of 2 um): rfmode=1
+* adds a gate resistance offset (rgo = 40 ohm) to each instance whatever its fingers,
+* so the input devices are parallel unit cells, and n cells have Sv/n, n*Si and the
+* same correlation.
 .control
 set num_threads=1
 foreach vg 0.45 0.475 0.50 0.525 0.55 0.5625 0.575 0.5875 0.60 0.6125 0.625 0.65 0.675 0.70 0.725 0.75 0.80 0.85 0.90

@@ -1,29 +1,5 @@
 #!/usr/bin/env python3
-"""The four sizing steps of tabwakelna's input stage (the tabwakelna specification,
-section 2: power-constrained noise matching with an added gate-source capacitor).
-
-1. Sweep sg13_lv_nmos (rfmode=1, L = 0.13 um) in ngspice (mos_rf.sp) and fit the
-   noise parameters at 2.44 GHz; pick the current density that minimises NFmin
-   and fix the input width W1 from the core current budget.
-2. Add Cex (cap_cmim) from gate to source until Re{Zopt} = 50 ohm.
-3. Set Ls (coil, Q = 15, in series with the vssrf downbonds) so that Re{Zin} plus
-   the gate coil's loss is 50 ohm.
-4. Set Lg to cancel the remaining reactance, Cdc's included.
-Steps 3 and 4 simulate the design's own four blocks, awake (zin.sp), after
-checking that lna_core holds M1 and Cex as steps 1 and 2 chose them.
-
-Noise algebra: the device's noise is a series voltage en and a shunt current in
-at its input. Referred to a source voltage behind a noiseless Zs = R + jX,
-    |v|^2 = Sv + Si |Zs|^2 + 2 Re(Zs C),  C = <en* in>,
-which is linear in (Sv, Si, Re C, Im C); five source impedances give it by least
-squares. With F = 1 + |v|^2 / (4 k T0 R):
-    Xopt = Im(C)/Si,  Ropt = sqrt((Sv - Im(C)^2/Si)/Si),  Fmin = 1 + (2 Si Ropt + 2 Re C)/(4 k T0).
-A noiseless shunt admittance jB ahead of the device (Cex) maps in -> in + jB en:
-    Si' = Si + B^2 Sv + 2 Re(jB C*),  C' = C + jB Sv,  Sv' = Sv,
-which leaves Fmin unchanged and lowers Ropt: that is the technique.
-
-Prints every size it chose and why; writes build/sizing/sizes.txt.
-"""
+"""Sizing of the tabwakelna input stage."""
 import math
 import os
 import pathlib
@@ -47,7 +23,7 @@ NG_CELL = 9           # fingers of the unit cell of M1 and M2 (one instance: rgo
 W_REF = NG_CELL * WF  # width of mos_rf.sp's reference device (one unit cell), m
 NF_KNEE_DB = 0.1      # step 1: lowest density whose NFmin is within this of the least NFmin
 CDC = 2.5e-12         # DC block lgo-g (cap_cmim): small, since the wake precharge charges it
-                      # from the reference (R6 budget ~4 pF a leg); its -26 ohm is tuned out by Lg
+                      # from the reference (about 4 pF a leg in the wake charge budget); its -26 ohm is tuned out by Lg
 CMIM_AREA = 1.5e-15   # cap_cmim, F/um^2 (kit, typical)
 CMIM_PERIM = 40e-18   # cap_cmim, F/um
 
@@ -93,6 +69,15 @@ def run_ngspice(deck):
     return proc.stdout
 
 
+# Noise algebra: the device's noise is a series voltage en and a shunt current in
+# at its input. Referred to a source voltage behind a noiseless Zs = R + jX,
+#     |v|^2 = Sv + Si |Zs|^2 + 2 Re(Zs C),  C = <en* in>,
+# which is linear in (Sv, Si, Re C, Im C); five source impedances give it by least
+# squares. With F = 1 + |v|^2 / (4 k T0 R):
+#     Xopt = Im(C)/Si,  Ropt = sqrt((Sv - Im(C)^2/Si)/Si),  Fmin = 1 + (2 Si Ropt + 2 Re C)/(4 k T0).
+# A noiseless shunt admittance jB ahead of the device (Cex) maps in -> in + jB en:
+#     Si' = Si + B^2 Sv + 2 Re(jB C*),  C' = C + jB Sv,  Sv' = Sv,
+# which leaves Fmin unchanged and lowers Ropt: that is the technique.
 def noise_fit(vn):
     """Least-squares (Sv, Si, C) from input-referred noise voltages at ZS."""
     r, x = ZS[:, 0], ZS[:, 1]
@@ -158,6 +143,20 @@ def check_core(ncell, cex, cdc):
 
 
 def main():
+    """Run the four steps of power-constrained noise matching, printing every size and why.
+
+    1. Sweep sg13_lv_nmos (rfmode=1, L = 0.13 um) in ngspice (mos_rf.sp) and fit the
+       noise parameters at 2.44 GHz; pick the current density that minimises NFmin
+       and fix the input width W1 from the core current budget.
+    2. Add Cex (cap_cmim) from gate to source until Re{Zopt} = 50 ohm.
+    3. Set Ls (coil, Q = 15, in series with the vssrf downbonds) so that Re{Zin} plus
+       the gate coil's loss is 50 ohm.
+    4. Set Lg to cancel the remaining reactance, Cdc's included.
+    Steps 3 and 4 simulate the design's own four blocks, awake (zin.sp), after
+    checking that lna_core holds M1 and Cex as steps 1 and 2 chose them.
+
+    Writes build/sizing/sizes.txt.
+    """
     lines = []
 
     def say(s=""):

@@ -1,10 +1,4 @@
 * zin.sp: input impedance of the core at 2.44 GHz against the Ls coil
-* The design's four blocks awake as in the top level (on high, pre low, 100 uA
-* reference), with the top level's LT, and Lg left out: a 1 A AC current into
-* `lgo` makes v(lgo) = Zin behind Cdc. Ls is the coil (L and its Q = 15 loss
-* written out, so that they can be altered) in series with the vssrf downbonds of
-* the package model. The buffer has its own supply, so the current of `vdd` is the
-* core's and the bias legs'.
 
 .include ../../design/coil.spice
 .include ../../design/lna_core.spice
@@ -12,6 +6,11 @@
 .include ../../design/lna_pdwake.spice
 .include ../../design/lna_buf.spice
 .include ../../design/package.spice
+
+* Drive 1 A AC into lgo with Lg left out, so that v(lgo) = Zin behind Cdc. The four
+* blocks are awake as in the top level. Ls is the coil written out (L and its Q = 15
+* loss, so that they can be altered) in series with the vssrf downbonds. The buffer
+* has its own supply, so that the current of vdd is the core's and the bias legs'.
 iin 0 lgo dc 0 ac 1
 xc lgo g src tank vcas vdd 0 lna_core
 xbias iref vbd vbf g vsd vbs vdd 0 lna_bias

@@ -1,16 +1,4 @@
-"""Noise figure at 2.44 GHz from ngspice's input-referred noise.
-
-The bench runs `.noise v(out) vsrc lin 1 2.44g 2.44g` with the 50 ohm source
-resistor and the load both noiseless (noisy=0), then in the noise plot
-`set wr_singlescale`, `set wr_vecnames`, `wrdata noise.dat inoise_spectrum onoise_spectrum`:
-
-     frequency       inoise_spectrum onoise_spectrum
-     2.44000000e+09  1.57185307e-09  3.93896347e-10
-
-inoise_spectrum is the noise added by the circuit, referred to the source voltage
-(V/sqrt(Hz)). The source's own noise is taken at the standard 290 K, not at the
-simulation temperature, so F = 1 + inoise^2 / (4 k 290 K Rs).
-"""
+"""Noise figure at 2.44 GHz from ngspice's input-referred noise."""
 import numpy as np
 
 from .common import ExtractError, Parser, data_path, run
@@ -28,7 +16,19 @@ def noise_factor(inoise, rs=50.0):
 
 
 def nf_db(f, inoise, rs=50.0, f0=F0):
-    """10 log10 F at F0; F0 must be a point of the run (within 1 kHz)."""
+    """10 log10 F at F0; F0 must be a point of the run (within 1 kHz).
+
+    The bench runs `.noise v(out) vsrc lin 1 2.44g 2.44g` with the 50 ohm source
+    resistor and the load both noiseless (noisy=0), then in the noise plot
+    `set wr_singlescale`, `set wr_vecnames`, `wrdata noise.dat inoise_spectrum onoise_spectrum`:
+
+         frequency       inoise_spectrum onoise_spectrum
+         2.44000000e+09  1.57185307e-09  3.93896347e-10
+
+    inoise_spectrum is the noise added by the circuit, referred to the source voltage
+    (V/sqrt(Hz)). The source's own noise is taken at the standard 290 K, not at the
+    simulation temperature, so F = 1 + inoise^2 / (4 k 290 K Rs).
+    """
     f, inoise = np.asarray(f, float), np.asarray(inoise)
     if np.iscomplexobj(inoise):
         raise ExtractError("inoise_spectrum is complex: not a noise plot")

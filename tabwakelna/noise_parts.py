@@ -1,27 +1,4 @@
-"""Noise contributors at 2.44 GHz from ngspice's per-device output noise.
-
-The noise bench runs `.noise ... lin 1 2.44g 2.44g 1` (a summary point, so that
-ngspice keeps each device's output noise) and then `print all > noise_parts.txt`
-in the noise plot: one `name = value` line a vector, for example
-
-    onoise_spectrum = 2.1452883221e-09
-    onoise_n.xdut.xcore.xm1a.nsg13_lv_nmos = 2.8510441489e-10
-    onoise_n.xdut.xcore.xm1a.nsg13_lv_nmos_rgate = 1.4552909874e-10
-    onoise_rb = 9.6319e-10
-
-A device's own line is its output noise (V/sqrt(Hz)); lines that extend a
-device's name by `_PART` are its parts (channel, gate resistance, ...). Each
-group's share is its noise power over the sum of all devices' noise power, in
-percent (ngspice's total also holds the correlation of a device's own channel
-and gate noise, so the shares are of the uncorrelated sum, and say so).
-Prints noise_<group>_pct for every group below and m1_rgate_pct, the share of
-M1's gate resistance.
-
-The core's devices are told apart by their nets in the run's netlist
-(cells.spice beside the print-out), since an extracted core numbers its
-fingers X0, X1, ...: a MOS with its gate on `g` is M1, on `vcas` M2, and the
-rppd across `tank` and `vdd` is Rt.
-"""
+"""Noise contributors at 2.44 GHz from ngspice's per-device output noise."""
 import os
 import re
 
@@ -127,7 +104,30 @@ def shares(values, roles):
 
 
 def figures(path):
-    """Shares from the print-out at PATH and the netlist cells.spice in the same folder."""
+    """Shares from the print-out at PATH and the netlist cells.spice in the same folder.
+
+    The noise bench runs `.noise ... lin 1 2.44g 2.44g 1` (a summary point, so that
+    ngspice keeps each device's output noise) and then `print all > noise_parts.txt`
+    in the noise plot: one `name = value` line a vector, for example
+
+        onoise_spectrum = 2.1452883221e-09
+        onoise_n.xdut.xcore.xm1a.nsg13_lv_nmos = 2.8510441489e-10
+        onoise_n.xdut.xcore.xm1a.nsg13_lv_nmos_rgate = 1.4552909874e-10
+        onoise_rb = 9.6319e-10
+
+    A device's own line is its output noise (V/sqrt(Hz)); lines that extend a
+    device's name by `_PART` are its parts (channel, gate resistance, ...). Each
+    group's share is its noise power over the sum of all devices' noise power, in
+    percent (ngspice's total also holds the correlation of a device's own channel
+    and gate noise, so the shares are of the uncorrelated sum, and say so).
+    Prints noise_<group>_pct for every group below and m1_rgate_pct, the share of
+    M1's gate resistance.
+
+    The core's devices are told apart by their nets in the run's netlist
+    (cells.spice beside the print-out), since an extracted core numbers its
+    fingers X0, X1, ...: a MOS with its gate on `g` is M1, on `vcas` M2, and the
+    rppd across `tank` and `vdd` is Rt.
+    """
     netlist = os.path.join(os.path.dirname(os.path.abspath(path)), "cells.spice")
     return shares(parse(read_text(path)), core_roles(read_text(netlist)))
 

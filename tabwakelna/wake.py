@@ -1,28 +1,4 @@
-"""Wake-up time of the duty-cycled LNA from a sleep-wake-sleep-wake transient.
-
-The bench writes, after `tran`, with `set wr_singlescale` and `set wr_vecnames`,
-`wrdata wake.dat v(en) v(src) v(rfout) v(rfout_ref)`: the enable, the open-circuit
-voltage of the 50 ohm -40 dBm 2.44 GHz tone source, the output under test across
-its 50 ohm load, and the output of a second copy held awake from its operating
-point. The reference's settled tone is the true final level (design review R9):
-a level taken from the circuit's own late window hides a slow bias tail.
-
-Rules:
-- every signal is resampled onto a uniform grid (32 points a carrier cycle) and
-  demodulated (I/Q at 2.44 GHz, mean over a sliding window of 2 whole cycles);
-- `en` edges are its crossings of half its maximum; two wakes or more are needed;
-  a wake runs from a rising edge to the next falling edge (or the run's end);
-- final level: the tone fitted over the reference's last 20 ns (whole cycles);
-  its two halves must agree within 0.1 dB ("reference not settled");
-- each wake's own last 20 ns is fitted too: `final_diff_db` is the largest
-  difference from the final level (a figure, judged by the bench's limits);
-- sleep: the mean envelope over the 10 ns before each rising edge must be
-  10 dB or more below the final level;
-- spur: in every late window the output less its fitted 2.44 GHz tone (and DC)
-  must be -20 dBc or less;
-- wake time: from the rising edge to the last entry of the envelope into
-  final +-1 dB; an envelope outside the band in the late window never settled.
-"""
+"""Wake-up time from a sleep-wake-sleep-wake transient."""
 import numpy as np
 
 from .common import ExtractError, Parser, data_path, run
@@ -88,7 +64,31 @@ def tone_fit(x, cos, sin):
 
 
 def analyse(t, en, src, out, ref, late=LATE, f0=F0, ppc=PPC):
-    """All figures (times in ns, levels in dB) from the four waveforms on time T."""
+    """All figures (times in ns, levels in dB) from the four waveforms on time T.
+
+    The bench writes, after `tran`, with `set wr_singlescale` and `set wr_vecnames`,
+    `wrdata wake.dat v(en) v(src) v(rfout) v(rfout_ref)`: the enable, the open-circuit
+    voltage of the 50 ohm -40 dBm 2.44 GHz tone source, the output under test across
+    its 50 ohm load, and the output of a second copy held awake from its operating
+    point. The reference's settled tone is the true final level:
+    a level taken from the circuit's own late window hides a slow bias tail.
+
+    Rules:
+    - every signal is resampled onto a uniform grid (32 points a carrier cycle) and
+      demodulated (I/Q at 2.44 GHz, mean over a sliding window of 2 whole cycles);
+    - `en` edges are its crossings of half its maximum; two wakes or more are needed;
+      a wake runs from a rising edge to the next falling edge (or the run's end);
+    - final level: the tone fitted over the reference's last 20 ns (whole cycles);
+      its two halves must agree within 0.1 dB ("reference not settled");
+    - each wake's own last 20 ns is fitted too: `final_diff_db` is the largest
+      difference from the final level (a figure, judged by the bench's limits);
+    - sleep: the mean envelope over the 10 ns before each rising edge must be
+      10 dB or more below the final level;
+    - spur: in every late window the output less its fitted 2.44 GHz tone (and DC)
+      must be -20 dBc or less;
+    - wake time: from the rising edge to the last entry of the envelope into
+      final +-1 dB; an envelope outside the band in the late window never settled.
+    """
     t = np.asarray(t, float)
     if t.size < 2 or np.any(np.diff(t) < 0) or not t[-1] > t[0]:
         raise ExtractError("time does not rise")

@@ -1,9 +1,4 @@
-"""Reader for ngspice `wrdata` files written with `set wr_singlescale` and `set wr_vecnames`.
-
-ngspice 45 writes one header line of names, each as ' %-15s' (the scale first:
-`time` or `frequency`), then one line per point of numbers as '% .8e ' and a
-newline. A complex vector takes two columns under the same name (real, imag).
-"""
+"""Reader for ngspice `wrdata` files written with `set wr_singlescale` and `set wr_vecnames`."""
 import numpy as np
 
 from .common import ExtractError, read_text
@@ -14,6 +9,10 @@ def read_wrdata(path, needed=()):
 
     Fails on a missing, empty or cut file, a missing header, a line with the wrong
     number of fields, a garbled or non-finite number, or a missing NEEDED name.
+
+    ngspice 45 writes one header line of names, each as ' %-15s' (the scale first:
+    `time` or `frequency`), then one line per point of numbers as '% .8e ' and a
+    newline. A complex vector takes two columns under the same name (real, imag).
     """
     lines = read_text(path).split("\n")[:-1]
     names = lines[0].split()

@@ -1,4 +1,4 @@
-"""NF of a matched attenuator through ngspice, at 27 C and 105 C (design review R2)."""
+"""NF of a matched attenuator through ngspice, at 27 C and 105 C."""
 import numpy as np
 import pytest
 

@@ -1,4 +1,4 @@
-"""Wake-up extractor on synthetic sleep-wake-sleep-wake runs (design review R9)."""
+"""Wake-up extractor on synthetic sleep-wake-sleep-wake runs."""
 import numpy as np
 import pytest
 

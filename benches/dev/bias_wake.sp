@@ -1,23 +1,4 @@
-* bias_wake: lna_bias with lna_pdwake through sleep-wake-sleep-wake (development bench)
-* Stand-in loads of kit devices: M1 (270 um, 135 fingers, rfmode=1) with Cex gate to
-* source and Cdc to a 50 ohm source; the buffer's sink (70 fingers of 3.5 um at
-* L = 0.5 um) on vbs; Ccas 2 pF on vcas. M1's drain and the sink's drain sit on their
-* own supplies through 0 V sources, so their currents are seen apart from vdd's.
-* The reference: 100 uA into iref through 1 Mohm || 1 pF, ramped on in 2 ns from 5 ns
-* after the enable edge, off in sleep. `on` and `pre` from the sequencer through
-* 1 kohm with 100 ps edges. Sleep 200 ns, wake 1 (pre 60 ns), sleep two 32 MHz
-* cycles, wake 2, sleep 300 ns.
-* Prints per wake k (1, 2): at the fall of pre, eg_k_mv = v(g)-v(vbd),
-* ef_k_mv = v(vbf)-v(vbd), es_k_mv = v(vbs)-v(vsd), and the errors to the wake's final
-* value gfin_k_mv (g) and bsfin_k_mv (vbs); tm1_k_ns and tsk_k_ns, the time after the
-* enable edge from which M1's and the sink's drain currents stay within 1 % of final;
-* im1_k_ma and isk_k_ma, those final currents; tcas_k_ns, enable to vcas at 90 % of
-* vdd. Then, from vdd: ipd0_ua (the first sleep's last 100 ns before the edge), ipd_ua
-* (the last 100 ns of the sleep after wake 2) and iact_ma (the last 100 ns of wake 2).
-* Needs .param vdd (from signoff).
-* Every meas has its own name and is never set before it runs: one that finds nothing
-* leaves no vector, the line that scales it fails with "no such vector", and no figure
-* is printed from an old value.
+* bias_wake: lna_bias with lna_pdwake through two wakes (development bench)
 
 .param t1=200n        $ enable edge of wake 1 (50 % point)
 .param tw=600n        $ awake time of each wake
@@ -78,6 +59,16 @@ cws vbs 0 10f
 .csparam tend={tend}
 .csparam vh={vdd/2}
 .csparam vc9={0.9*vdd}
+
+* Stand-in loads of kit devices (M1 with Cex and Cdc, the buffer sink, Ccas 2 pF)
+* keep M1's and the sink's drain currents on their own 0 V sources, apart from vdd.
+* Sleep 200 ns, wake 1, sleep two 32 MHz cycles, wake 2, sleep 300 ns. Per wake k
+* the deck prints the bias errors at the fall of pre (eg_k_mv, ef_k_mv, es_k_mv), the
+* errors to the wake's final value (gfin_k_mv, bsfin_k_mv), the settling times of M1's
+* and the sink's currents to 1 % (tm1_k_ns, tsk_k_ns) with those currents (im1_k_ma,
+* isk_k_ma), and tcas_k_ns; then ipd0_ua, ipd_ua and iact_ma from vdd.
+* Every meas has its own name and is never set before it runs, so that one that finds
+* nothing fails the line that scales it and no figure comes from an old value.
 
 .control
 run

@@ -1,10 +1,5 @@
 * tran_gain: settled transient gain of the awake IP against its S21 (development bench)
-* Run through signoff from a configuration that lists it as a bench, one case a run:
-*   signoff sim CONFIG tran_gain --corner tt --at case=1,2,3,4,5,6,7,8
-* Each case runs 12.2 ns from the operating point with the same -40 dBm tone; the
-* fundamental is taken by I/Q over 20 whole cycles from 4 ns, against the source's.
-* One transient a run: with the coupled vssrf downbonds, an operating point taken
-* after a transient in the same run is wrong.
+
 .include benches/awake.inc
 
 * Ideal supply; the vssrf downbonds are part of Ls
@@ -22,6 +17,12 @@ Vcase ncase 0 {case}
 Rcase ncase 0 1meg
 .save v(src) v(rfout) i(vdd) v(xdut.vbs) i(l.xdut.xls.l1) v(ncase)
 
+* Run one case a run through signoff, from a configuration that lists this bench:
+*   signoff sim CONFIG tran_gain --corner tt --at case=1,2,3,4,5,6,7,8
+* Each case runs 12.2 ns from the operating point, and the fundamental is taken by
+* I/Q over 20 whole cycles from 4 ns against the source's. Only one transient runs
+* a run, because an operating point taken after a transient is wrong with the
+* coupled vssrf downbonds.
 .control
 * Bias and small-signal gain
 op

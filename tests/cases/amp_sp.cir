@@ -1,5 +1,7 @@
-* Unilateral transconductance amplifier between 50 ohm ports: S21 = 2 gm (50 || 50) = 2.5
-* (7.96 dB), S12 = 0; checks that S21 and S12 are not swapped from ngspice to the figures.
+* Unilateral transconductance amplifier between 50 ohm ports
+
+* Known answer: S21 = 2 gm (50 || 50) = 2.5 (7.96 dB) and S12 = 0, so that a swap of
+* S21 and S12 between ngspice and the figures shows.
 .param gm = 0.1
 V1 p1 0 dc 0 ac 1 portnum 1 z0 50
 V2 p2 0 dc 0 ac 1 portnum 2 z0 50

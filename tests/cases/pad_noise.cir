@@ -1,6 +1,7 @@
-* Matched 50 ohm pi pad of loss_db between a noiseless 50 ohm source and a noiseless
-* 50 ohm load (design review R2). The pad's own resistors are noisy at .temp, so its
-* noise factor against a 290 K source is F = 1 + (L - 1) * T / 290 K, L = 10^(loss_db/10).
+* Matched pad between noiseless ports
+
+* Known answer: the pad's resistors are noisy at .temp, so its noise factor against a
+* 290 K source is F = 1 + (L - 1) * T / 290 K, with L = 10^(loss_db/10).
 .param loss_db = 6
 .temp 27
 .param kv = {10**(loss_db/20)}

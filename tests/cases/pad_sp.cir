@@ -1,5 +1,6 @@
-* Matched 50 ohm resistive pi pad of loss_db: 2-port S-parameters for wrs2p
-* (known answer: S21 = -loss_db, S11 = S22 = 0, K = (1 + |S21|^4) / (2 |S21|^2))
+* Matched 50 ohm resistive pad
+
+* Known answer: S21 = -loss_db, S11 = S22 = 0, K = (1 + |S21|^4) / (2 |S21|^2)
 .param loss_db = 6
 * voltage ratio of the pad
 .param kv = {10**(loss_db/20)}

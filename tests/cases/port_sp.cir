@@ -1,4 +1,6 @@
-* Two ports, each terminated in its own resistor (50: matched; 1u: shorted)
+* Two terminated ports
+
+* Each port ends in its own resistor (50 ohm matched, 1 uohm shorted)
 .param rterm = 50
 .param rterm2 = 50
 V1 p1 0 dc 0 ac 1 portnum 1 z0 50

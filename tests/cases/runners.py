@@ -1,6 +1,4 @@
-"""Test runners: a deck of tests/cases through `ngspice -b` in a scratch folder, with
-its `.param NAME = ...` and `.temp` lines set (a missing ngspice is a failure, not a
-skip), and an extractor through its command line."""
+"""Test runners for ngspice decks and extractors."""
 import os
 import re
 import shutil
@@ -14,7 +12,10 @@ CASES = Path(__file__).resolve().parent
 
 
 def run_deck(name, folder, temp=None, **params):
-    """Copy CASES/NAME into FOLDER with PARAMS and TEMP set, run it, return FOLDER."""
+    """Copy CASES/NAME into FOLDER with PARAMS and TEMP set, run it, return FOLDER.
+
+    The deck's `.param NAME = ...` and `.temp` lines are replaced. A missing ngspice
+    is a failure, not a skip."""
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on PATH")
     text = (CASES / name).read_text()

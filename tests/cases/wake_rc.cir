@@ -1,7 +1,9 @@
-* Behavioural wake-up: the output tone's amplitude follows en through an RC of tau, so it
-* rises as 1 - exp(-t/tau) and enters final -1 dB at tau ln(1 / (1 - 10^(-1/20))) = 2.2165 tau.
-* A switch empties the RC while en is low (10 ps), so each wake starts from zero.
-* Reference: the same tone at the final level throughout. Gain 17 dB into 50 ohm.
+* Behavioural RC wake-up
+
+* Known answer: the output tone's amplitude follows en through an RC of tau, so it rises
+* as 1 - exp(-t/tau) and enters final -1 dB at tau ln(1 / (1 - 10^(-1/20))) = 2.2165 tau.
+* A switch empties the RC while en is low (10 ps), so that each wake starts from zero.
+* The reference is the same tone at the final level throughout, 17 dB into 50 ohm.
 .param tau = 10n
 .param again = {0.5*10**(17/20)}
 ven en 0 pwl(0 0 14.975n 0 15.025n 1.2 74.975n 1.2 75.025n 0 89.975n 0 90.025n 1.2

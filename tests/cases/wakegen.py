@@ -1,11 +1,4 @@
-"""Synthetic sleep-wake-sleep-wake waveforms in ngspice's wrdata layout.
-
-The tone source is -40 dBm into 50 ohm: 6.325 mV open-circuit amplitude. The
-output under test is the final amplitude (17 dB of transducer gain) times a
-relative envelope REL(x, i) of the time x since wake i's rising edge (en at
-VDD/2), and times SLEEP_REL while asleep; it dies OFF_DELAY after en falls. The time points are uneven (like ngspice's), about 40 a
-carrier cycle, from a fixed seed.
-"""
+"""Synthetic sleep-wake-sleep-wake waveforms in ngspice's wrdata layout."""
 import numpy as np
 
 F0 = 2.44e9
@@ -66,6 +59,12 @@ def waveforms(wakes, t_end, rel=settled, sleep_rel=0.0, ref_rel=None, spur=None,
               seed=1):
     """{name: array} for WAKES [(t_on, t_off)], run to T_END.
 
+    The tone source is -40 dBm into 50 ohm (6.325 mV open-circuit amplitude). The
+    output under test is the final amplitude (17 dB of transducer gain) times a
+    relative envelope REL(x, i) of the time x since wake i's rising edge (en at
+    VDD/2), and times SLEEP_REL while asleep, and it dies OFF_DELAY after en falls.
+    The time points are uneven (like ngspice's), about 40 a carrier cycle, from a
+    fixed seed.
     REF_REL(t): reference envelope (default 1); SPUR (f, dBc): an extra tone on the
     output while awake; BASELINE (volts, tau): a DC step on the output at each rising
     edge, decaying with tau (a bias step through the output capacitor)."""
