@@ -21,5 +21,11 @@ wrdata noise.dat inoise_spectrum onoise_spectrum
 
 * Write each device's output noise for the contributor breakdown
 print all > noise_parts.txt
+
+* Sweep 2.0 to 2.9 GHz for the datasheet NF curve (its spectrum is plot noise2:
+* the single point above left only noise1)
+noise v(rfout) Vs lin 46 2.0e9 2.9e9 1
+setplot noise2
+wrdata noise_sweep.dat inoise_spectrum onoise_spectrum
 .endc
 .end

@@ -1,0 +1,305 @@
+# tabwakelna datasheet
+
+tabwakelna is a 2.44 GHz low-noise amplifier for the receiver of a sensor node
+that wakes, listens and sleeps. It is hard IP for IHP SG13G2 at 1.2 V. The
+amplifier is an inductively degenerated cascode on sg13_lv_nmos RF devices,
+followed by a source follower with a 27 ohm back-termination that drives the
+50 ohm port of an interstage filter. In power-down it draws under 2 uA with
+its sequencer at the fast, hot corner (see the results table), and a
+precharge pulse from its sequencer brings it to within 1 dB of full gain
+about 62 ns after the enable edge.
+
+You supply the three coils (Lg, Ls and LT, lumped, Q = 15), a 100 uA reference
+current and a 32 MHz clock. The drawn core (`lna_core`) holds the two cascode
+devices and every capacitor and resistor of the signal path. The bias, the
+power-down switches, the buffer and the sequencer are placed beside it.
+
+![Layout of the core](img/lna_core_layout.png)
+
+## Pins
+
+The IP comes in two parts: the analog macro `tabwakelna` and its wake
+sequencer `lna_seq`, a small digital block that you place beside it and
+connect through `on` and `pre`.
+
+| pin | part | direction | function |
+|---|---|---|---|
+| `rfin` | tabwakelna | input | RF input, 50 ohm, through the gate coil Lg (8.45 nH) |
+| `rfout` | tabwakelna | output | RF output into a 50 ohm port, AC coupled (8 pF) |
+| `iref` | tabwakelna | input | 100 uA reference current into the bias diode, off in power-down |
+| `on`, `pre` | tabwakelna | input | from `lna_seq`: bias on, and precharge (filters bypassed) |
+| `vdd` | both | supply | 1.08 to 1.32 V |
+| `vss` | both | ground | ground of every block except the input stage |
+| `vssrf` | tabwakelna | ground | return of the input stage (the far end of Ls) on its own pads |
+| `clk` | lna_seq | input | 32 MHz clock (31.25 ns), goes to the clock gate only |
+| `rst_n` | lna_seq | input | asynchronous reset, active low |
+| `en` | lna_seq | input | wake request: high to wake, low to sleep |
+| `rdy` | lna_seq | output | the amplifier has settled |
+
+The coils connect outside the core: Lg from `rfin` to the core input, Ls
+(0.73 nH) from the source of the input device to `vssrf`, and LT (3.5 nH) from
+the tank to `vdd`. The `vssrf` downbonds (0.24 nH together) are part of the
+source degeneration, so you must keep them as stated in the package model
+below.
+
+## Operation
+
+When `en` is low, the input device, the cascode and the buffer's current sink
+are off, their gates are held low and the reference current is off. Raise
+`en` from a rising `clk` edge, within 5 ns of it. The sequencer then asserts
+`on` at once and `pre` for the first two clock edges (at least 57 ns). While
+`pre` is high, transmission gates bypass the bias filters, so that the gate of
+the input device and the buffer's sink settle at the speed of the reference
+leg. `rdy` rises at the fourth clock edge. When `en` falls, all three outputs
+fall at once, and the sequencer's count is held cleared while `en` stays low. You can
+wake the amplifier again after a sleep of one clock period, and every wake
+gets its full precharge.
+
+### Timing
+
+| item | value |
+|---|---|
+| `en` launch after a rising `clk` edge | 0 to 5 ns |
+| `pre` high time | two clock edges after `en`, 57.5 to 62.5 ns |
+| `rdy` after `en` | four clock edges, 120 to 125 ns |
+| reference current on after `en` | at most 5 ns, ramped in 2 ns |
+| wake time, `en` to output within 1 dB of final | see the results table |
+| least sleep between wakes | one clock period |
+
+The reference current must arrive within 5 ns of the enable edge: every
+corner's wake time in the results table is taken with that delay. The curve
+below is the wake time against the delay at the typical corner (the `wake`
+bench with the delay swept, `make datasheet`): it holds at 62.7 ns up to a
+delay of 20 ns and rises to 69.2 ns at 30 ns. The precharge window is fixed
+by the clock, so a reference that arrives late leaves less of the window to
+charge the bias filters; only the 5 ns delay is shown at every corner.
+
+![Wake time against the arrival of the reference current](img/wake_iref.png)
+
+### The sequencer as a digital block
+
+`lna_seq` is delivered as synthesisable SystemVerilog (`rtl/lna_seq.sv`,
+with its clock gate in `rtl/lna_seq_icg.sv`) and its constraints
+(`flow/constraint.sdc`): a 32 MHz clock, `en` arriving 0 to 5 ns after the
+rising edge, the outputs bound to 2 ns after `en`'s latest arrival, and loads
+of 0.35 pF on `on` (the buffer's footer switch and its wire) and 20 fF on
+`pre` and `rdy`. On the kit's standard cells the flow places the kit's
+clock-gate cell by hand (`rtl/lna_seq_icg_sg13g2.sv`), since the stock flow
+does not pick it. The `flow` bench routes it with no violations and times
+it at the slow and fast corners with a 5 % derate; the results table gives
+its slacks. If you route it yourself, keep `clk` free of buffers ahead of the
+clock gate, so that in power-down the running clock toggles the gate's input
+alone, and time the removal of the count's clear against `en`, which is
+the path with the least margin at the fast corner.
+
+## Package model
+
+Stability was shown with this package model, which the `pkg` bench adds to the
+IP. If your package differs, you must repeat the `pkg` bench with your wires.
+
+| connection | model |
+|---|---|
+| `vdd` | one bond wire, 2 nH + 0.2 ohm |
+| `vss` | two downbonds to the paddle, 0.5 nH + 0.05 ohm each, coupling 0.3 |
+| `vssrf` | four downbonds to the paddle, 0.5 nH + 0.05 ohm each, coupling 0.3 (0.24 nH together) |
+
+The spread of the wires (each +-20 %, and the `vss` downbonds doubled) is in
+`doc/package-spread.md`. The least K over that spread is 1.29.
+
+Note that the buffer must share `vdd` and `vss` with the core. A separate
+supply for the buffer, or a large RF decoupling capacitor across `vdd` and
+`vss` outside the IP, can make the amplifier oscillate through the wires.
+
+## Conditions
+
+| item | value |
+|---|---|
+| supply | 1.08 to 1.32 V |
+| temperature | -40 to 105 C |
+| source | 50 ohm at 290 K |
+| load | 50 ohm, noiseless in the noise figure |
+| corners | tt (1.20 V, 27 C), ss_hot and ss_cold (1.08 V, 105 and -40 C, wcs passives), ff_hot and ff_cold (1.32 V, 105 and -40 C, bcs passives) |
+| mismatch | 16 samples with fixed seeds at tt |
+
+S21, NF and K are taken from the 50 ohm source to the buffer output. The noise
+figure comes from ngspice's `.noise` on the awake circuit, with the source and
+load resistors noiseless and the source noise taken at 290 K. The circuit is
+clocked only while it wakes, so the noise figure of the awake amplifier is
+its noise figure in use.
+
+## Results
+
+Each figure comes from one of three sources:
+- extracted layout: the core is Magic's extracted netlist (capacitance only),
+  with each drawn RF cell read as one kit RF device, and the bias, switch and
+  buffer blocks are schematics with estimated wire loads;
+- gate netlist: the sequencer is the OpenROAD flow's netlist on the kit's
+  standard cells, simulated at transistor level;
+- model: the Verilog-A model (`model/tabwakelna.va`) with parameters fitted at
+  the same corner.
+
+The sign-off command labels a row "on the schematic" while any block is still
+a schematic. The table is the sign-off's own table from the run named in it.
+
+<!-- results: begin -->
+<!-- The table below is generated by doc/datasheet.py from signoff run signoff/tabwakelna.toml, 2026-12-24, uncommitted tree on 2854a22; do not edit it by hand. -->
+
+| Row | Limit | Worst | Unit | Corner or sample | Source | Status |
+|---|---|---|---|---|---|---|
+| S21 at 2.44 GHz, source to buffer output, transistors | at least 10 | 16.951 | dB | ss_hot | extracted core, other blocks schematic | met on the schematic |
+| worst S11 from 2.40 to 2.4835 GHz, transistors | at most -8 | -17.95 | dB | ff_hot | extracted core, other blocks schematic | met on the schematic |
+| noise figure at 2.44 GHz from .noise, 50 ohm source at 290 K, noiseless 50 ohm load | at most 4.5 | 2.0427 | dB | ss_hot | extracted core, other blocks schematic | met on the schematic |
+| least Rollett K from 0.1 to 10 GHz (stability), transistors | at least 1 | 27.005 |  | ff_hot | extracted core, other blocks schematic | met on the schematic |
+| enable edge to output envelope within 1 dB of final, 2.44 GHz tone, transistors with the sequencer acting | at most 150 | 63.183 | ns | ss_cold | extracted core, other blocks schematic, sequencer's gate netlist | met on the schematic |
+| power-down supply current, reference off, clock running, taken from a transient | at most 5 | 1.7588 | uA | ff_hot | extracted core, other blocks schematic, sequencer's gate netlist | met on the schematic |
+| active power from the supply, all blocks and the sequencer, transistors | at most 18 | 13.996 | mW | tt | extracted core, other blocks schematic, sequencer's gate netlist | met on the schematic |
+| transducer gain of the settled 2.44 GHz tone after a wake from power-down, transient | at least 10 | 17.625 | dB | tt | extracted core, other blocks schematic, sequencer's gate netlist | met on the schematic |
+| transducer gain of the settled 2.44 GHz tone after a wake from power-down, transient, every corner | at least 10 | 16.928 | dB | ss_hot | extracted core, other blocks schematic, sequencer's gate netlist | met on the schematic |
+| S21 at 2.44 GHz over 16 fixed-seed mismatch samples, typical corner | at least 10 | 17.426 | dB | tt sample 4 | extracted core, other blocks schematic | met on the schematic |
+| noise figure over 16 fixed-seed mismatch samples, typical corner | at most 4.5 | 1.6438 | dB | tt sample 1 | extracted core, other blocks schematic | met on the schematic |
+| \|S21 of the model - S21 of the transistors\| at 2.44 GHz, model parameters from block runs at the same corner | at most 1 | 0.01135 | dB | ss_hot | model against the extracted core, other blocks schematic | met on the schematic |
+| self-checking sequencer bench: failed checks | at most 0 | 0 |  | none (RTL) | sequencer RTL in Icarus | met |
+| outputs unknown after reset in Icarus | at most 0 | 0 |  | none (RTL) | sequencer RTL in Icarus | met |
+| violations left after detailed routing of the sequencer | at most 0 | 0 |  | none (routing) | sequencer routed by the stock OpenROAD flow | met |
+| worst setup and hold slack of the routed sequencer at the slow corner, 5% derate | at least 0 | 0.2117 | ns | the flow's slow corner | sequencer routed by the stock OpenROAD flow | met |
+| worst setup and hold slack of the routed sequencer at the fast corner, 5% derate | at least 0 | 0.0752 | ns | the flow's fast corner | sequencer routed by the stock OpenROAD flow | met |
+| noise figure at 2.44 GHz, typical corner | at most 3.5 | 1.6189 | dB | tt | extracted core, other blocks schematic | met on the schematic (stretch) |
+| input IP3 from a two-tone run on the model | at least -10 | -12.843 | dBm | ss_cold | model | missed on the schematic (stretch) |
+| input 1 dB compression point, recorded, no limit | no limit | -20.002 | dBm | ss_hot | extracted core, other blocks schematic | measured on the schematic (stretch) |
+| worst S22 from 2.40 to 2.4835 GHz, the interstage filter's 50 ohm port, transistors | at most -10 | -12.744 | dB | ff_cold | extracted core, other blocks schematic | met on the schematic |
+| least Rollett K from 0.1 to 10 GHz with the stated package's bond wires on vdd, vss and vssrf, transistors | at least 1 | 2.6469 |  | ff_cold | extracted core, other blocks schematic | met on the schematic |
+| each wake's late window against the settled level of the awake reference copy, transistors | at most 0.1 | 0.0044829 | dB | ss_hot | extracted core, other blocks schematic, sequencer's gate netlist | met on the schematic |
+<!-- results: end -->
+
+## Curves
+
+S21, S11, S22 and K against frequency at the five corners (ideal supply). The
+grey band is 2.40 to 2.4835 GHz.
+
+![S-parameters and K](img/sparams.png)
+
+Noise figure against frequency at the five corners.
+
+![Noise figure](img/nf.png)
+
+Output tone against its final level after each of the two wakes of the `wake`
+bench, at the five corners. The first wake follows a sleep from power-up, the
+second follows a sleep of three clock periods.
+
+![Wake envelope](img/wake.png)
+
+Gain at 2.44 GHz against available input power (short transients on the
+schematic).
+
+![Gain against input power](img/gain_pin.png)
+
+## Model
+
+`model/tabwakelna.va` is a behavioural model of the whole IP for OpenVAF
+(continuous time only). Its ports are `rfin`, `rfout` and `vss`, and it holds
+the awake amplifier only: it has no power-down, no wake and no supply pin.
+It reads like its equations:
+- the input is a series R-L-C fitted to the input impedance from 1.5 to
+  3.5 GHz, with two uncorrelated input-referred noise sources (a voltage in
+  series, a current across) fitted to the noise at two source resistances;
+- a transconductance from the voltage across the input capacitance drives a
+  parallel R-L-C tank fitted to the tank's impedance;
+- the follower is a gain with an output resistance, then the 27 ohm
+  back-termination and the output capacitor;
+- each stage compresses by one law, `limit * atan(x + beta x^3)` normalised,
+  whose limit and cubic are fitted to that stage's own 1 dB point and IIP3
+  from short transients on the transistors.
+
+The `model` bench fits the parameters from block runs at each corner (the core
+with its coils, bias and the buffer as its load; the buffer alone into 50 ohm;
+a level sweep and a two-tone run a stage), compiles and runs the model, and
+holds its S21 at 2.44 GHz within 1 dB of the whole circuit's (row
+`model_s21`). It prints the model's noise figure, P1dB and IIP3 beside the
+transistors' figures:
+
+<!-- model: begin -->
+<!-- The table below is generated by doc/datasheet.py from signoff run signoff/tabwakelna.toml, 2026-12-24, uncommitted tree on 2854a22; do not edit it by hand. -->
+
+| corner | S21 (dB), model / transistors | NF (dB), model / transistors | input P1dB (dBm), model / transistors | IIP3 (dBm), model / transistors |
+|---|---|---|---|---|
+| tt | 17.63 / 17.63 | 1.62 / 1.62 | -20.61 / -19.88 | -9.83 / -8.92 |
+| ss_hot | 16.96 / 16.95 | 2.04 / 2.04 | -20.98 / -20.32 | -10.00 / -9.16 |
+| ss_cold | 18.02 / 18.01 | 1.29 / 1.29 | -22.92 / -22.41 | -12.84 / -11.89 |
+| ff_hot | 17.23 / 17.22 | 1.98 / 1.98 | -19.02 / -18.18 | -7.89 / -6.87 |
+| ff_cold | 17.92 / 17.92 | 1.27 / 1.27 | -20.27 / -19.16 | -9.75 / -8.61 |
+<!-- model: end -->
+
+The differences, which you should allow for when you use the model:
+- S21 agrees within 0.02 dB, and NF within 0.01 dB, since both noise
+  sources are fitted to the noise of the same circuit at 2.44 GHz. The
+  sources are white and fitted at 2.44 GHz only; away from it the model's NF
+  was not compared with the transistors'.
+- The model's P1dB is 0.5 to 1.1 dB low and its IIP3 0.8 to 1.1 dB low. Each
+  stage's law is fitted to that stage alone, and the two laws in a row
+  compress a little earlier than the whole transistor chain; how the stages
+  load each other in compression is not modelled. Both errors lie on the
+  safe side for a link budget.
+- S21 is compared at 2.44 GHz at each corner. The model's S11 and S22
+  follow from the fitted networks and were not held to the transistors';
+  it has no reverse path, so its S12 is zero.
+- The model has no supply, power-down, wake or sequencer, and no package; use
+  the transistor-level IP for those.
+
+## Comparison with the published 0.18 um design
+
+The design follows the method of A 2.4 GHz Cascode CMOS Low Noise Amplifier
+(Campos Martins and Rangel de Sousa), section 2. Its post-layout figures at
+2.4 GHz (Table 2) and its measured 1 dB compression point (section 3) are
+typed in below beside this design's at the typical corner, each from the run
+named in the last column.
+
+<!-- comparison: begin -->
+<!-- The table below is generated by doc/datasheet.py from signoff run signoff/tabwakelna.toml, 2026-12-24, uncommitted tree on 2854a22; do not edit it by hand. -->
+
+| figure | published design, post-layout at 2.4 GHz, 0.18 um, 1.8 V | tabwakelna at 2.44 GHz, tt, 1.2 V | tabwakelna's run |
+|---|---|---|---|
+| S21 | 16.8 dB | 17.6 dB | sp, extracted core |
+| S11 | -23.3 dB | -27.8 dB | sp, extracted core |
+| S22 | -16.2 dB | -16.5 dB | sp, extracted core |
+| S12 | -45 dB | -53.3 dB | sp, extracted core |
+| NF | 2.8 dB | 1.62 dB | noise, extracted core |
+| IIP3 | -6.6 dBm | -8.9 dBm | model bench's two-tone run on the transistors, extracted core |
+| input P1dB | -17.5 dBm (measured) | -19.9 dBm | model bench's level sweep on the transistors, extracted core |
+| power, total | 19.8 mW | 14.0 mW | sp, extracted core |
+| power, core | 5 mW | 5.1 mW | sp, extracted core |
+<!-- comparison: end -->
+
+The changes and their reasons:
+- Supply and headroom. At 1.2 V the cascode, the tank and the follower share
+  less than two thirds of the published supply. The core current rises to
+  4.5 mA to keep the noise figure, and the gain is held near 17 dB because the
+  follower cannot swing more at the slow, cold corner.
+- Bias density. The published design biases its input device at 60 uA/um, the
+  density of least NFmin in its process. In SG13G2 the NFmin curve is flat past
+  about 19 uA/um, and at a fixed current a higher density gives a narrower
+  device, a larger noise resistance and a longer gate coil. This design takes
+  16.7 uA/um (270 um at 4.5 mA).
+- Added gate-source capacitor. The published design sets Re{Zopt} to 50 ohm
+  with the width of the input device alone. Here the width is fixed by the
+  current budget, and a 90 fF cap_cmim from gate to source (Cex) brings
+  Re{Zopt} to 50 ohm.
+- Shorter gate coil. With the larger input capacitance (the wider device and
+  Cex), Lg falls from 20.27 nH to 8.45 nH, and its loss at Q = 15 falls with
+  it. Ls is 0.73 nH plus the `vssrf` downbonds, against 1.44 nH.
+- Power-down with fast wake. The published design is always on. Here the gates
+  are grounded and the reference is off in power-down, and a precharge pulse
+  bypasses the bias filters so that the amplifier wakes in about 62 ns.
+- Buffer. The published follower (2.75 mA sink) was added for on-wafer
+  measurement and attenuates 10 dB from a 29 dB core. Here the follower runs at
+  7 mA and drives the filter's port through a 27 ohm back-termination, so that
+  S22 stays below -10 dB at every corner. The core gain is held near 17 dB and
+  the tank's loaded Q is set by a shunt resistor, so that a +-10 % capacitor
+  spread costs less than 1 dB.
+
+## Design notes for integration
+
+The IP holds no feedback amplifier and no self-biased block. The bias is a
+ratioed mirror from the external reference, and the power-down switches are
+driven from the sequencer's logic levels. There is therefore no loop whose
+stability or start-up must be shown, and with the reference off the IP has
+no operating point to start into.
