@@ -10,20 +10,33 @@ TITLE = "# Crossings"
 
 
 def load(path, seen=()):
-    """The configuration at PATH with its includes: (corners, specs) in file order."""
+    """The configuration at PATH with its includes: (corners, specs, cells) in file order."""
     path = Path(path)
     if path in seen:
         raise SystemExit(f"error: {path} includes itself")
     with open(path, "rb") as fh:
         conf = tomllib.load(fh)
-    corners, specs = [], []
+    corners, specs, cells = [], [], []
     if "include" in conf:
         inner = load(conf["include"], seen + (path,))
         corners += inner[0]
         specs += inner[1]
+        cells += inner[2]
     corners += conf.get("corner", [])
     specs += conf.get("spec", [])
-    return corners, specs
+    cells += conf.get("cell", [])
+    return corners, specs, cells
+
+
+def netlist_words(cells):
+    """What each block is simulated as, from the configuration's [[cell]] entries."""
+    words = []
+    for cell in cells:
+        if cell.get("extracted") or cell.get("parasitics"):
+            words.append(f"`{cell['name']}` is its extracted layout")
+        elif cell.get("netlist"):
+            words.append(f"`{cell['name']}` is `{cell['netlist']}`")
+    return words
 
 
 def read_table(path):
@@ -71,7 +84,7 @@ def main(argv=None):
     benches = args.benches.split()
 
     # Read the corners and rows of the configuration
-    corners, specs = load(args.config)
+    corners, specs, cell_entries = load(args.config)
     known = {c["name"]: c for c in corners}
     for name in args.corners:
         if name not in known:
@@ -153,7 +166,11 @@ def main(argv=None):
         out.append("| " + " | ".join(row) + " |")
     out.append("")
     if netlists:
-        out.append(f"The figures are from the {' and the '.join(sorted(netlists))}.")
+        text = f"signoff labels the figures \"on the {' and the '.join(sorted(netlists))}\""
+        words = netlist_words(cell_entries)
+        if words:
+            text += f": {'; '.join(words)}; the other blocks are their schematics"
+        out.append(text + ".")
         out.append("")
 
     out.append("## Misses")
