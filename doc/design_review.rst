@@ -54,11 +54,15 @@ core's extracted netlist with the other blocks as schematic.
      - The gated counter never got its clearing edge, so the second wake
        had no precharge.
      - critical
-     - Clock-gate enable ``en | busy``; ``wake`` and ``supply`` run
+     - The count is cleared while ``en`` is low and the clock gate is
+       enabled by ``en`` (design note 28); ``wake`` and ``supply`` run
        sleep, wake, sleep, wake; ``wake_ns`` is the worse wake.
-     - ``wake`` prints ``pre1_ns`` and ``pre2_ns``;
-       ``benches/dev/seq_check.sp``
-     - shown on the benches; the logic bench and fault (4) are not built
+     - ``logic`` (``tb/lna_seq_tb.sv``: back-to-back wakes, a sleep of one
+       period, ``en`` shorter than ``pre``, ``en`` at every launch phase);
+       fault ``rtl_clear_dropped``; ``wake`` prints ``pre1_ns`` and ``pre2_ns``
+     - shown: 0 failures in 87953 checks; the fault gives 22315. The first
+       fix (enable ``en | busy``) left a race at the clearing edge that the
+       logic bench found (design note 28)
    * - R5
      - ``sg13_lv_nmos`` defaults to rfmode=0: no gate resistance, substrate
        or NQS terms.
@@ -111,22 +115,25 @@ core's extracted netlist with the other blocks as schematic.
        corners only.
      - minor
      - The ``model`` command makes its own compression runs at each corner.
-     - ``model`` at tt and ff_cold
-     - not built
+     - ``model`` at every corner prints the transistors' and the model's
+       P1dB and IIP3 beside each other (design notes 33 and 34)
+     - shown
    * - R12
      - The power-down figure ran the sequencer as RTL, without its own
        supply current.
      - major
-     - ``ipd`` holds the sequencer only once ``supply`` runs its gate
-       netlist; no clock buffer ahead of the gate.
+     - ``supply`` and ``wake`` run the flow's gate netlist on the kit's
+       standard cells from the IP's ``vdd``; the clock gate is the kit's
+       cell, placed by hand, with the tree's buffers after it (design
+       notes 30 and 31).
      - ``supply`` at ff_hot with the gate netlist
-     - open (``signoff/pending``)
+     - shown: 1.76 uA at ff_hot (0.82 uA without the sequencer)
    * - R13
      - Planned fault (2) fed the buffer from ``mid``, which is no port.
      - minor
      - Fault (2) feeds the buffer from ``g``.
-     - fault (2) caught by ``model_s21``
-     - not built
+     - fault ``buffer_from_g`` caught by ``model_s21`` in ``signoff run``
+     - shown
    * - R14
      - S22 was -2.8 to -4.9 dB: the follower's ~10 ohm drove a 50 ohm port.
      - major
@@ -154,8 +161,10 @@ core's extracted netlist with the other blocks as schematic.
        review table had no severity.
      - minor
      - Title-only headers, reasons beside devices, this table.
-     - read over the files that changed
-     - done for the files of this round
+     - the opening lines of every source scanned for a title-only header;
+       the design blocks, the benches and the files added with the model,
+       the logic bench and the flow read for reasons and labels
+     - done
    * - R18
      - The back-termination and the separate return spent the same S21
        margin twice: 9.80 dB at ss_hot.

@@ -31,7 +31,8 @@ rfin ─50Ω─┤L├─ lgo ─Cdc─┬─ g ──┤M1├─ mid ─┤M2�
 | `coil` | `design/coil.spice` | lumped coil, Q = 15 at 2.44 GHz (not drawn), and the three coil values |
 | `tabwakelna` | `design/tabwakelna.spice` | top level: the four blocks and Lg, Ls, LT |
 | package | `design/package.spice` | the bond wires that the datasheet states (benches only) |
-| `lna_seq` | `rtl/lna_seq.sv` | wake sequencer (SystemVerilog), run in the benches through d_cosim (Icarus) |
+| `lna_seq` | `rtl/lna_seq.sv` | wake sequencer (SystemVerilog); the benches run its gate netlist from the stock OpenROAD flow on the kit's standard cells (`make flow`) |
+| model | `model/tabwakelna.va` | Verilog-A model of the whole IP for OpenVAF, fitted at each corner by the `model` bench |
 
 ## Pins and package
 
@@ -40,6 +41,7 @@ rfin ─50Ω─┤L├─ lgo ─Cdc─┬─ g ──┤M1├─ mid ─┤M2�
 | `rfin`, `rfout` | RF input (through Lg) and output, 50 ohm |
 | `iref` | 100 uA reference, off in sleep |
 | `on`, `pre` | from the sequencer |
+| `clk`, `rst_n`, `en`, `rdy` | the sequencer's clock (32 MHz), reset, wake request and ready |
 | `vdd` | 1.08 to 1.32 V, one 2 mm pin wire (2 nH + 0.2 ohm) |
 | `vss` | ground of every block but the input stage, two downbonds to the paddle |
 | `vssrf` | the input stage's return (end of Ls), four downbonds to the paddle (0.24 nH together), which are part of the source degeneration |
@@ -50,49 +52,35 @@ over the wires' spread in `doc/package-spread.md`.
 ## Results
 
 The figures below are from `signoff run` inside `.ci/run` on a clean clone of
-commit 4283046, 2026-12-24, over the five locked corners (tt; ss_hot, ss_cold: 1.08 V,
-105 / -40 C, wcs passives; ff_hot, ff_cold: 1.32 V, 105 / -40 C, bcs passives)
-and 16 fixed-seed mismatch samples at tt. The core (`lna_core`) is the
-extracted layout (Magic's capacitance, each drawn rfnmos cell one RF device);
-the bias, switch and buffer blocks are schematic with estimated wire loads, so
-signoff labels the rows "on the schematic". `signoff run signoff/lna_core.toml`
-ends in SIGNOFF PASS (zero DRC errors, LVS match, core 126 x 105 um). The
-verdict of the models configuration is SIGNOFF OPEN: every row with a bench is
-met, and the rest stands in `signoff/pending`.
+commit @CI_COMMIT@, @CI_DATE@, over the five locked corners (tt; ss_hot,
+ss_cold: 1.08 V, 105 / -40 C, wcs passives; ff_hot, ff_cold: 1.32 V, 105 /
+-40 C, bcs passives) and 16 fixed-seed mismatch samples at tt. The core
+(`lna_core`) is the extracted layout (Magic's capacitance, each drawn rfnmos
+cell one RF device); the bias, switch and buffer blocks are schematic with
+estimated wire loads, so signoff labels the rows "on the schematic"; the
+sequencer in the `wake` and `supply` benches is the flow's gate netlist on
+the kit's standard cells. `signoff run signoff/lna_core.toml` ends in
+SIGNOFF PASS (zero DRC errors, LVS match). The verdict of
+`signoff run signoff/tabwakelna.toml` is SIGNOFF OPEN: every row is met,
+and the one fault that its row does not catch stands in `signoff/pending`
+with the entry that catches it.
 
-| row | limit | worst (corner) | range over corners |
-|---|---|---|---|
-| S21 at 2.44 GHz | >= 10 dB | 16.95 dB (ss_hot) | 16.95 to 18.01 dB |
-| S11, 2.40 to 2.4835 GHz | <= -8 dB | -17.95 dB (ff_hot) | -22.08 to -17.95 dB |
-| NF at 2.44 GHz | <= 4.5 dB | 2.04 dB (ss_hot) | 1.27 to 2.04 dB |
-| Rollett K, 0.1 to 10 GHz | > 1 | 27.0 (ff_hot) | 27.0 to 30.6 |
-| wake-up, enable to within 1 dB | <= 150 ns | 62.2 ns (ff_hot) | 62.0 to 62.2 ns |
-| power-down current | <= 5 uA at ff_hot | 0.82 uA (sequencer as RTL, its own leakage not in it) | |
-| active power | <= 18 mW at tt | 13.99 mW | |
-| gain after a wake (function_tt, function) | >= 10 dB | 16.92 dB (ss_hot) | 16.92 to 17.97 dB |
-| S21, 16 mismatch samples | >= 10 dB | 17.43 dB | 17.43 to 18.10 dB |
-| NF, 16 mismatch samples | <= 4.5 dB | 1.64 dB | 1.56 to 1.64 dB |
-| S22, 2.40 to 2.4835 GHz (project row) | <= -10 dB | -12.74 dB (ff_cold) | -21.39 to -12.74 dB |
-| K in the package (project row) | > 1 | 2.65 (ff_cold) | 2.65 to 3.58 |
-| wake final level against the awake copy (project row) | <= 0.1 dB | 0.003 dB (ff_hot) | |
-| core input resistance, core alone (lna_core.toml) | 35 to 70 ohm | met at tt, ss_hot, ff_cold | |
-| LU.b and wide-line spacing (lna_core.toml) | 0 violations | 0 | |
-| NF at tt (stretch) | <= 3.5 dB | 1.62 dB | |
-| input P1dB (recorded) | no limit | -20.0 dBm (ss_hot) | -22.1 dBm at ss_cold |
-| model agreement, IIP3, logic bench, reset test, flow | see the specification | not built (pending) | |
+@CI_TABLE@
 
-The package's wire spread is in `doc/package-spread.md` (least K 1.29, with
-the vss downbonds twice as long at ff_cold; `make pkg-spread`, schematic
-buffer and extracted core). The crossings in `doc/crossings.md` were run on
-the schematic before the core was extracted; their rerun on the extracted core
-is open (`signoff/pending`).
+Also in `signoff/pending`: the stretch IIP3 (-12.84 dBm from the model at
+ss_cold against -10 dBm) and the follower's headroom line of the design
+review (out of reach after three recorded attempts). The five crossing
+corners (`doc/crossings.md`, `make crossings`, outside CI) meet every row
+that is locked at every corner, on the same netlists. The datasheet (`doc/datasheet.md`) gives every row with its source
+and the run that made it, and the comparison with the published design.
 
 ## Commands
 
-The project needs these tools on the machine: `ngspice` (45, with XSPICE
-d_cosim and Icarus), `iverilog`, KLayout, Magic and Netgen, Python 3 with numpy, scikit-rf,
-gdstk, klayout, matplotlib and pytest, the
-IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the project's sign-off command
+The project needs these tools on the machine: `ngspice` (45), Icarus
+Verilog (`iverilog`), OpenVAF, Yosys with `read_slang`, OpenROAD with
+OpenROAD-flow-scripts under `FLOW_HOME`, KLayout, Magic and Netgen, Python 3
+with numpy, scikit-rf, gdstk, klayout, matplotlib, pyyaml and pytest, the IHP
+SG13G2 kit under `PDK_ROOT`, and `signoff`, the project's sign-off command
 (`signoff help`). Only a last line of `SIGNOFF PASS` from `signoff run` is
 signed off; `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`.
@@ -107,9 +95,13 @@ in `signoff/`, then the list of what is not met or not built yet:
     make test
 
 `make sizing` prints the sizing steps; `make layout` draws the core and
-extracts it; `make crossings` and `make pkg-spread` write the records in `doc/`
-(outside CI); `.ci/run` installs what the project uses and runs `make` and
-`make test`.
+extracts it; `make flow` takes the sequencer through the stock OpenROAD flow
+and writes its gate netlist; `make datasheet` draws the datasheet's curves and
+fills its results table from the last whole `signoff run`; `make cold-start`,
+`make crossings` and `make pkg-spread` make the records outside CI;
+`.ci/run` installs what the project uses and runs `make` and `make test`.
+
+The datasheet for integration is `doc/datasheet.md`.
 
 ## Layout of the tree
 
@@ -118,15 +110,22 @@ extracts it; `make crossings` and `make pkg-spread` write the records in `doc/`
   `pcells.py`), the extracted netlist regrouped into the drawn RF cells
   (`cells_netlist.py`), the project's own LU.b and wide-line spacing measure
   (`rules.py`), and the layout plot (`plot_lna_core.py`).
-- `rtl/`: the sequencer.
+- `rtl/`: the sequencer, and its clock gate on the kit's cell for the flow.
+- `tb/`: the sequencer's self-checking bench and reset test (Icarus), run by
+  the `logic` bench (`tabwakelna/logic.py`).
+- `flow/`: the sequencer's stock OpenROAD flow settings, its constraints, the
+  `flow` bench's script and the gate netlist writer (`gate_spice.py`).
+- `model/`: the Verilog-A model and the decks of the `model` bench
+  (`tabwakelna/model.py`).
 - `benches/`: ngspice decks named as the rows name them (`sp`, `pkg`, `noise`,
   `wake`, `supply`, `p1db`, `core_zin`), shared parts (`awake.inc`,
-  `wakeup.inc`, `seq.inc`), the package spread (`pkg_spread.py`) and
-  development decks (`benches/dev/`) that no row uses.
+  `wakeup.inc`), the cold start (`cold_start.sp`), the package spread
+  (`pkg_spread.py`) and development decks (`benches/dev/`) that no row uses.
 - `sizing/`: the four sizing steps (`make sizing`).
 - `tabwakelna/`: the extractors (S-parameters, K and mu, NF and its
   contributors, wake time and settled gain), Python on numpy and scikit-rf,
-  run as the benches' post scripts; their tests are in `tests/`, with inputs
+  run as the benches' post scripts, and the commands of the `model`, `logic`
+  and `flow` benches; their tests are in `tests/`, with inputs
   the project writes in `tests/cases/` and planted faults in `tests/faults/`.
 - `signoff/`: the configurations (`tabwakelna.toml` of kind models,
   `lna_core.toml` of kind analog), the locked limits copy and `pending`.
@@ -134,4 +133,7 @@ extracts it; `make crossings` and `make pkg-spread` write the records in `doc/`
   outside CI.
 - `doc/`: `design_review.rst` (the review table), `design-notes.md` (each
   design failure with its cause and fix), `crossings.md` and
-  `package-spread.md` (generated records), `img/` (the layout plot).
+  `package-spread.md` (generated records), `cold-start.md` (the record of
+  `make cold-start`), `datasheet.md` with its
+  generator `datasheet.py`, `img/` (the datasheet's curves and the layout
+  plot).

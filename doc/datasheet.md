@@ -121,6 +121,13 @@ supply for the buffer, or a large RF decoupling capacitor across `vdd` and
 | corners | tt (1.20 V, 27 C), ss_hot and ss_cold (1.08 V, 105 and -40 C, wcs passives), ff_hot and ff_cold (1.32 V, 105 and -40 C, bcs passives) |
 | mismatch | 16 samples with fixed seeds at tt |
 
+Five more corners that cross the supply, temperature and passives ranges
+(ff at 1.08 V and 105 C; ss with bcs passives, hot and cold; ff with wcs
+passives, hot and cold) were run outside CI (`doc/crossings.md`). Every row
+that is stated at every corner is met there. The active power, stated at tt,
+reaches 19.2 mW at ff with wcs passives, 1.32 V and 105 C, and the
+power-down current 1.82 uA there.
+
 S21, NF and K are taken from the 50 ohm source to the buffer output. The noise
 figure comes from ngspice's `.noise` on the awake circuit, with the source and
 load resistors noiseless and the source noise taken at 290 K. The circuit is
@@ -173,6 +180,9 @@ a schematic. The table is the sign-off's own table from the run named in it.
 
 ## Curves
 
+Each curve below names under it the run that made it; all are on the
+extracted core with the other blocks as schematic.
+
 S21, S11, S22 and K against frequency at the five corners (ideal supply). The
 grey band is 2.40 to 2.4835 GHz.
 
@@ -188,8 +198,9 @@ second follows a sleep of three clock periods.
 
 ![Wake envelope](img/wake.png)
 
-Gain at 2.44 GHz against available input power (short transients on the
-schematic).
+Gain at 2.44 GHz against available input power at the slow corners, where
+the `p1db` bench runs (short transients, extracted core with the other blocks
+as schematic). The model table below gives the 1 dB point at every corner.
 
 ![Gain against input power](img/gain_pin.png)
 

@@ -1,4 +1,4 @@
-# tabwakelna — design notes
+# tabwakelna design notes
 
 Each design failure met while building the IP, with its cause and its fix.
 Figures are from the schematic at the typical corner unless a line says
@@ -51,7 +51,12 @@ otherwise; each names the run that showed it.
    two-inverter path and `preb`'s pull-up was weakened: +0.4 mV, M1 within 1 %
    60.3 ns after enable.
 
-## Sequencer and its drive (`benches/dev/seq_check.sp`)
+## Sequencer and its drive (the d_cosim RTL drive, since replaced)
+
+Notes 8 to 10 concern the first drive of the wake and supply benches: the RTL in
+d_cosim through `benches/seq.inc`, checked by `benches/dev/seq_check.sp`. Both were
+removed when the flow's gate netlist took the RTL's place in those benches (note
+30); the RTL is now checked by the logic bench in Icarus (notes 28 and 29).
 
 8. **A reset held low from time 0 was not seen by Icarus.** The d_cosim input
    starts at 0 before the flop's process waits for an edge, so a reset low from
@@ -215,3 +220,73 @@ otherwise; each names the run that showed it.
     is 0.2 uA or more). Both benches then took 2.5 minutes and under 35 s at
     ff_cold, ss_cold and tt, with gain_db within 0.04 dB of S21 and ipd_ua
     unchanged (0.82 uA at ff_hot).
+
+## Sequencer bench, flow and gate netlist
+
+28. **`rdy` pulsed when a wake began at the edge that cleared the last one.**
+    Run: `signoff sim signoff/tabwakelna.toml logic` (`tb/lna_seq_tb.sv`), 45
+    failures in the cases `sleep_one_period`, `launch_phase` (launch at 0 ns)
+    and `random`. After a wake of four cycles or more the count stayed full
+    until the first clock edge with `en` low. When `en` rose again at that edge
+    with no launch delay, `rdy = en & cnt_q[3]` was high until the count
+    cleared, and `pre` rose late by the counter's clock-to-output. In silicon
+    the pulse lasts the counter's delay less the launch delay, so a real
+    launching flop does not remove it. Fix: the count is cleared
+    asynchronously while `en` is low (`clr_n = rst_n & en`), and the clock gate
+    is enabled by `en` alone, since no clearing edge is needed. The bench's
+    reference model clears with `en` too. The bench then gives 0 failures in
+    87953 checks, the reset test 0 unknown outputs, and planted fault (4) (the
+    clear dropped, `clr_n = rst_n`) 22315 failures.
+29. **A state forced to X under a held clear stayed X in simulation.** Run: the
+    reset test after the fix of note 28 (26 unknown outputs). With `en` already
+    low, the test forced the count to X while `clr_n` was low, and an
+    edge-triggered clear is not woken by a level that does not move, while a
+    flop held in reset in silicon cannot keep an X. Fix: the test puts the
+    inputs at X with the state, as at power-up, so that the clear is asserted by
+    an edge, and the bench drives `en` low from X after power-up for the same
+    reason.
+30. **The sequencer's own leakage was missing from the power-down current.**
+    With the RTL in d_cosim, `ipd_ua` held the analog blocks only (0.82 uA at
+    ff_hot). Fix: the wake and supply benches run the flow's gate netlist on
+    the kit's standard cells at transistor level, fed from the IP's `vdd`
+    (`benches/wakeup.inc`). Run: `signoff sim signoff/tabwakelna.toml supply
+    --corner ff_hot`: 1.76 uA at ff_hot (limit 5 uA), of which the sequencer
+    draws about 0.9 uA; 0.69 uA at tt. The RTL stays in the logic bench.
+31. **The kit's clock-gate cell was not used by synthesis.** The stock flow for
+    ihp-sg13g2 lists `sg13g2_lgcp_1` as a cell not to use, so the latch and
+    the AND of `rtl/lna_seq_icg.sv` would map to two cells with a glitch path
+    between them. Fix: `rtl/lna_seq_icg_sg13g2.sv` places the cell by hand and
+    stands in for the generic gate in the flow only; the logic bench keeps the
+    generic one.
+32. **Hold repair put a delay cell on `en`.** With no bound on the outputs,
+    the fast corner's hold checks from `en` made the repair add delay in its
+    path. Fix: the outputs are bound to 2 ns after `en`'s latest arrival
+    (`flow/constraint.sdc`), with no hold bound since the analog inputs capture
+    nothing. Run: `signoff sim signoff/tabwakelna.toml flow`: no routing
+    violations, slack 0.212 ns at slow (hold) and 0.075 ns at fast; the
+    fast figure is the removal of the count's clear against `en`, the margin
+    to watch if the clear's path changes.
+
+## Model
+
+33. **The model's IIP3 lay about 9.6 dB above its 1 dB point**, some 3 dB
+    higher than the transistors' at tt, since one tanh law a stage fitted at the
+    1 dB point fixes the ratio of the two. Run: `signoff sim
+    signoff/tabwakelna.toml model --corner tt` (IIP3 -12.0 dBm from the model,
+    P1dB 1.2 dB low). Fix: each stage's law is `atan(x + beta x^3)`, whose
+    cubic sets IIP3 apart from the limit; the bench measures each stage's IIP3
+    with a short two-tone transient (core at -35 dBm a tone, buffer at 0.1 V a
+    tone) and fits the limit and the cubic to both figures. A first cut with
+    tanh could not hold ss_cold, where the transistors' IIP3 is 8.76 dB above
+    their 1 dB point and tanh holds no less than 8.96 dB; the arctangent holds
+    down to 8.60 dB. Run: `signoff run signoff/tabwakelna.toml`: the model's
+    IIP3 is now 0.8 to 1.1 dB below the transistors' at the five corners and
+    its P1dB 0.5 to 1.1 dB low (`doc/datasheet.md`, Model).
+34. **The model's two-tone figure moved with its level.** At -30 and -25 dBm a
+    tone the fifth-order products showed and the two levels gave IIP3 0.52 dB
+    apart. Fix: -40 and -35 dBm a tone, and the bench fails when the third-order
+    product lies within 20 dB of the fifth or the two levels disagree by more
+    than 0.5 dB.
+35. **The input's series R-L-C fit gave 1/C near zero.** The least-squares
+    fit in hertz weighed the inductance's term 1e19 times the capacitance's.
+    Fix: the fit is made in f/f0, and Zin at 2.44 GHz must agree within 3%.

@@ -1,0 +1,47 @@
+# Cold start
+
+This is the record of one run made outside CI: `make cold-start` at tt (1.2 V,
+27 C), on the commit that added this file. The deck is
+`benches/cold_start.sp`; the core is the extracted layout, the bias, switch
+and buffer blocks are schematics and the sequencer is the flow's gate netlist
+on the kit's standard cells (`make flow`).
+
+## What the run does
+
+- The supply ramps from 0 V to 1.2 V in 200 ns, with the clock running and
+  `en` low. The clock and `en` swing to the ramping rail, as they would from a
+  radio controller on the same supply.
+- `rst_n` is held low until 250 ns, 50 ns after the ramp, and then released.
+- `en` rises 2 ns after the clock edge at 10 periods (314.5 ns), falls at 18
+  periods and rises again at 21 periods. The reference current follows `en`
+  5 ns later, as in the `wake` bench.
+- A second copy of the IP, awake on a steady supply, gives the settled level
+  for the wake extractor (`python3 -m tabwakelna.wake`).
+
+## Results
+
+| figure | value | what it shows |
+|---|---|---|
+| `on` during the ramp and reset, highest | 0.043 V at 75 ns | the amplifier stays off |
+| `pre` during the ramp and reset, highest | 0.20 V at 76 ns (vdd 0.46 V) | no precharge is started |
+| `rdy` during the ramp and reset, highest | 0.31 V at 77 ns (vdd 0.46 V) | see the note below |
+| gated clock during the ramp and reset, highest | 0.22 V at 58 ns | |
+| count bits just before the release of reset | 0, 0, 0, 0 (below 1e-6 of vdd) | the count starts cleared |
+| `on` after `en` rising, first wake | 0.26 ns | |
+| `pre` high time, first and second wake | 61.0 ns, 61.0 ns | two clock edges, as in the datasheet |
+| `rdy` after `en`, first and second wake | 123.5 ns, 123.5 ns | four clock edges |
+| wake time, first and second wake | 61.84 ns, 62.67 ns | the same as the `wake` bench at tt (62.67 ns) |
+| settled gain after the wake | 17.62 dB | the same as the `wake` bench at tt |
+| settled level against the awake copy | 0.0006 dB | |
+| mean supply current from 250 to 312.5 ns | 3.56 uA | see the note below |
+
+Notes:
+- While the supply is below about 0.5 V, the gates' outputs are not driven
+  to a defined level: `rdy` reached 0.31 V when vdd was 0.46 V. Your
+  controller must ignore `rdy` until its own reset is released, as it would on
+  a shared supply.
+- The mean supply current from the release of reset to the first wake
+  (3.56 uA) is above the 0.69 uA that the `supply` bench takes at tt in a
+  settled sleep. The window starts 50 ns after the ramp and at the release of
+  reset; its cause was not looked into further. The power-down row is the
+  `supply` bench's.
