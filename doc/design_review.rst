@@ -55,7 +55,8 @@ core's extracted netlist with the other blocks as schematic.
        had no precharge.
      - critical
      - The count is cleared while ``en`` is low and the clock gate is
-       enabled by ``en`` (design note 28); ``wake`` and ``supply`` run
+       enabled by ``en`` until the count is full (design notes 28 and 33);
+       ``wake`` and ``supply`` run
        sleep, wake, sleep, wake; ``wake_ns`` is the worse wake.
      - ``logic`` (``tb/lna_seq_tb.sv``: back-to-back wakes, a sleep of one
        period, ``en`` shorter than ``pre``, ``en`` at every launch phase);
@@ -116,7 +117,7 @@ core's extracted netlist with the other blocks as schematic.
      - minor
      - The ``model`` command makes its own compression runs at each corner.
      - ``model`` at every corner prints the transistors' and the model's
-       P1dB and IIP3 beside each other (design notes 33 and 34)
+       P1dB and IIP3 beside each other (design notes 34 and 35)
      - shown
    * - R12
      - The power-down figure ran the sequencer as RTL, without its own
@@ -127,7 +128,7 @@ core's extracted netlist with the other blocks as schematic.
        cell, placed by hand, with the tree's buffers after it (design
        notes 30 and 31).
      - ``supply`` at ff_hot with the gate netlist
-     - shown: 1.76 uA at ff_hot (0.82 uA without the sequencer)
+     - shown: 1.78 uA at ff_hot (0.82 uA without the sequencer)
    * - R13
      - Planned fault (2) fed the buffer from ``mid``, which is no port.
      - minor

@@ -14,18 +14,19 @@ module lna_seq (
   // each output is en and one flop and cannot glitch when the count steps.
   logic [3:0] cnt_q;  // rising clk edges since en rose
   logic       clr_n;  // count held at zero: reset, or en low
-  logic       gclk;   // counter clock, running only while en is high
+  logic       gclk;   // counter clock, running only until the count is full
 
   // Clear the count as soon as en falls, not at the next edge. A clearing edge can
   // coincide with the launch of the next wake, and rdy would then pulse on the
   // last wake's count and pre rise late.
   assign clr_n = rst_n & en;
 
-  // Gate the counter clock with en: the count needs no clearing edge, so the clock
-  // is idle through the whole sleep.
+  // Gate the counter clock with en, and stop it once the count is full: the count
+  // needs no clearing edge, so the clock is idle through the whole sleep, and no
+  // flop or clock buffer switches while the amplifier listens.
   lna_seq_icg u_icg (
       .clk (clk),
-      .gate(en),
+      .gate(en & ~cnt_q[3]),
       .gclk(gclk)
   );
 

@@ -50,13 +50,15 @@ module lna_seq_tb;
   int unsigned edges = 0;
   bit gclk_due = 1'b0;   // the counter clock must pulse at this edge
 
+  // Nonblocking, so that a reader at the same edge sees the count before it
   always @(posedge clk or negedge rst_n or negedge en) begin
-    if (!rst_n || !en) edges = 0;
-    else if (edges < 15) edges++;
+    if (!rst_n || !en) edges <= 0;
+    else if (edges < 15) edges <= edges + 1;
   end
 
-  // Expect a counter clock pulse at each edge that finds en high, and none in sleep
-  always @(posedge clk) gclk_due = en === 1'b1;
+  // Expect a counter clock pulse at each edge that finds en high and fewer than four
+  // edges counted, and none in sleep or once the count is full
+  always @(posedge clk) gclk_due = en === 1'b1 && edges < 4;
 
   wire model_on = en;
   wire model_pre = en && edges < 2;

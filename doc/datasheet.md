@@ -50,10 +50,11 @@ are off, their gates are held low and the reference current is off. Raise
 `on` at once and `pre` for the first two clock edges (at least 57 ns). While
 `pre` is high, transmission gates bypass the bias filters, so that the gate of
 the input device and the buffer's sink settle at the speed of the reference
-leg. `rdy` rises at the fourth clock edge. When `en` falls, all three outputs
-fall at once, and the sequencer's count is held cleared while `en` stays low. You can
-wake the amplifier again after a sleep of one clock period, and every wake
-gets its full precharge.
+leg. `rdy` rises at the fourth clock edge, and the sequencer's counter clock
+stops there until the next wake. When `en` falls, all three
+outputs fall at once, and the sequencer's count is held cleared while `en`
+stays low. You can wake the amplifier again after a sleep of one clock
+period, and every wake gets its full precharge.
 
 ### Timing
 
@@ -130,9 +131,11 @@ power-down current 1.82 uA there.
 
 S21, NF and K are taken from the 50 ohm source to the buffer output. The noise
 figure comes from ngspice's `.noise` on the awake circuit, with the source and
-load resistors noiseless and the source noise taken at 290 K. The circuit is
-clocked only while it wakes, so the noise figure of the awake amplifier is
-its noise figure in use.
+load resistors noiseless and the source noise taken at 290 K. The
+sequencer's counter clock stops at the fourth clock edge after `en` rises,
+so while the amplifier listens no flop or clock buffer switches; only the
+clock gate's own input follows `clk`. The noise figure does not hold the
+spurs of that input or of your clock wiring.
 
 ## Results
 

@@ -250,7 +250,7 @@ removed when the flow's gate netlist took the RTL's place in those benches (note
     ff_hot). Fix: the wake and supply benches run the flow's gate netlist on
     the kit's standard cells at transistor level, fed from the IP's `vdd`
     (`benches/wakeup.inc`). Run: `signoff sim signoff/tabwakelna.toml supply
-    --corner ff_hot`: 1.76 uA at ff_hot (limit 5 uA), of which the sequencer
+    --corner ff_hot`: 1.78 uA at ff_hot (limit 5 uA), of which the sequencer
     draws about 0.9 uA; 0.69 uA at tt. The RTL stays in the logic bench.
 31. **The kit's clock-gate cell was not used by synthesis.** The stock flow for
     ihp-sg13g2 lists `sg13g2_lgcp_1` as a cell not to use, so the latch and
@@ -267,9 +267,20 @@ removed when the flow's gate netlist took the RTL's place in those benches (note
     fast figure is the removal of the count's clear against `en`, the margin
     to watch if the clear's path changes.
 
+33. **The counter clock ran for the whole of a wake.** With the clock gate
+    enabled by `en` alone (note 28), the four flops and the three clock
+    buffers that the tree put after the gate switched at 32 MHz while the
+    amplifier listened, on the IP's `vdd`. Fix: the gate is enabled by
+    `en & ~cnt_q[3]`, so the clock stops at the fourth edge, where `rdy`
+    rises; the count stays full until `en` falls and clears it. The logic
+    bench's reference expects no counter clock pulse once four edges are
+    counted (with the gate on `en` alone it gave 1365 failures). Runs: the
+    logic bench, 0 failures in 87953 checks; the flow bench, no routing
+    violations, slack 0.219 ns at slow and 0.078 ns at fast.
+
 ## Model
 
-33. **The model's IIP3 lay about 9.6 dB above its 1 dB point**, some 3 dB
+34. **The model's IIP3 lay about 9.6 dB above its 1 dB point**, some 3 dB
     higher than the transistors' at tt, since one tanh law a stage fitted at the
     1 dB point fixes the ratio of the two. Run: `signoff sim
     signoff/tabwakelna.toml model --corner tt` (IIP3 -12.0 dBm from the model,
@@ -282,11 +293,11 @@ removed when the flow's gate netlist took the RTL's place in those benches (note
     down to 8.60 dB. Run: `signoff run signoff/tabwakelna.toml`: the model's
     IIP3 is now 0.8 to 1.1 dB below the transistors' at the five corners and
     its P1dB 0.5 to 1.1 dB low (`doc/datasheet.md`, Model).
-34. **The model's two-tone figure moved with its level.** At -30 and -25 dBm a
+35. **The model's two-tone figure moved with its level.** At -30 and -25 dBm a
     tone the fifth-order products showed and the two levels gave IIP3 0.52 dB
     apart. Fix: -40 and -35 dBm a tone, and the bench fails when the third-order
     product lies within 20 dB of the fifth or the two levels disagree by more
     than 0.5 dB.
-35. **The input's series R-L-C fit gave 1/C near zero.** The least-squares
+36. **The input's series R-L-C fit gave 1/C near zero.** The least-squares
     fit in hertz weighed the inductance's term 1e19 times the capacitance's.
     Fix: the fit is made in f/f0, and Zin at 2.44 GHz must agree within 3%.
