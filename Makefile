@@ -99,7 +99,8 @@ datasheet: all
 	test -f $(BUILD)/signoff/tabwakelna/spec/table.md || { echo "datasheet: run signoff run signoff/tabwakelna.toml first"; exit 1; }
 	$(SIGNOFF) sim signoff/tabwakelna.toml wake --corner tt --samples 0 --at tiref=$(DATASHEET_TIREF) \
 	  --out $(DATASHEET_SWEEP)
-	$(PYTHON) doc/datasheet.py --source "$(DATASHEET_SOURCE)"
+	$(PYTHON) doc/datasheet.py --source "$(DATASHEET_SOURCE)" \
+	  --sweep-source "the wake sweep of make datasheet on commit $$(git rev-parse --short HEAD)"
 
 # Crossings, outside CI (doc/crossings.md): the corners of crossings/tabwakelna.toml that the locked five do not
 # cover, three at a time, one core each, without mismatch samples. The table is

@@ -369,6 +369,8 @@ def main():
     ap.add_argument("--sweep", default="build/datasheet/tiref",
                     help="the reference-delay wake runs of `make datasheet`")
     ap.add_argument("--source", required=True, help="the run named under each plot and table")
+    ap.add_argument("--sweep-source", default="the wake sweep of make datasheet",
+                    help="the run named under the wake time against the reference's delay")
     args = ap.parse_args()
     runs, sweep = ROOT / args.runs, ROOT / args.sweep
     IMG.mkdir(parents=True, exist_ok=True)
@@ -377,7 +379,7 @@ def main():
         plot_nf(runs, args.source)
         plot_wake(runs, args.source)
         plot_gain(runs, args.source)
-        plot_iref(sweep, f"make datasheet, {args.source.split(',')[0]}")
+        plot_iref(sweep, args.sweep_source)
         write_results(runs, args.source)
         write_comparison(runs, args.source)
         write_model_table(runs, args.source)

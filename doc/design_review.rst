@@ -117,7 +117,7 @@ core's extracted netlist with the other blocks as schematic.
      - minor
      - The ``model`` command makes its own compression runs at each corner.
      - ``model`` at every corner prints the transistors' and the model's
-       P1dB and IIP3 beside each other (design notes 34 and 35)
+       P1dB and IIP3 beside each other (design notes 35 and 36)
      - shown
    * - R12
      - The power-down figure ran the sequencer as RTL, without its own

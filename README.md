@@ -52,7 +52,7 @@ over the wires' spread in `doc/package-spread.md`.
 ## Results
 
 The figures below are from `signoff run` inside `.ci/run` on a clean clone of
-commit @CI_COMMIT@, @CI_DATE@, over the five locked corners (tt; ss_hot,
+commit dc7e848, 2026-12-24, over the five locked corners (tt; ss_hot,
 ss_cold: 1.08 V, 105 / -40 C, wcs passives; ff_hot, ff_cold: 1.32 V, 105 /
 -40 C, bcs passives) and 16 fixed-seed mismatch samples at tt. The core
 (`lna_core`) is the extracted layout (Magic's capacitance, each drawn rfnmos
@@ -61,17 +61,46 @@ estimated wire loads, so signoff labels the rows "on the schematic"; the
 sequencer in the `wake` and `supply` benches is the flow's gate netlist on
 the kit's standard cells. `signoff run signoff/lna_core.toml` ends in
 SIGNOFF PASS (zero DRC errors, LVS match). The verdict of
-`signoff run signoff/tabwakelna.toml` is SIGNOFF OPEN: every row is met,
-and the one fault that its row does not catch stands in `signoff/pending`
-with the entry that catches it.
+`signoff run signoff/tabwakelna.toml` is SIGNOFF OPEN: every row that
+gates is met (the stretch IIP3, which gates nothing, is missed at the slow
+corners), and the one fault that its row does not catch stands in
+`signoff/pending` with the entry that catches it. `.ci/run` took 16 minutes
+on 8 cores.
 
-@CI_TABLE@
+| row | limit | worst (corner) | range over corners |
+|---|---|---|---|
+| S21 at 2.44 GHz | >= 10 dB | 16.95 dB (ss_hot) | 16.95 to 18.01 dB |
+| S11, 2.40 to 2.4835 GHz | <= -8 dB | -17.95 dB (ff_hot) | -22.08 to -17.95 dB |
+| NF at 2.44 GHz | <= 4.5 dB | 2.04 dB (ss_hot) | 1.27 to 2.04 dB |
+| Rollett K, 0.1 to 10 GHz | > 1 | 27.0 (ff_hot) | 27.0 to 30.6 |
+| wake-up, enable to within 1 dB | <= 150 ns | 63.18 ns (ss_cold) | 62.18 to 63.18 ns |
+| power-down current, with the sequencer's gate netlist | <= 5 uA at ff_hot | 1.78 uA | |
+| active power | <= 18 mW at tt | 13.99 mW | |
+| gain after a wake (function_tt, function) | >= 10 dB | 16.93 dB (ss_hot) | 16.93 to 17.98 dB |
+| S21, 16 mismatch samples | >= 10 dB | 17.43 dB | 17.43 to 18.10 dB |
+| NF, 16 mismatch samples | <= 4.5 dB | 1.64 dB | 1.56 to 1.64 dB |
+| model against transistors, S21 at 2.44 GHz | <= 1 dB | 0.011 dB (ss_hot) | 0.001 to 0.011 dB |
+| sequencer bench, failed checks | 0 | 0 of 87953 | |
+| sequencer reset test, unknown outputs | 0 | 0 | |
+| sequencer routing violations | 0 | 0 | |
+| sequencer slack, slow and fast, 5 % derate | >= 0 ns | 0.219 ns slow, 0.078 ns fast | |
+| S22, 2.40 to 2.4835 GHz (project row) | <= -10 dB | -12.74 dB (ff_cold) | -21.39 to -12.74 dB |
+| K in the package (project row) | > 1 | 2.65 (ff_cold) | 2.65 to 3.58 |
+| wake final level against the awake copy (project row) | <= 0.1 dB | 0.004 dB (ss_hot) | |
+| core input resistance, core alone (lna_core.toml) | 35 to 70 ohm | met at tt, ss_hot, ff_cold | |
+| LU.b and wide-line spacing (lna_core.toml) | 0 violations | 0 | |
+| NF at tt (stretch) | <= 3.5 dB | 1.62 dB | |
+| IIP3 from the model (stretch) | >= -10 dBm | -12.84 dBm (ss_cold), missed | -12.84 to -7.89 dBm |
+| input P1dB (recorded) | no limit | -20.0 dBm (ss_hot) | -22.1 dBm at ss_cold |
+| planted faults | each caught | 3 of 4 by their rows; Cex at a tenth caught by `make sizing` (listed miss) | |
 
 Also in `signoff/pending`: the stretch IIP3 (-12.84 dBm from the model at
 ss_cold against -10 dBm) and the follower's headroom line of the design
-review (out of reach after three recorded attempts). The five crossing
-corners (`doc/crossings.md`, `make crossings`, outside CI) meet every row
-that is locked at every corner, on the same netlists. The datasheet (`doc/datasheet.md`) gives every row with its source
+review (out of reach after three recorded attempts). At the five crossing
+corners (`doc/crossings.md`, `make crossings`, outside CI) every figure that
+was measured meets its row, but the supply bench at ss_cold_bcs and the wake
+bench at ff_hot_wcs stop on 'timestep too small' (design note 34); both
+stand in `signoff/pending`. The datasheet (`doc/datasheet.md`) gives every row with its source
 and the run that made it, and the comparison with the published design.
 
 ## Commands

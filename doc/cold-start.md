@@ -29,7 +29,7 @@ on the kit's standard cells (`make flow`).
 | count bits just before the release of reset | 0, 0, 0, 0 (below 1e-6 of vdd) | the count starts cleared |
 | `on` after `en` rising, first wake | 0.26 ns | |
 | `pre` high time, first and second wake | 61.0 ns, 61.0 ns | two clock edges, as in the datasheet |
-| `rdy` after `en`, first and second wake | 123.5 ns, 123.5 ns | four clock edges |
+| `rdy` after `en`, first and second wake | 123.6 ns, 123.6 ns | four clock edges |
 | wake time, first and second wake | 61.84 ns, 62.67 ns | the same as the `wake` bench at tt (62.67 ns) |
 | settled gain after the wake | 17.62 dB | the same as the `wake` bench at tt |
 | settled level against the awake copy | 0.0006 dB | |

@@ -278,9 +278,23 @@ removed when the flow's gate netlist took the RTL's place in those benches (note
     logic bench, 0 failures in 87953 checks; the flow bench, no routing
     violations, slack 0.219 ns at slow and 0.078 ns at fast.
 
+34. **Two crossing runs stopped on 'timestep too small'.** Run: `make
+    crossings` on the commit of note 33 (`doc/crossings.md`): the supply bench
+    at ss_cold_bcs stopped at 234.5 ns (node `xdut.xlg.m`) and the wake bench
+    at ff_hot_wcs at 93.75 ns (`vdd#branch`); the run before note 33 had
+    passed at both. Tried, each at both crossings: without KLU (the supply
+    run stopped at 566.5 ns instead); `xmu=0.49` (both ran, ipd 0.537 uA and
+    wake 62.72 ns, but the settled gain fell 0.14 dB, to 17.59 dB, against
+    17.73 dB with `xmu=0.5`, since it damps the integration); `xmu=0.495`
+    (both stopped); `xmu=0.498` (the wake ran, 62.72 ns and 17.70 dB; the
+    supply stopped at 578 ns, node `xdut.xbuf.sfo`). Where the run stops
+    moves with any small change, so none of these options was kept: the
+    locked corners run in CI with the committed ones. Not fixed; both runs
+    stand open in `signoff/pending`.
+
 ## Model
 
-34. **The model's IIP3 lay about 9.6 dB above its 1 dB point**, some 3 dB
+35. **The model's IIP3 lay about 9.6 dB above its 1 dB point**, some 3 dB
     higher than the transistors' at tt, since one tanh law a stage fitted at the
     1 dB point fixes the ratio of the two. Run: `signoff sim
     signoff/tabwakelna.toml model --corner tt` (IIP3 -12.0 dBm from the model,
@@ -293,11 +307,11 @@ removed when the flow's gate netlist took the RTL's place in those benches (note
     down to 8.60 dB. Run: `signoff run signoff/tabwakelna.toml`: the model's
     IIP3 is now 0.8 to 1.1 dB below the transistors' at the five corners and
     its P1dB 0.5 to 1.1 dB low (`doc/datasheet.md`, Model).
-35. **The model's two-tone figure moved with its level.** At -30 and -25 dBm a
+36. **The model's two-tone figure moved with its level.** At -30 and -25 dBm a
     tone the fifth-order products showed and the two levels gave IIP3 0.52 dB
     apart. Fix: -40 and -35 dBm a tone, and the bench fails when the third-order
     product lies within 20 dB of the fifth or the two levels disagree by more
     than 0.5 dB.
-36. **The input's series R-L-C fit gave 1/C near zero.** The least-squares
+37. **The input's series R-L-C fit gave 1/C near zero.** The least-squares
     fit in hertz weighed the inductance's term 1e19 times the capacitance's.
     Fix: the fit is made in f/f0, and Zin at 2.44 GHz must agree within 3%.
