@@ -64,8 +64,8 @@ SIGNOFF PASS (zero DRC errors, LVS match). The verdict of
 `signoff run signoff/tabwakelna.toml` is SIGNOFF OPEN: every row that
 gates is met (the stretch IIP3, which gates nothing, is missed at the slow
 corners), and the one fault that its row does not catch stands in
-`signoff/pending` with the entry that catches it. `.ci/run` took 16 minutes
-on 8 cores.
+`signoff/pending` with the entry that catches it. `.ci/run` takes 11 to 16
+minutes on 8 cores.
 
 | row | limit | worst (corner) | range over corners |
 |---|---|---|---|
