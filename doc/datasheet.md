@@ -287,14 +287,15 @@ named in the last column.
 
 The changes and their reasons:
 - Supply and headroom. At 1.2 V the cascode, the tank and the follower share
-  less than two thirds of the published supply. The core current rises to
-  4.5 mA to keep the noise figure, and the gain is held near 17 dB because the
-  follower cannot swing more at the slow, cold corner.
+  less than two thirds of the published supply. The core was sized for
+  4.5 mA to keep the noise figure (the extracted core draws 4.27 mA at tt,
+  `sp` bench), and the gain is held near 17 dB because the follower cannot
+  swing more at the slow, cold corner.
 - Bias density. The published design biases its input device at 60 uA/um, the
   density of least NFmin in its process. In SG13G2 the NFmin curve is flat past
   about 19 uA/um, and at a fixed current a higher density gives a narrower
-  device, a larger noise resistance and a longer gate coil. This design takes
-  16.7 uA/um (270 um at 4.5 mA).
+  device, a larger noise resistance and a longer gate coil. This design is
+  sized at 16.7 uA/um (270 um for 4.5 mA).
 - Added gate-source capacitor. The published design sets Re{Zopt} to 50 ohm
   with the width of the input device alone. Here the width is fixed by the
   current budget, and a 90 fF cap_cmim from gate to source (Cex) brings
