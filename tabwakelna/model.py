@@ -443,7 +443,7 @@ def fit(run_dir):
 
     # Take the transistors' figures. The input P1dB comes from core_tran's output: that deck
     # wires the four leaf cells as the top level does, with the buffer into 50 ohm, so it is
-    # the whole chain; core_tran's first level gives the block chain's S21 as a cross-check.
+    # the whole chain. core_ac's source sweep gives the block chain's S21 as a cross-check.
     whole = read_wrdata(run_dir / "whole_ac.dat", ("frequency", "v(rfout)"))
     noise = read_wrdata(run_dir / "whole_noise.dat", ("frequency", "inoise_spectrum"))
     blocks_noise = read_wrdata(run_dir / "core_noise50.dat", ("frequency", "inoise_spectrum"))
