@@ -32,5 +32,12 @@ sp lin 991 0.1e9 10e9
 * Write Touchstone; wrs2p needs Rbase and writes nothing without it
 let Rbase = 50
 wrs2p sp.s2p
+
+* Run the sweep again with the extracted core's RF cells at pre_layout=0 (sp_pl0.s2p)
+alterparam core_pre_layout=0
+reset
+sp lin 991 0.1e9 10e9
+let Rbase = 50
+wrs2p sp_pl0.s2p
 .endc
 .end

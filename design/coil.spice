@@ -11,4 +11,4 @@ R1 m b {2*3.14159265*2.44e9*l/15}
 * lg_coil: gate coil, cancels Im{Zin} behind Cdc (make sizing, step 4)
 * ls_coil: source coil; with the vssrf downbonds it makes the degeneration (step 3)
 * lt_coil: tank coil, loaded to Q ~4 by Rt in the core
-.param lg_coil=8.45n ls_coil=0.73n lt_coil=3.5n
+.param lg_coil=6.5n ls_coil=0.73n lt_coil=3.5n

@@ -1,4 +1,9 @@
 * tabwakelna top level
+
+* Model setting of the extracted core's drawn RF cells (layout/cells_netlist.py): 1 keeps
+* the model's own overlap and fringe capacitance, which Magic does not extract
+.param core_pre_layout=1
+
 .subckt tabwakelna rfin rfout iref on pre vdd vss vssrf
 
 * Coils (design/coil.spice)
@@ -11,4 +16,13 @@ Xcore lgo g src tank vcas vdd vss lna_core
 Xbias iref vbd vbf g vsd vbs vdd vss lna_bias
 Xpd on pre vbd vbf g vsd vbs vcas vdd vss lna_pdwake
 Xbuf tank vbs on rfout vdd vss lna_buf
+
+* Pads of the RF pins: lgo (Lg is an outside part) and rfout
+Xpadin lgo vdd vss lna_esd
+Xpadout rfout vdd vss lna_esd
+
+* Return diodes: vss and vssrf back to back, so that a zap from lgo to vssrf has a path.
+* DRA is n+ at vssrf in the substrate; DRB is p+ at vssrf in an n-well tied to vss.
+XDRA vdd vssrf vss diodevss_2kv
+XDRB vss vssrf vss diodevdd_2kv
 .ends tabwakelna

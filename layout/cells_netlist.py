@@ -94,7 +94,7 @@ def main(argv=None):
                     sums[src] += number(p[near_s])
             out.append(f"{name} {d} {gate} {s} {b} {MOS} w={ng * wf * 1e6:.6g}u l={l} ng={ng} "
                        f"as={sums['as'] * 1e12:.6g}p ad={sums['ad'] * 1e12:.6g}p "
-                       f"ps={sums['ps'] * 1e6:.6g}u pd={sums['pd'] * 1e6:.6g}u rfmode=1 pre_layout=0")
+                       f"ps={sums['ps'] * 1e6:.6g}u pd={sums['pd'] * 1e6:.6g}u rfmode=1 pre_layout={{core_pre_layout}}")
 
     # Write the netlist: the drawn cells, then every other extracted element as it was
     text = ["* lna_core extracted, RF fingers regrouped into the drawn cells",

@@ -7,6 +7,7 @@
 Xbias iref vbd vbf g vsd vbs vdd vss lna_bias
 Xpd on pre vbd vbf g vsd vbs vcas vdd vss lna_pdwake
 Xbuf tank vbs on rfout vdd vss lna_buf
+Xpadout rfout vdd vss lna_esd
 Vt tank 0 dc {vdd} ac 1
 
 * 50 ohm load, and a test current into the output, off in the first sweep

@@ -7,6 +7,7 @@
 Xbias iref vbd vbf g vsd vbs vdd vss lna_bias
 Xpd on pre vbd vbf g vsd vbs vcas vdd vss lna_pdwake
 Xbuf tank vbs on rfout vdd vss lna_buf
+Xpadout rfout vdd vss lna_esd
 Vtdc tank tone dc {vdd}
 Vt tone 0 SIN(0 10m 2.44e9)
 Rl rfout 0 50

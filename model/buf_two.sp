@@ -7,6 +7,7 @@
 Xbias iref vbd vbf g vsd vbs vdd vss lna_bias
 Xpd on pre vbd vbf g vsd vbs vcas vdd vss lna_pdwake
 Xbuf tank vbs on rfout vdd vss lna_buf
+Xpadout rfout vdd vss lna_esd
 Vtdc tank tone1 dc {vdd}
 Vtone1 tone1 tone2 SIN(0 @LEVEL@ @F1@)
 Vtone2 tone2 0 SIN(0 @LEVEL@ @F2@)

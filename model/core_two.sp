@@ -2,6 +2,7 @@
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/design/coil.spice
+.include @ROOT@/design/tabwakelna.spice
 .include @ROOT@/design/package.spice
 .include @ROOT@/model/awake.inc
 
@@ -13,6 +14,10 @@ Xcore lgo g src tank vcas vdd vss lna_core
 Xbias iref vbd vbf g vsd vbs vdd vss lna_bias
 Xpd on pre vbd vbf g vsd vbs vcas vdd vss lna_pdwake
 Xbuf tank vbs on rfout vdd vss lna_buf
+Xpadin lgo vdd vss lna_esd
+Xpadout rfout vdd vss lna_esd
+XDRA vdd vssrf vss diodevss_2kv
+XDRB vss vssrf vss diodevdd_2kv
 Xret vssrf 0 downbonds_rf
 
 * Two tones from 50 ohm into a 50 ohm load

@@ -3,7 +3,7 @@ import warnings
 
 import numpy as np
 
-from .common import ExtractError, file_body, read_text, run
+from .common import ExtractError, Parser, data_path, read_text, run
 
 F0 = 2.44e9                 # carrier
 BAND = (2.40e9, 2.4835e9)   # 2.4 GHz ISM band, edges included
@@ -161,8 +161,14 @@ def _is_50(word):
 
 
 def main(argv=None):
-    return run(file_body("sparams", __doc__, "sp.s2p", "wrs2p Touchstone file",
-                         lambda path: figures(*load_s2p(path))), argv)
+    def body(args):
+        ap = Parser(prog="python3 -m tabwakelna.sparams", description=__doc__.splitlines()[0])
+        ap.add_argument("file", nargs="?", help="wrs2p Touchstone file (default $SIGNOFF_DIR/sp.s2p)")
+        ap.add_argument("--prefix", default="", help="put before every figure's name (a second sweep)")
+        opts = ap.parse_args(args)
+        return {opts.prefix + name: value
+                for name, value in figures(*load_s2p(data_path(opts.file, "sp.s2p"))).items()}
+    return run(body, argv)
 
 
 if __name__ == "__main__":

@@ -60,6 +60,21 @@ def test_cli_prints_figures(tmp_path):
     assert float(figs["s21_db"]) == pytest.approx(-6.0, abs=1e-4)
 
 
+def test_cli_prefix_names_a_second_sweep(tmp_path):
+    run_deck("pad_sp.cir", tmp_path, loss_db=6)
+    res = run_cli("sparams", "--prefix", "pl0_", str(tmp_path / "sp.s2p"))
+    assert res.returncode == 0, res.stderr
+    figs = dict(line.split(" = ") for line in res.stdout.splitlines())
+    assert list(figs) == ["pl0_s21_db", "pl0_s11_max_db", "pl0_s22_db", "pl0_s22_max_db",
+                          "pl0_k_min", "pl0_mu_min"]
+    assert float(figs["pl0_s21_db"]) == pytest.approx(-6.0, abs=1e-4)
+
+
+def test_cli_missing_second_sweep_fails(tmp_path):
+    res = run_cli("sparams", "--prefix", "pl0_", str(tmp_path / "sp_pl0.s2p"))
+    assert res.returncode == 1 and "error:" in res.stderr and not res.stdout
+
+
 def test_ngspice_unilateral_amplifier(tmp_path):
     run_deck("amp_sp.cir", tmp_path, gm=0.1)
     f, s = sparams.load_s2p(tmp_path / "sp.s2p")
