@@ -70,6 +70,15 @@ cold-start: layout flow
 	@grep -E '^[a-z_0-9]+ *= ' $(COLD_OUT)/run.log
 	$(PYTHON) -m tabwakelna.wake $(COLD_OUT)/wake.dat
 
+# One M1 cell, outside CI: Magic's capacitance of the drawn cell against the model's
+# pre_layout terms at M1's operating point, which the sp bench at tt gives
+ONE_CELL := $(BUILD)/one_cell
+
+.PHONY: one-cell
+one-cell: all
+	$(SIGNOFF) sim signoff/tabwakelna.toml sp --corner tt --samples 0 -j 2 --out $(ONE_CELL)/sp
+	$(PYTHON) layout/one_cell.py --op $(ONE_CELL)/sp/spec/sp/tt/run.log
+
 # The four sizing steps of the input stage (prints every size)
 sizing:
 	PDK=ihp-sg13g2 $(PYTHON) sizing/steps.py

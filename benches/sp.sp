@@ -11,14 +11,18 @@ V1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 V2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
 .control
-* Print the cascode's drain-source voltages and the core and supply currents
+* Print the cascode's bias and the core and supply currents
 op
 let m2_vds = v(xdut.tank) - v(xdut.xcore.mid)
 let m1_vds = v(xdut.xcore.mid) - v(xdut.src)
+let m1_vgs = v(xdut.g) - v(xdut.src)
+let m1_vsb = v(xdut.src) - v(vss)
 let i_core_ma = 1e3*i(l.xdut.xls.l1)
 let i_vdd_ma = -1e3*i(vdd)
 echo "m2_vds_v = $&m2_vds"
 echo "m1_vds_v = $&m1_vds"
+echo "m1_vgs_v = $&m1_vgs"
+echo "m1_vsb_v = $&m1_vsb"
 echo "i_core_ma = $&i_core_ma"
 echo "i_vdd_ma = $&i_vdd_ma"
 
