@@ -8,7 +8,6 @@ import shutil
 import subprocess
 import sys
 
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import lna_core as core  # noqa: E402
 
