@@ -36,7 +36,8 @@ OUT = ROOT / "build" / "sizing"
 
 LIBS = (".lib cornerMOSlv.lib mos_tt\n"
         ".lib cornerCAP.lib cap_typ\n"
-        ".lib cornerRES.lib res_typ\n")
+        ".lib cornerRES.lib res_typ\n"
+        ".lib cornerDIO.lib dio_tt\n")
 
 
 def fail(msg):
@@ -152,7 +153,7 @@ def main():
     3. Set Ls (coil, Q = 15, in series with the vssrf downbonds) so that Re{Zin} plus
        the gate coil's loss is 50 ohm.
     4. Set Lg to cancel the remaining reactance, Cdc's included.
-    Steps 3 and 4 simulate the design's own four blocks, awake (zin.sp), after
+    Steps 3 and 4 simulate the design's own blocks, awake, with the pads (zin.sp), after
     checking that lna_core holds M1 and Cex as steps 1 and 2 chose them.
 
     Writes build/sizing/sizes.txt.
@@ -248,7 +249,7 @@ def main():
         fail("zin.sp gave no impedance table")
     zin = np.array(zin)
     ls_v, zr, zi = zin[:, 0], zin[:, 1], zin[:, 2]
-    lg_of = -zi / W0                                # Lg that cancels Im{Zin}, Cdc's reactance included
+    lg_of = -zi / W0                                # Lg that cancels Im{Zin}, Cdc's and the pad's included
     rtot = zr + W0 * lg_of / Q_COIL                 # Re{Zin} with the gate coil's loss
     if not (rtot.min() < 50 < rtot.max()):
         fail(f"Re{{Zin}} + R(Lg) spans {rtot.min():.1f}..{rtot.max():.1f} ohm: 50 ohm is out of the Ls sweep")
@@ -256,15 +257,15 @@ def main():
     lg = float(np.interp(ls, ls_v, lg_of))
     zr_ls = float(np.interp(ls, ls_v, zr))
     say()
-    say(f"Step 3: Ls coil (Q = {Q_COIL:.0f}) in series with the vssrf downbonds, for Re{{Zin}} = 50 ohm,")
-    say("  the gate coil's series loss included")
+    say(f"Step 3: Ls coil (Q = {Q_COIL:.0f}) in series with the vssrf downbonds, for Re{{Zin}} = 50 ohm at lgo,")
+    say("  the pad and the gate coil's series loss included")
     say(f"  lna_core's M1, biased by lna_bias, draws {id1 * 1e3:.2f} mA in zin.sp (budget {I_CORE * 1e3:.1f} mA)")
     say("  coil(nH)  Re{Zin}(ohm)  Im{Zin}(ohm)")
     for i in range(len(ls_v)):
         say(f"  {ls_v[i] * 1e9:5.2f}  {zr[i]:11.1f}  {zi[i]:11.1f}")
-    say(f"  Ls coil = {ls * 1e9:.3f} nH: Re{{Zin}} = {zr_ls:.1f} ohm behind Cdc, + {W0 * lg / Q_COIL:.1f} ohm of Lg's loss")
+    say(f"  Ls coil = {ls * 1e9:.3f} nH: Re{{Zin}} = {zr_ls:.1f} ohm at lgo, + {W0 * lg / Q_COIL:.1f} ohm of Lg's loss")
     say()
-    say(f"Step 4: Lg cancels Im{{Zin}} behind Cdc ({CDC * 1e12:.1f} pF: {-1 / (W0 * CDC):.1f} ohm)")
+    say(f"Step 4: Lg cancels Im{{Zin}} at lgo, with the pad and Cdc ({CDC * 1e12:.1f} pF: {-1 / (W0 * CDC):.1f} ohm)")
     say(f"  Lg = {lg * 1e9:.2f} nH (series loss {W0 * lg / Q_COIL:.1f} ohm)")
     say()
     say("Sizes for design/:")
