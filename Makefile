@@ -4,7 +4,7 @@ BUILD     := build
 PYTHON    ?= python3
 SIGNOFF   ?= signoff
 CONFIGS   := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES   := sp noise wake supply p1db
+BENCHES   := sp noise wake supply p1db twotone
 
 .DELETE_ON_ERROR:
 .PHONY: all sizing typical test layout datasheet
