@@ -34,6 +34,7 @@ TONES = (2.42e9, 2.46e9)     # about F0, 40 MHz apart
 TWO_TONE_WINDOW = (5e-9, 55e-9)   # two beats after 5 ns to settle
 FLOOR_MARGIN = 30.0          # dB, IM3 above the run's floor at F0
 IM5_MARGIN = 20.0            # dB, IM3 above the fifth-order products
+KNEE_TOL = 0.5               # dB, how far a stage's knee may lie below the law's softest
 KIT_OSDI = ("psp103", "psp103_nqs", "r3_cmc", "mosvar")
 BAD_LOG = ("error", "fatal", "no such", "not available", "too small", "singular", "aborted")
 TIME_LIMIT = 600             # s, a hung run fails
@@ -192,8 +193,14 @@ def fit_law(ip3_over_1db_db):
 
 def stage_law(gain, x1, ip3_over_1db_db):
     """(limit, cubic) of y = (2 limit / pi) atan(pi (gain x + cubic x^3) / (2 limit)) whose
-    1 dB input amplitude is X1 and whose IP3 lies IP3_OVER_1DB_DB above it."""
-    beta, u1 = fit_law(ip3_over_1db_db)
+    1 dB input amplitude is X1 and whose IP3 lies IP3_OVER_1DB_DB above it. A stage whose
+    knee is softer than the law's softest by up to KNEE_TOL dB gets the softest knee with
+    its IP3 kept, so the law's 1 dB point lies that much below X1."""
+    ratio = float(ip3_over_1db_db)
+    least = law_ip3_over_1db(law_softest())
+    if least - KNEE_TOL <= ratio <= least:
+        x1, ratio = x1 * 10 ** ((ratio - least) / 20), least + 1e-9
+    beta, u1 = fit_law(ratio)
     scale = gain * x1 / u1
     return math.pi / 2 * scale, beta * gain ** 3 / scale ** 2
 

@@ -135,6 +135,38 @@ def test_stage_law_recovered():
     assert cubic == pytest.approx(av3, rel=0.02)
 
 
+def law_points(gain, limit, cubic):
+    """(1 dB point, IP3) input amplitudes of a stage under the law."""
+    scale = 2 * limit / np.pi
+    beta = cubic * scale ** 2 / gain ** 3
+    return (model.law_u1db(beta) * scale / gain,
+            2 / np.sqrt(1 - 3 * beta) * scale / gain)
+
+
+def test_stage_law_softer_knee_keeps_ip3():
+    # 0.3 dB softer than the law's softest knee: the IP3 is kept at 8.30 dB above the
+    # stage's 1 dB point of 0.5 V, and the law's own 1 dB point falls 0.3 dB below it
+    least = model.law_ip3_over_1db(model.law_softest())
+    ratio = least - 0.3
+    limit, cubic = model.stage_law(0.74, 0.5, ratio)
+    x1, xip3 = law_points(0.74, limit, cubic)
+    assert xip3 == pytest.approx(0.5 * 10 ** (ratio / 20), rel=1e-3)
+    assert 20 * np.log10(x1 / 0.5) == pytest.approx(-0.3, abs=0.01)
+
+
+def test_stage_law_at_a_normal_knee_keeps_both_points():
+    limit, cubic = model.stage_law(0.74, 0.5, 9.0)
+    x1, xip3 = law_points(0.74, limit, cubic)
+    assert x1 == pytest.approx(0.5, rel=1e-3)
+    assert xip3 == pytest.approx(0.5 * 10 ** (9.0 / 20), rel=1e-3)
+
+
+def test_stage_law_far_softer_knee_fails():
+    least = model.law_ip3_over_1db(model.law_softest())
+    with pytest.raises(ExtractError, match="no less than"):
+        model.stage_law(0.74, 0.5, least - model.KNEE_TOL - 0.05)
+
+
 def test_compression_point_interpolates():
     x = np.array([-40.0, -20.0, -10.0])
     y = x + 10 - np.array([0.0, 0.5, 1.5])
