@@ -285,6 +285,7 @@ SOURCES = {
     "pkg": "extracted core, other blocks schematic",
     "noise": "extracted core, other blocks schematic",
     "p1db": "extracted core, other blocks schematic",
+    "twotone": "extracted core, other blocks schematic",
     "wake": "extracted core, other blocks schematic, sequencer's gate netlist",
     "supply": "extracted core, other blocks schematic, sequencer's gate netlist",
     "model": "model against the extracted core, other blocks schematic",
