@@ -49,10 +49,9 @@ XCdc lgo g cap_cmim w=40.8u l=40.8u
 *     (~0.64 pF) it resonates LT = 3.5 nH at 2.44 GHz at tt, trimmed on the extracted
 *     core with its RF cells at pre_layout=1
 XCT tank vdd cap_cmim w=19.5u l=19.5u
-* Rt: 251 ohm across the tank: loaded Rp = 805 || 251 = 191 ohm, Q ~ 3.6. Lower than
-*     the gain asks, because the follower's swing sets the IIP3: against 315 ohm it
-*     costs 1.1 to 1.4 dB of S21 and gains 1.4 dB of IIP3 at ss_cold.
-XRt tank vdd vss rppd w=4u l=3.6u b=0
+* Rt: 315 ohm across the tank: loaded Rp = 805 || 315 = 226 ohm, Q ~ 4.2, so that
+*     cap_cmim's +-10% costs well under 1 dB
+XRt tank vdd vss rppd w=4u l=4.6u b=0
 * Ccas: 6 pF AC ground for M2's gate (-j11 ohm); its driver in lna_pdwake gives the DC.
 *       At 2 pF the gate's impedance cost a quarter of Re{Zin}.
 XCcas vcas vss cap_cmim w=63.19u l=63.19u
