@@ -35,6 +35,13 @@ XMSK sfo vbs sks vss sg13_lv_nmos w=490u l=0.25u ng=70
 *      footer cuts that. lna_bias holds a 1:70 replica under M5.
 XMFT sks on vss vss sg13_lv_nmos w=154u l=0.13u ng=70
 + as=29.92p ad=29.26p ps=185.6u pd=180.6u
+* MPU: sleep pull-up of the follower's source. With the footer off nothing else holds
+*      sfo, and the follower (its gate at vdd through LT) charged sfo and Cout in weak
+*      inversion for microseconds after each sleep entry, a 1/t tail in the supply
+*      current. Held at vdd, the follower is off at once. A pull-down cannot serve here,
+*      since the follower's gate stays at vdd.
+XMPU sfo on vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1
++ as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * Output
 * Rbt: 27 ohm back-termination; with the follower's ~10 ohm the port sees ~37 ohm plus
