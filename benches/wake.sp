@@ -49,10 +49,14 @@ Rpre_ref pre_ref_d pre_ref 1k
 * steps a cycle) damps and detunes the input network and tank, and read the tone
 * 0.3 to 0.7 dB below S21. Trap only warps the frequency (0.2 % at 10 ps) and
 * reads 0.01 to 0.03 dB low (benches/dev/tran_gain.sp).
-* Loosen abstol to 0.1 nA and chgtol to 0.1 fC: in sleep the extracted core's `mid`
+* Loosen abstol to 1 nA and chgtol to 0.1 fC: in sleep the extracted core's `mid`
 * floats on its wiring capacitance at pA currents, and the default tolerances took
-* the cold corners past 20 minutes. The sleep current is 0.2 uA or more.
-.option klu reltol=1e-3 method=trap abstol=1e-10 chgtol=1e-13
+* the cold corners past 20 minutes. The sleep current is 0.3 uA or more.
+* Set trtol to 20 and abstol to 1 nA together. At a source's corner (a clock, enable
+* or reference edge) the step restarts at first order, and with abstol 0.1 nA the
+* truncation estimate of pA capacitor currents, which are round-off there, cut the step
+* to 1e-22 s ('timestep too small') at some corners. The step stays at 10 ps or less.
+.option klu reltol=1e-3 method=trap abstol=1e-9 chgtol=1e-13 trtol=20
 .control
 tran 10p 656.25n 0 10p
 set wr_singlescale
