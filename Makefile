@@ -111,6 +111,16 @@ CROSSING_BENCHES := sp pkg noise supply wake
 CROSSING_JOBS    := 3
 CROSSING_FLAGS   ?=
 
+# The settled transient gain of the awake IP against its S21 under each integration
+# setting, outside CI (benches/dev/tran_gain.sp, one case a run)
+TRAN_GAIN_CORNER ?= tt
+TRAN_GAIN_CASES  := 1,2,3,4,5,6,7,8,9,10
+
+.PHONY: tran-gain
+tran-gain: all
+	$(SIGNOFF) sim benches/dev/tran_gain.toml tran_gain --corner $(TRAN_GAIN_CORNER) --samples 0 -j 2 \
+	  --at case=$(TRAN_GAIN_CASES) --out $(BUILD)/tran_gain
+
 # The pkg bench with the bond wires varied, outside CI (doc/package-spread.md)
 .PHONY: pkg-spread
 pkg-spread: all

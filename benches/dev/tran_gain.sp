@@ -12,13 +12,15 @@ Vtone src 0 SIN(0 6.3246m 2.44e9) AC 1
 Rs src rfin 50
 Rl rfout 0 50
 
-* The case number, read back after the operating point
+* The case number, read back after the operating point (given by --at)
+.param case=1
 Vcase ncase 0 {case}
 Rcase ncase 0 1meg
 .save v(src) v(rfout) i(vdd) v(xdut.vbs) i(l.xdut.xls.l1) v(ncase)
 
 * Run one case a run through signoff, from a configuration that lists this bench:
-*   signoff sim CONFIG tran_gain --corner tt --at case=1,2,3,4,5,6,7,8
+*   signoff sim benches/dev/tran_gain.toml tran_gain --corner tt --at case=1,2,...,10
+* (make tran-gain)
 * Each case runs 12.2 ns from the operating point, and the fundamental is taken by
 * I/Q over 20 whole cycles from 4 ns against the source's. Only one transient runs
 * a run, because an operating point taken after a transient is wrong with the
@@ -49,14 +51,19 @@ echo "s21_ac_warp_trap15_db = $&s21w"
 destroy all
 
 * Transient cases: gear at 15 ps with reltol 1e-3 first, then one setting
-* changed at a time (trap10_rt3 is the wake bench's)
+* changed at a time; trap10_wake has the wake bench's options, trap10_tol10 those it
+* had before its abstol and trtol were raised
 * Name the lists apart from options: `set xmu = (...)` would set the option itself.
-set cases = ( gear15 trap15 trap10 trap10_rt3 trap10_xmu49 gear5 gear2 gear15_rt4 )
-set methods = ( gear trap trap trap trap gear gear gear )
-set steps = ( 15p 15p 10p 10p 10p 5p 2p 15p )
-set reltols = ( 1e-3 1e-3 1e-3 3e-4 1e-3 1e-3 1e-3 1e-4 )
-set xmus = ( 0.5 0.5 0.5 0.5 0.49 0.5 0.5 0.5 )
+set cases = ( gear15 trap15 trap10 trap10_rt3 trap10_xmu49 gear5 gear2 gear15_rt4 trap10_wake trap10_tol10 )
+set methods = ( gear trap trap trap trap gear gear gear trap trap )
+set steps = ( 15p 15p 10p 10p 10p 5p 2p 15p 10p 10p )
+set reltols = ( 1e-3 1e-3 1e-3 3e-4 1e-3 1e-3 1e-3 1e-4 1e-3 1e-3 )
+set xmus = ( 0.5 0.5 0.5 0.5 0.49 0.5 0.5 0.5 0.5 0.5 )
+set abstols = ( 1e-12 1e-12 1e-12 1e-12 1e-12 1e-12 1e-12 1e-12 1e-9 1e-10 )
+set chgtols = ( 1e-14 1e-14 1e-14 1e-14 1e-14 1e-14 1e-14 1e-14 1e-13 1e-13 )
+set trtols = ( 7 7 7 7 7 7 7 7 20 7 )
 option klu reltol=$reltols[$kk] method=$methods[$kk] xmu=$xmus[$kk]
+option abstol=$abstols[$kk] chgtol=$chgtols[$kk] trtol=$trtols[$kk]
 tran 10p 12.2n 0 $steps[$kk]
 
 * Take the fundamental by I/Q over 20 whole cycles
