@@ -60,7 +60,7 @@ cold-start: layout flow
 	  echo '.option seed=1'; echo '.temp 27'; echo '.param vdd=1.2'; \
 	  echo '.include $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice'; \
 	  echo '.include $(CURDIR)/$(BUILD)/extracted/lna_core_cells.spice'; \
-	  for c in lna_bias lna_pdwake lna_buf; do echo ".include $(CURDIR)/design/$$c.spice"; done; \
+	  for c in lna_bias lna_pdwake lna_buf lna_esd; do echo ".include $(CURDIR)/design/$$c.spice"; done; \
 	  echo '.include $(CURDIR)/$(FLOW_OUT)/lna_seq.spice'; \
 	  sed -e 1d -e 's#^\.include #.include $(CURDIR)/#' benches/cold_start.sp; } > $(COLD_OUT)/run.sp
 	@echo "cold-start: ngspice on $(COLD_OUT)/run.sp (a few minutes)"
@@ -119,6 +119,16 @@ CROSSING_CORNERS := ff_hot_low ss_hot_bcs ss_cold_bcs ff_hot_wcs ff_cold_wcs
 CROSSING_BENCHES := sp pkg noise supply wake
 CROSSING_JOBS    := 3
 CROSSING_FLAGS   ?=
+
+# The settled transient gain of the awake IP against its S21 under each integration
+# setting, outside CI (benches/dev/tran_gain.sp, one case a run)
+TRAN_GAIN_CORNER ?= tt
+TRAN_GAIN_CASES  := 1,2,3,4,5,6,7,8,9,10
+
+.PHONY: tran-gain
+tran-gain: all
+	$(SIGNOFF) sim benches/dev/tran_gain.toml tran_gain --corner $(TRAN_GAIN_CORNER) --samples 0 -j 2 \
+	  --at case=$(TRAN_GAIN_CASES) --out $(BUILD)/tran_gain
 
 # The pkg bench with the bond wires varied, outside CI (doc/package-spread.md)
 .PHONY: pkg-spread
