@@ -18,10 +18,13 @@ Xpd on pre vbd vbf g vsd vbs vcas vdd vss lna_pdwake
 Xbuf tank vbs on rfout vdd vss lna_buf
 
 * Pads of the RF pins: lgo (Lg is an outside part) and rfout
-Xpadin lgo vdd vss lna_esd
+* The input pad returns on vssrf, its substrate ring tied there: returned on vss, its
+* capacitance fed the vss wires' bounce into the input (package K 1.01 against 1.44 at
+* ff_cold with the vss downbonds twice as long).
+Xpadin lgo vdd vssrf lna_esd
 Xpadout rfout vdd vss lna_esd
 
-* Return diodes: vss and vssrf back to back, so that a zap from lgo to vssrf has a path.
+* Return diodes: vss and vssrf back to back, so that a zap from lgo to vss has a path.
 * DRA is n+ at vssrf in the substrate; DRB is p+ at vssrf in an n-well tied to vss.
 XDRA vdd vssrf vss diodevss_2kv
 XDRB vss vssrf vss diodevdd_2kv

@@ -14,7 +14,7 @@ Xcore lgo g src tank vcas vdd vss lna_core
 Xbias iref vbd vbf g vsd vbs vdd vss lna_bias
 Xpd on pre vbd vbf g vsd vbs vcas vdd vss lna_pdwake
 Xbuf tank vbs on rfout vdd vss lna_buf
-Xpadin lgo vdd vss lna_esd
+Xpadin lgo vdd vssrf lna_esd
 Xpadout rfout vdd vss lna_esd
 XDRA vdd vssrf vss diodevss_2kv
 XDRB vss vssrf vss diodevdd_2kv

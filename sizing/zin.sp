@@ -24,7 +24,7 @@ xlt tank vdd coil l={lt_coil}
 ls src sx 1n
 rls sx vssrf 0.1
 xret vssrf 0 downbonds_rf
-xpadin lgo vdd 0 lna_esd
+xpadin lgo vdd vssrf lna_esd
 xpadout rfout vddb 0 lna_esd
 xdra vdd vssrf 0 diodevss_2kv
 xdrb 0 vssrf 0 diodevdd_2kv
