@@ -123,7 +123,7 @@ CROSSING_FLAGS   ?=
 # The settled transient gain of the awake IP against its S21 under each integration
 # setting, outside CI (benches/dev/tran_gain.sp, one case a run)
 TRAN_GAIN_CORNER ?= tt
-TRAN_GAIN_CASES  := 1,2,3,4,5,6,7,8,9,10
+TRAN_GAIN_CASES  := 1,2,3,4,5,6,7,8,9,10,11
 
 .PHONY: tran-gain
 tran-gain: all

@@ -53,7 +53,7 @@ Vpre_ref pre_ref 0 0
 + i(vdd)
 
 * Integrate as the wake bench does (trapezoidal, 10 ps at most)
-.option klu reltol=1e-3 method=trap abstol=1e-9 chgtol=1e-13 trtol=20
+.option klu reltol=1e-3 method=trap abstol=1e-9 chgtol=1e-13
 .control
 tran 10p 906.25n 0 10p
 set wr_singlescale

@@ -23,7 +23,7 @@ Rl rfout 0 50
 * the extracted core's `mid` floats on its wiring capacitance at pA currents. trtol 20
 * with abstol 1 nA keeps the truncation estimate above round-off at the sources'
 * corners, where abstol 0.1 nA stopped some corners on 'timestep too small' (the
-* wake bench has the same options).
+* wake bench keeps the default trtol).
 .option klu reltol=1e-3 method=trap abstol=1e-9 chgtol=1e-13 trtol=20
 .control
 tran 50p 2562.5n 0 200p

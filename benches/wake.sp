@@ -52,11 +52,13 @@ Rpre_ref pre_ref_d pre_ref 1k
 * Loosen abstol to 1 nA and chgtol to 0.1 fC: in sleep the extracted core's `mid`
 * floats on its wiring capacitance at pA currents, and the default tolerances took
 * the cold corners past 20 minutes. The sleep current is 0.3 uA or more.
-* Set trtol to 20 and abstol to 1 nA together. At a source's corner (a clock, enable
-* or reference edge) the step restarts at first order, and with abstol 0.1 nA the
-* truncation estimate of pA capacitor currents, which are round-off there, cut the step
-* to 1e-22 s ('timestep too small') at some corners. The step stays at 10 ps or less.
-.option klu reltol=1e-3 method=trap abstol=1e-9 chgtol=1e-13 trtol=20
+* At a source's corner (a clock, enable or reference edge) the step restarts at first
+* order, and with abstol 0.1 nA the truncation estimate of pA capacitor currents, which
+* are round-off there, cut the step to 1e-22 s ('timestep too small') at some corners;
+* abstol 1 nA keeps it. Keep trtol at its default here: with trtol 20 (the supply
+* bench's) this deck stopped at a clock edge at ff with wcs passives. The step stays at
+* 10 ps or less.
+.option klu reltol=1e-3 method=trap abstol=1e-9 chgtol=1e-13
 .control
 tran 10p 656.25n 0 10p
 set wr_singlescale

@@ -19,7 +19,7 @@ Rcase ncase 0 1meg
 .save v(src) v(rfout) i(vdd) v(xdut.vbs) i(l.xdut.xls.l1) v(ncase)
 
 * Run one case a run through signoff, from a configuration that lists this bench:
-*   signoff sim benches/dev/tran_gain.toml tran_gain --corner tt --at case=1,2,...,10
+*   signoff sim benches/dev/tran_gain.toml tran_gain --corner tt --at case=1,2,...,11
 * (make tran-gain)
 * Each case runs 12.2 ns from the operating point, and the fundamental is taken by
 * I/Q over 20 whole cycles from 4 ns against the source's. Only one transient runs
@@ -52,16 +52,16 @@ destroy all
 
 * Transient cases: gear at 15 ps with reltol 1e-3 first, then one setting
 * changed at a time; trap10_wake has the wake bench's options, trap10_tol10 those it
-* had before its abstol and trtol were raised
+* had before its abstol was raised, and trap10_supply the supply bench's
 * Name the lists apart from options: `set xmu = (...)` would set the option itself.
-set cases = ( gear15 trap15 trap10 trap10_rt3 trap10_xmu49 gear5 gear2 gear15_rt4 trap10_wake trap10_tol10 )
-set methods = ( gear trap trap trap trap gear gear gear trap trap )
-set steps = ( 15p 15p 10p 10p 10p 5p 2p 15p 10p 10p )
-set reltols = ( 1e-3 1e-3 1e-3 3e-4 1e-3 1e-3 1e-3 1e-4 1e-3 1e-3 )
-set xmus = ( 0.5 0.5 0.5 0.5 0.49 0.5 0.5 0.5 0.5 0.5 )
-set abstols = ( 1e-12 1e-12 1e-12 1e-12 1e-12 1e-12 1e-12 1e-12 1e-9 1e-10 )
-set chgtols = ( 1e-14 1e-14 1e-14 1e-14 1e-14 1e-14 1e-14 1e-14 1e-13 1e-13 )
-set trtols = ( 7 7 7 7 7 7 7 7 20 7 )
+set cases = ( gear15 trap15 trap10 trap10_rt3 trap10_xmu49 gear5 gear2 gear15_rt4 trap10_wake trap10_tol10 trap10_supply )
+set methods = ( gear trap trap trap trap gear gear gear trap trap trap )
+set steps = ( 15p 15p 10p 10p 10p 5p 2p 15p 10p 10p 10p )
+set reltols = ( 1e-3 1e-3 1e-3 3e-4 1e-3 1e-3 1e-3 1e-4 1e-3 1e-3 1e-3 )
+set xmus = ( 0.5 0.5 0.5 0.5 0.49 0.5 0.5 0.5 0.5 0.5 0.5 )
+set abstols = ( 1e-12 1e-12 1e-12 1e-12 1e-12 1e-12 1e-12 1e-12 1e-9 1e-10 1e-9 )
+set chgtols = ( 1e-14 1e-14 1e-14 1e-14 1e-14 1e-14 1e-14 1e-14 1e-13 1e-13 1e-13 )
+set trtols = ( 7 7 7 7 7 7 7 7 7 7 20 )
 option klu reltol=$reltols[$kk] method=$methods[$kk] xmu=$xmus[$kk]
 option abstol=$abstols[$kk] chgtol=$chgtols[$kk] trtol=$trtols[$kk]
 tran 10p 12.2n 0 $steps[$kk]
