@@ -4,10 +4,13 @@ Design review
 The plan of tabwakelna was reviewed before design work (R1 to R13), its first
 whole circuit was reviewed on the schematic at the five corners (R14 to R17),
 and the changed plan was reviewed again with short runs (R18 to R22). A second
-reading of the plan gave one more case (C1). Each finding below has the case
+reading of the plan gave one more case (C1). The landed design was reviewed
+on the extracted core (R23 to R31), and the plan that answers it was
+reviewed again with short runs (R32 to R36). Each finding below has the case
 that failed, its severity, the fix (or the reason for none), the test or run
 that covers it, and its state. "Shown" means that the named run was made and
-printed what the line says.
+printed what the line says; "later" means that the fix belongs to a step of
+the plan not yet built (a mode, a drawn block or the macro).
 
 Severity: *critical* (the IP does not work), *major* (a locked row or a stated
 budget is missed, or a figure is untrustworthy), *minor* (a record, the plan
@@ -212,3 +215,122 @@ core's extracted netlist with the other blocks as schematic.
        ``wake_final``.
      - ``tests/test_wake.py``; ``wake`` at every corner
      - shown
+   * - R23
+     - The extracted core's RF cells ran at ``pre_layout=0``, which drops
+       the model's overlap and fringe capacitance that Magic does not
+       restore: at ``=1`` S21 read 14.72 dB and S11 -9.63 dB at ss_hot.
+     - major
+     - ``make one-cell`` compares one drawn cell with the model: ``=0``
+       left out about 6.1 of 8.4 fF between gate and channel (design note
+       38). The cells run at ``pre_layout=1``; the ``sp`` bench sweeps
+       again at 0.
+     - ``make one-cell``; rows ``s11_centred`` and ``s11_pl0``
+     - shown, extracted
+   * - R24
+     - No pin had ESD protection; with the kit's pair and a pad at ``lgo``
+       S11 fell to -6.3 dB at ss_hot.
+     - major
+     - ``lna_esd`` at ``lgo`` and ``rfout`` in the top level; Lg 7.2 nH and
+       the Ls coil 1.2 nH re-sized with them (design note 39).
+     - every row, with the pads in place
+     - shown, extracted
+   * - R25
+     - A reference 40 ns late stretched the wake to 164 ns at tt and 238 ns
+       at ss_cold.
+     - major
+     - A reference-present flag ``iok`` and a window counted from it, with
+       the low-power mode's sequencer.
+     - row ``wake_late``
+     - later
+   * - R26
+     - The supply current decayed slowly after sleep entry (29, 13, 8.7 uA
+       in the 10 ns slices after the first).
+     - major
+     - The follower's source floated in sleep; a 4 um PMOS pulls it to vdd
+       (design note 45). The supply bench prints the charge of one sleep
+       entry.
+     - ``supply`` prints ``q_sleep_pc``; ``make cold-start``
+     - shown, extracted
+   * - R27
+     - The package bonded only the supplies; one board return shared by
+       both RF ports made the IP unstable.
+     - major
+     - Wires on ``rfin`` and ``rfout`` in ``pkg``; the shared return swept
+       in ``doc/package-spread.md`` and its limit stated in the datasheet
+       (design note 47).
+     - ``pkg`` at every corner; ``make pkg-spread``
+     - shown, extracted
+   * - R28
+     - IIP3 on the transistors was -12.70 dBm at ss_cold, below the stretch
+       -10 dBm.
+     - major
+     - The ``twotone`` bench and the row ``iip3_tr``; the gain that the re-
+       centred Ls gives up is the trade, Rt stays at 315 ohm (design note
+       42).
+     - row ``iip3_tr`` at every corner
+     - shown, extracted
+   * - R29
+     - The model had no enable, supply, reverse path or modes.
+     - minor
+     - Pins ``on``, ``lg``, ``lp`` and ``vdd``, S12 and a fitted set per
+       mode, with the macro.
+     - ``model_s21`` in each mode
+     - later
+   * - R30
+     - NF rests on coils of Q = 15.
+     - minor
+     - A curve of NF and S21 against Lg's Q in the datasheet, from a bench
+       sweep.
+     - the datasheet's curve
+     - later
+   * - R31
+     - M3 is a non-RF device against M1's RF cells, and mismatch runs only
+       at tt.
+     - major
+     - M3 from M1's drawn finger when ``lna_bias`` is drawn; mismatch
+       samples at ss_hot.
+     - ``s21`` over samples at ss_hot
+     - later
+   * - R32
+     - A zap from ``lgo`` to ``vssrf`` had no path, and the kit's rail
+       clamp leaks 25.4 uA at ff_hot.
+     - major
+     - Back-to-back kit diodes between ``vss`` and ``vssrf``; the input pad
+       returns on ``vssrf``; the rail clamp is the pad ring's, named in the
+       datasheet with its leakage, outside the IP's power-down figure.
+     - ``supply`` at ff_hot with the pads; the datasheet's ESD paragraph
+     - shown
+   * - R33
+     - A sequencer whose clock stops at full count never samples a mode
+       request after ``rdy``.
+     - major
+     - ``lp_req`` launched from a clock edge; the clock gate also enabled
+       while a change is pending.
+     - ``logic`` bench cases; row ``lp_change``
+     - later
+   * - R34
+     - A reference-present flag at half the reference is false in low
+       power.
+     - major
+     - ``iok`` senses the total diode current against about a quarter of
+       the reference, with hysteresis, latched once per wake; the low-power
+       split chosen from one sweep.
+     - rows ``wake_lp`` and ``lp_change``; a logic case with ``iok`` never
+       coming
+     - later
+   * - R35
+     - A 12 dB gain step leaves the chain's IIP3 near -6.5 dBm; ``lg`` high
+       in sleep unstacks the core.
+     - major
+     - A step of 14 to 20 dB; the steering gates gated with ``on``.
+     - rows ``iip3_lg`` and ``ipd_lg``
+     - later
+   * - R36
+     - M3 as M1's 9-finger cell makes the ratio 1:15; only the core's RF
+       fingers are regrouped.
+     - major
+     - M3, M4 and the low-power diode from M1's 2 um finger in cells of 3
+       or 4 fingers; every drawn RF cell regrouped; the repairs and the
+       modes in separate steps.
+     - ``lna_bias`` LVS and its row; CI time in the README
+     - later

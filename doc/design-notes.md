@@ -36,7 +36,7 @@ otherwise; each names the run that showed it.
    (the review's ~4 pF a leg), its -26 ohm tuned out by a longer Lg (+1.1 nH,
    +0.02 in F).
 
-## Bias and wake switches (block bench `benches/dev/bias_wake.sp`)
+## Bias and wake switches (a block bench of lna_bias and lna_pdwake, since removed)
 
 5. **Switch charge kicked `g`.** With transmission gates of NMOS 10 um and PMOS
    30 um, the PMOS charge dominated at switch-off: `g` jumped +4.5 mV, M1's
@@ -112,7 +112,7 @@ removed when the flow's gate netlist took the RTL's place in those benches (note
 
 18. **The settled gain after a wake read 0.35 dB below S21.** Cause: the wake
     bench integrated with gear at steps of up to 15 ps (27 a cycle), which
-    damps and detunes the input network and tank. Run: `benches/dev/tran_gain.sp`
+    damps and detunes the input network and tank. Run: `benches/dev/tran_gain.sp` (`make tran-gain`)
     at tt on the first whole circuit, against S21 of 15.890 dB from .ac: gear at
     15 ps read 0.452 dB low (0.70 dB at ss_hot), at 5 ps 0.030 dB, at 2 ps
     0.009 dB; trap at 15 ps 0.040 dB and at 10 ps 0.019 dB. The supply current
@@ -193,13 +193,14 @@ removed when the flow's gate netlist took the RTL's place in those benches (note
     few-finger gate charge (about 20 % more gate capacitance) and its own 40 ohm
     gate offset, 270 in parallel. At tt the same layout read S21 17.10 dB finger
     by finger, 17.65 dB with each drawn 9-finger cell as one RF device and
-    `pre_layout=0`, and 15.92 dB with `pre_layout=1` (which counts the fringe
-    twice). Fix: `layout/cells_netlist.py` regroups Magic's fingers into the
+    `pre_layout=0`, and 15.92 dB with `pre_layout=1`. Fix: `layout/cells_netlist.py` regroups Magic's fingers into the
     drawn cells (one RF device each, as the kit's LVS reads an rfnmos cell),
     keeps every wiring capacitance and drops the 36 dummies; the models
     configuration simulates that netlist (`extracted`), and signoff matches it
     against the schematic. Lg was trimmed from 7.80 to 8.45 nH on it, since the
-    input resonance had moved to 2.53 GHz.
+    input resonance had moved to 2.53 GHz. The cells first ran at
+    `pre_layout=0`; note 38 shows that this left out most of the gate's
+    overlap capacitance, and they now run at `pre_layout=1`.
 26. **Re-centring after extraction.** The first extracted run (finger by finger)
     put the tank's peak at 2.47 GHz and the input's minimum at 2.42 GHz at tt:
     extraction replaced the estimated wire loads (10 to 30 fF a net) with 140 to
@@ -315,3 +316,135 @@ removed when the flow's gate netlist took the RTL's place in those benches (note
 37. **The input's series R-L-C fit gave 1/C near zero.** The least-squares
     fit in hertz weighed the inductance's term 1e19 times the capacitance's.
     Fix: the fit is made in f/f0, and Zin at 2.44 GHz must agree within 3%.
+
+## Pads, model setting and linearity
+
+38. **The extracted core's RF cells ran at `pre_layout=0`, which drops more
+    than Magic restores.** Run: `make one-cell` (one M1 cell drawn as the core
+    draws it, extracted by Magic, against the model at M1's tt bias: Vgs
+    0.575 V, Vds 0.566 V, 0.284 mA a cell). At `pre_layout=0` the cell's gate
+    capacitance falls from 24.8 to 16.1 fF: 5.7 fF from the overlap length,
+    2.8 fF from the charge length and 0.2 fF from the outer fringe. Magic has
+    no layer for the overlap or the charge length and finds 2.3 fF from gate
+    to source and drain inside the PCell (2.1 and 1.2 fF wired as the core
+    wires a column, within 0.3 fF of the whole core's extraction divided by
+    15). The setting `=0` therefore left out about 6.1 fF of the 8.4 fF
+    between gate and channel, while `=1` counts at most 2.3 fF twice. With
+    `=1` on the same netlist, S21 read 14.72 dB and S11 -9.63 dB at ss_hot.
+    Fix: `layout/cells_netlist.py` writes `pre_layout={core_pre_layout}`, set
+    to 1 in `design/tabwakelna.spice`; the `sp` bench sweeps again at 0 and
+    the rows `s11_centred` and `s11_pl0` hold the match at both settings.
+    The ring coupling (3.3 fF gate to guard ring in Magic) counts at either
+    setting; whether the RF model already holds it was not checked.
+39. **The pads took S11 to -6.3 dB.** Run: `signoff sim
+    signoff/tabwakelna.toml sp --corner ss_hot --samples 0` with `lna_esd` at
+    `lgo` and `rfout` (the kit's 2 kV diode pair and 40 fF) and the cells at
+    `pre_layout=1`: S11 -6.27 dB and S21 13.77 dB (14.72 dB without the
+    pads), with Lg still 8.45 nH. Cause:
+    about 90 fF at `lgo` shunts the input, so Re{Zin} at the port fell to 31
+    to 34 ohm and the resonance moved. Fix: sizing steps 3 and 4 simulate the
+    pads and the return diodes (`make sizing` gives an Ls coil of 1.06 nH and
+    Lg 7.33 nH on the schematic core, against 0.61 and 7.92 nH without pads),
+    and three grids of Ls and Lg at the five corners on the extracted core led
+    to Lg 7.2 nH and an Ls coil of 1.2 nH. Re{Zin} cannot reach 50 ohm on Ls
+    alone (it saturates at 49.5 ohm with a 2.8 nH coil, where S21 is 11.8 dB
+    at tt), and it stays near 40 ohm at the chosen point. A 60 fF Cex, tried
+    on a copy, gained about 0.2 dB of S21 at the same S11, so Cex stays at
+    90 fF. The larger degeneration costs about 1.2 dB of S21 and raised NF at
+    ss_hot from 2.34 to 2.55 dB.
+40. **Sizing step 3 found no Ls with the pads.** Run: `make sizing` with the
+    pads in `sizing/zin.sp`: "Re{Zin} + R(Lg) spans 21.9..48.6 ohm: 50 ohm is
+    out of the Ls sweep". Fix: the sweep runs to 1.6 nH.
+41. **The tank sat below 2.44 GHz at `pre_layout=1`.** Run: a tank-impedance
+    deck (a test current into `tank` of the awake IP, extracted core, tt):
+    zero phase at 2.416 GHz at `pre_layout=1` and 2.478 GHz at 0. Fix: CT
+    from 0.60 to 0.57 pF, zero phase at 2.443 GHz at tt.
+42. **The transistors' IIP3 missed -10 dBm at ss_cold.** Run: `signoff sim
+    signoff/tabwakelna.toml twotone --corner ss_cold --samples 0` with the
+    pads, Lg 6.5 nH and the 0.73 nH Ls coil: -10.33 dBm (tt -7.39, ss_hot
+    -7.42, ff_hot -5.45, ff_cold -7.32 dBm). Cause: the follower sets the
+    chain's IIP3 (note 23), and at ss_cold it runs at 5.5 mA against 7.2 mA at
+    tt, since M4's and the sink's drains sit at other voltages than M3's and
+    M5's. A lower Rt buys about 1.25 dB of IIP3 a dB of S21 (rppd l 4.6, 4.0,
+    3.5 and 3.0 um gave -10.33, -9.50, -8.69 and -7.76 dBm), but with the
+    re-centred input of note 39 Rt = 251 ohm left S21 at 12.51 dB at ss_hot.
+    Fix: Rt stays at 315 ohm. The gain that the larger Ls gives up is the
+    trade: with it, `iip3_tr` is -9.04 dBm at ss_cold and -3.88 to -6.28 dBm
+    elsewhere, and S21 13.77 dB worst (ss_hot), at the same 14.0 mW. A
+    follower leg held at 7 mA over the supply range (a dev run with M4 1.27
+    times wide gave +1.13 dB of IIP3 at ss_cold) was not taken up.
+43. **The model bench stopped at ss_cold while Rt was 251 ohm.** Run: `signoff
+    sim signoff/tabwakelna.toml model --corner ss_cold --samples 0`: "IIP3
+    8.55 dB above the 1 dB point: the law holds no less than 8.60 dB". The
+    core's compression at the tank was less tank-limited at the lower swing.
+    Fix: a stage whose IIP3 lies up to 0.5 dB nearer its 1 dB point than the
+    law's softest knee is fitted at that knee with its IP3 kept, so its 1 dB
+    point comes out up to 0.5 dB low; past 0.5 dB the fit still fails.
+44. **The two-tone window did not hold whole cycles.** With `tran 10p 120n
+    20n 10p` the first stored point was 20.0011 ns, where the window opened.
+    Fix: the run stores from 19.9 ns and the window opens at 20 ns. A second
+    trap: a `meas` window past the end of the run is cut short without an
+    error, so the deck checks that the stored run covers the window and fails
+    otherwise.
+45. **The supply current crawled down for hundreds of nanoseconds after each
+    sleep entry.** At tt, in 10 ns slices after `en` fell, it was 837, 29, 13,
+    8.6, 7.5 and 5.2 uA, and still 0.5 to 1.5 uA 480 ns later, so the settled
+    window of `ipd_ua` held part of it. Run: the supply bench's tt deck cut at
+    1062.5 ns with the devices' `[ids]` saved (`.options savecurrents` saves
+    nothing for the kit's OSDI devices). Cause: in sleep the footer cuts the
+    sink, so nothing holds the follower's source `sfo` (with Cout, about
+    8 pF), and the follower, its gate at vdd through LT, charged it in weak
+    inversion: 436, 23, 12, 8.3, 6.3 and 5.0 uA in the same slices. A
+    pull-down cannot serve there, since it would turn the follower fully on.
+    Fix: a 4 um PMOS from vdd to `sfo` with its gate on `on` (XMPU in
+    `lna_buf`), which takes `sfo` to vdd within 40 ns. Same runs after it:
+    ipd 0.418 uA at tt (0.686 before) and 1.575 uA at ff_hot (1.78), active
+    power and wake unchanged, and the cold start's sleep 0.52 uA (3.56). Each
+    sleep entry now charges `sfo` fully, about 2.8 pC more than the old
+    partial charge; the supply bench prints the charge of one sleep entry
+    above the settled level as `q_sleep_pc` (12.35 pC at tt, most of it the
+    awake current turning off in the first 10 ns).
+46. **The supply bench stopped on 'timestep too small' at the locked ss_cold
+    with the pads.** Run: `signoff sim signoff/tabwakelna.toml supply --corner
+    ss_cold --samples 0` on the pads commit: stopped at 578 ns. The two
+    crossing runs of note 34 stopped the same way. Every stop fell on a corner
+    of a bench source (a clock edge or the end of the reference's ramp), where
+    the integrator restarts at first order and the step collapsed within a
+    few points; itl4=100, no KLU, vntol, chgtol, minbreak and either of the
+    two kept options alone did not serve both cases. Fix: the wake, supply and
+    cold-start decks integrate with abstol 1 nA, and the supply deck with
+    trtol 20 too. On the commit of note 34 both crossing runs then complete
+    with the figures that the runs before note 33 gave (62.72 ns and 17.73 dB;
+    0.537 uA and 10.10 mW). With trtol 20 in the wake deck as well, the wake
+    run at ff_hot_wcs stopped again at a clock edge (93.75 ns) on the final
+    circuit; of six settings screened to 150 ns on that run, the default trtol
+    and gmin 1e-11 ran, and the default trtol was kept for the wake deck: it
+    completes at ff_hot_wcs (62.57 ns) and at the five locked corners, with
+    the same figures at tt as trtol 20 (62.504 ns, 14.386 dB). On the
+    locked corners the wake bench's gain moves by 0.001 dB at most and its
+    wake time not at all, ipd by 0.01 uA at most and active power at tt by
+    0.03 mW. On the final circuit `make tran-gain` reads the settled gain
+    0.014 dB below S21 (14.394 dB) with the wake deck's options, 0.013 dB with
+    the supply deck's and 0.014 dB with the former ones, where xmu=0.49 reads
+    0.15 dB below. A copy of the supply bench at 50 ps steps still stopped at a
+    clock edge under both sets, and the device whose error estimate collapses
+    the step was not found.
+47. **The package's RF pins had no wires.** Fix: the `pkg` bench bonds `rfin`
+    and `rfout` with 1 nH + 0.1 ohm each; the board's coil is `lg_coil` less
+    the rfin wire, since `lg_coil` is the whole series inductance the match was
+    sized for. One return inductance shared by both RF ports, swept at ff_cold
+    in `make pkg-spread` (`doc/package-spread.md`), is the case of a board with
+    one ground via for both connectors: up to 0.3 nH K stays above 1, and at
+    0.4 nH it reads 0.82, while separate returns hold K at 1.44 or more over
+    the whole spread of the wires.
+48. **K in the package fell to 0.93 at ff_cold with the vss downbonds twice as
+    long.** Run: `make pkg-spread` after the pads (the record before them read
+    1.29). On the final coils and tank, `signoff sim signoff/tabwakelna.toml
+    pkg --corner ff_cold --samples 0 --at wvss=2` read 1.005. Cause: the
+    input pad (40 fF and its diodes) returned on `vss`, so the bounce of the
+    vss wires reached the input; without the input pad K read 1.51, without
+    the output pad 1.07. Fix: the input pad returns on `vssrf`, the input
+    stage's own ground, with its substrate ring tied there (K 1.44 in the same
+    run). A negative zap at `lgo` then reaches `vssrf` at once and `vss`
+    through the return diodes. S21 rose 0.2 dB and every match row held.
+
