@@ -1,9 +1,9 @@
 # Cold start
 
 This is the record of one run made outside CI: `make cold-start` at tt (1.2 V,
-27 C), on the commit that added this file. The deck is
+27 C), on commit 5d5edfa. The deck is
 `benches/cold_start.sp`; the core is the extracted layout, the bias, switch
-and buffer blocks are schematics and the sequencer is the flow's gate netlist
+buffer and pad blocks are schematics and the sequencer is the flow's gate netlist
 on the kit's standard cells (`make flow`).
 
 ## What the run does
@@ -22,7 +22,7 @@ on the kit's standard cells (`make flow`).
 
 | figure | value | what it shows |
 |---|---|---|
-| `on` during the ramp and reset, highest | 0.043 V at 75 ns | the amplifier stays off |
+| `on` during the ramp and reset, highest | 0.049 V at 75 ns | the amplifier stays off |
 | `pre` during the ramp and reset, highest | 0.20 V at 76 ns (vdd 0.46 V) | no precharge is started |
 | `rdy` during the ramp and reset, highest | 0.31 V at 77 ns (vdd 0.46 V) | see the note below |
 | gated clock during the ramp and reset, highest | 0.22 V at 58 ns | |
@@ -30,18 +30,16 @@ on the kit's standard cells (`make flow`).
 | `on` after `en` rising, first wake | 0.26 ns | |
 | `pre` high time, first and second wake | 61.0 ns, 61.0 ns | two clock edges, as in the datasheet |
 | `rdy` after `en`, first and second wake | 123.6 ns, 123.6 ns | four clock edges |
-| wake time, first and second wake | 61.84 ns, 62.67 ns | the same as the `wake` bench at tt (62.67 ns) |
-| settled gain after the wake | 17.62 dB | the same as the `wake` bench at tt |
-| settled level against the awake copy | 0.0006 dB | |
-| mean supply current from 250 to 312.5 ns | 3.56 uA | see the note below |
+| wake time, first and second wake | 62.03 ns, 62.50 ns | the same as the `wake` bench at tt (62.50 ns) |
+| settled gain after the wake | 14.38 dB | the same as the `wake` bench at tt (14.39 dB) |
+| settled level against the awake copy | 0.0009 dB | |
+| mean supply current from 250 to 312.5 ns | 0.52 uA | the sleep after the reset has settled |
 
 Notes:
 - While the supply is below about 0.5 V, the gates' outputs are not driven
   to a defined level: `rdy` reached 0.31 V when vdd was 0.46 V. Your
   controller must ignore `rdy` until its own reset is released, as it would on
   a shared supply.
-- The mean supply current from the release of reset to the first wake
-  (3.56 uA) is above the 0.69 uA that the `supply` bench takes at tt in a
-  settled sleep. The window starts 50 ns after the ramp and at the release of
-  reset; its cause was not looked into further. The power-down row is the
-  `supply` bench's.
+- The mean supply current from the release of reset to the first wake was
+  3.56 uA before the follower's source got its sleep pull-up (design note
+  45), against 0.69 uA in a settled sleep; it is now 0.52 uA.

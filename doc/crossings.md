@@ -18,35 +18,32 @@ Each corner runs the benches sp, pkg, noise, supply, wake once, without mismatch
 
 | row | limit | locked at | `ff_hot_low` | `ss_hot_bcs` | `ss_cold_bcs` | `ff_hot_wcs` | `ff_cold_wcs` |
 |---|---|---|---|---|---|---|---|
-| `s21` (dB) | at least 10 | every corner | 16.555 met | 16.151 met | 17.123 met | 17.764 met | 18.539 met |
-| `s11` (dB) | at most -8 | every corner | -18.039 met | -15.681 met | -16.591 met | -19.203 met | -19.806 met |
-| `nf` (dB) | at most 4.5 | every corner | 2.0491 met | 2.1041 met | 1.328 met | 1.9267 met | 1.2385 met |
-| `k` | at least 1 | every corner | 26.767 met | 28.37 met | 30.621 met | 27.182 met | 30.782 met |
-| `wake` (ns) | at most 150 | every corner | 62.605 met | 62.874 met | 62.975 met | not measured | 62.272 met |
-| `ipd` (uA) | at most 5 | ff_hot | 1.5668 met | 0.64926 met | not measured | 1.8372 met | 0.7195 met |
-| `pactive` (mW) | at most 18 | tt | 13.202 met | 10.969 met | not measured | 19.215 missed | 17.483 met |
-| `function_tt` (dB) | at least 10 | tt | 16.568 met | 16.175 met | 17.147 met | not measured | 18.5 met |
-| `function` (dB) | at least 10 | every corner | 16.568 met | 16.175 met | 17.147 met | not measured | 18.5 met |
-| `nf_stretch` (dB) (stretch) | at most 3.5 | tt | 2.0491 met | 2.1041 met | 1.328 met | 1.9267 met | 1.2385 met |
-| `s22` (dB) | at most -10 | every corner | -14.011 met | -14.732 met | -13.86 met | -18.618 met | -17.671 met |
-| `k_pkg` | at least 1 | every corner | 3.2037 met | 3.2887 met | 2.8969 met | 3.3024 met | 2.971 met |
-| `wake_final` (dB) | at most 0.1 | every corner | 0.0032451 met | 0.0043242 met | 0.0047338 met | not measured | 0.0018759 met |
+| `s21` (dB) | at least 10 | every corner | 13.331 met | 13.019 met | 13.997 met | 14.498 met | 15.252 met |
+| `s11` (dB) | at most -8 | every corner | -13.701 met | -13.942 met | -15.636 met | -13.769 met | -14.819 met |
+| `nf` (dB) | at most 4.5 | every corner | 2.5225 met | 2.5882 met | 1.6393 met | 2.3835 met | 1.5429 met |
+| `k` | at least 1 | every corner | 30.823 met | 32.756 met | 34.533 met | 31.169 met | 34.535 met |
+| `wake` (ns) | at most 150 | every corner | 62.449 met | 62.828 met | 62.852 met | 62.574 met | 62.263 met |
+| `ipd` (uA) | at most 5 | ff_hot | 1.3634 met | 0.37332 met | 0.35026 met | 1.5738 met | 0.46553 met |
+| `pactive` (mW) | at most 18 | tt | 13.094 met | 10.882 met | 10.009 met | 19.055 missed | 17.324 met |
+| `function_tt` (dB) | at least 10 | tt | 13.335 met | 13.033 met | 14.011 met | 14.458 met | 15.211 met |
+| `function` (dB) | at least 10 | every corner | 13.335 met | 13.033 met | 14.011 met | 14.458 met | 15.211 met |
+| `nf_stretch` (dB) (stretch) | at most 3.5 | tt | 2.5225 met | 2.5882 met | 1.6393 met | 2.3835 met | 1.5429 met |
+| `s11_centred` (dB) | at most -10 | every corner | -13.701 met | -13.942 met | -15.636 met | -13.769 met | -14.819 met |
+| `s11_pl0` (dB) | at most -10 | every corner | -14.034 met | -13.092 met | -12.92 met | -18.867 met | -18.082 met |
+| `s22` (dB) | at most -10 | every corner | -13.634 met | -14.313 met | -13.63 met | -17.888 met | -17.283 met |
+| `k_pkg` | at least 1 | every corner | 3.6551 met | 3.8225 met | 3.338 met | 3.7299 met | 3.3418 met |
+| `wake_final` (dB) | at most 0.1 | every corner | 0.0038702 met | 0.0047459 met | 0.0051835 met | 0.0035056 met | 0.001331 met |
 
 signoff labels the figures "on the schematic": `lna_core` is its extracted layout; `lna_seq` is `build/flow/lna_seq.spice`; the other blocks are their schematics.
 
 ## Misses
 
-- `ipd` at `ss_cold_bcs`: no figure (at most 5), not measured.
-- `pactive` at `ss_cold_bcs`: no figure (at most 18), not measured.
-- `wake` at `ff_hot_wcs`: no figure (at most 150), not measured.
-- `function_tt` at `ff_hot_wcs`: no figure (at least 10), not measured.
-- `function` at `ff_hot_wcs`: no figure (at least 10), not measured.
-- `wake_final` at `ff_hot_wcs`: no figure (at most 0.1), not measured.
+No row is missed at any crossing, and every bench ran.
 
 Missed outside the corners where the limits state the row (a record, not a miss):
 
-- `pactive` at `ff_hot_wcs`: 19.215 mW (at most 18), missed on the schematic.
+- `pactive` at `ff_hot_wcs`: 19.055 mW (at most 18), missed on the schematic.
 
 ## Runs
 
-Made by `make crossings` on commit dc7e848; the table was written at 2026-12-24 15:58 UTC. Each corner's logs and decks are in `build/crossings/CORNER/spec/`.
+Made by `make crossings` on commit 5fcc23d; the table was written at 2026-12-25 01:32 UTC. Each corner's logs and decks are in `build/crossings/CORNER/spec/`.
