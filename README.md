@@ -8,7 +8,8 @@ gate-source capacitor Cex), with a ratioed-mirror bias whose RC filters are
 bypassed while a sequencer's precharge pulse lasts, so that every wake from
 power-down reaches full gain in about 62 ns. A source follower with a 27 ohm
 back-termination drives the 50 ohm port of an interstage filter. The input
-stage returns on its own pin, `vssrf`.
+stage returns on its own pin, `vssrf`. The two RF pads (`lgo`, where the
+outside gate coil lands, and `rfout`) carry the kit's 2 kV ESD diode pair.
 
 ## Block diagram
 
@@ -28,8 +29,9 @@ rfin ─50Ω─┤L├─ lgo ─Cdc─┬─ g ──┤M1├─ mid ─┤M2�
 | `lna_bias` | `design/lna_bias.spice` | M3 diode (1:45 to M1), Rf/Cf, Rb; the buffer leg (1:70 to the sink) with Rq/Cq |
 | `lna_pdwake` | `design/lna_pdwake.spice` | drivers, vcas driver, sleep pull-downs, precharge transmission gates |
 | `lna_buf` | `design/lna_buf.spice` | source follower, sink with its footer switch, back-termination Rbt, Cout, supply decoupling |
+| `lna_esd` | `design/lna_esd.spice` | an RF pad: the kit's `diodevdd_2kv` and `diodevss_2kv` and the pad's estimated 40 fF |
 | `coil` | `design/coil.spice` | lumped coil, Q = 15 at 2.44 GHz (not drawn), and the three coil values |
-| `tabwakelna` | `design/tabwakelna.spice` | top level: the four blocks and Lg, Ls, LT |
+| `tabwakelna` | `design/tabwakelna.spice` | top level: the four blocks, the two pads, the return diodes between `vss` and `vssrf`, and Lg, Ls, LT |
 | package | `design/package.spice` | the bond wires that the datasheet states (benches only) |
 | `lna_seq` | `rtl/lna_seq.sv` | wake sequencer (SystemVerilog); the benches run its gate netlist from the stock OpenROAD flow on the kit's standard cells (`make flow`) |
 | model | `model/tabwakelna.va` | Verilog-A model of the whole IP for OpenVAF, fitted at each corner by the `model` bench |
@@ -38,7 +40,7 @@ rfin ─50Ω─┤L├─ lgo ─Cdc─┬─ g ──┤M1├─ mid ─┤M2�
 
 | pin | function |
 |---|---|
-| `rfin`, `rfout` | RF input (through Lg) and output, 50 ohm |
+| `rfin`, `rfout` | RF input (through Lg to the `lgo` pad) and output pad, 50 ohm, each on a 1 nH pin wire |
 | `iref` | 100 uA reference, off in sleep |
 | `on`, `pre` | from the sequencer |
 | `clk`, `rst_n`, `en`, `rdy` | the sequencer's clock (32 MHz), reset, wake request and ready |
@@ -47,61 +49,64 @@ rfin ─50Ω─┤L├─ lgo ─Cdc─┬─ g ──┤M1├─ mid ─┤M2�
 | `vssrf` | the input stage's return (end of Ls), four downbonds to the paddle (0.24 nH together), which are part of the source degeneration |
 
 Stability is shown with that package in the `pkg` bench (row `k_pkg`), and
-over the wires' spread in `doc/package-spread.md`.
+over the wires' spread in `doc/package-spread.md`, which also sweeps one
+board return shared by both RF ports: it must stay below 0.3 nH.
+The rail clamp between `vdd` and `vss` belongs to the chip's pad ring and is
+not part of the IP (`doc/datasheet.md`, Pins).
 
 ## Results
 
 The figures below are from `signoff run` inside `.ci/run` on a clean clone of
-commit dc7e848, 2026-12-24, over the five locked corners (tt; ss_hot,
+commit 12ade3d, 2026-12-25, over the five locked corners (tt; ss_hot,
 ss_cold: 1.08 V, 105 / -40 C, wcs passives; ff_hot, ff_cold: 1.32 V, 105 /
 -40 C, bcs passives) and 16 fixed-seed mismatch samples at tt. The core
 (`lna_core`) is the extracted layout (Magic's capacitance, each drawn rfnmos
-cell one RF device); the bias, switch and buffer blocks are schematic with
-estimated wire loads, so signoff labels the rows "on the schematic"; the
-sequencer in the `wake` and `supply` benches is the flow's gate netlist on
-the kit's standard cells. `signoff run signoff/lna_core.toml` ends in
-SIGNOFF PASS (zero DRC errors, LVS match). The verdict of
-`signoff run signoff/tabwakelna.toml` is SIGNOFF OPEN: every row that
-gates is met (the stretch IIP3, which gates nothing, is missed at the slow
-corners), and the one fault that its row does not catch stands in
-`signoff/pending` with the entry that catches it. `.ci/run` takes 11 to 16
-minutes on 8 cores.
+cell one RF device at the model's `pre_layout=1`); the bias, switch, buffer
+and pad blocks are schematic with estimated wire loads, so signoff labels the
+rows "on the schematic"; the sequencer in the `wake` and `supply` benches is
+the flow's gate netlist on the kit's standard cells. `signoff run
+signoff/lna_core.toml` ends in SIGNOFF PASS (zero DRC errors, LVS match).
+The verdict of `signoff run signoff/tabwakelna.toml` is SIGNOFF OPEN: every
+row is met, and the one planted fault that its row does not catch stands in
+`signoff/pending` with the entry that catches it. `.ci/run` took 13 minutes
+on 8 cores.
 
 | row | limit | worst (corner) | range over corners |
 |---|---|---|---|
-| S21 at 2.44 GHz | >= 10 dB | 16.95 dB (ss_hot) | 16.95 to 18.01 dB |
-| S11, 2.40 to 2.4835 GHz | <= -8 dB | -17.95 dB (ff_hot) | -22.08 to -17.95 dB |
-| NF at 2.44 GHz | <= 4.5 dB | 2.04 dB (ss_hot) | 1.27 to 2.04 dB |
-| Rollett K, 0.1 to 10 GHz | > 1 | 27.0 (ff_hot) | 27.0 to 30.6 |
-| wake-up, enable to within 1 dB | <= 150 ns | 63.18 ns (ss_cold) | 62.18 to 63.18 ns |
-| power-down current, with the sequencer's gate netlist | <= 5 uA at ff_hot | 1.78 uA | |
-| active power | <= 18 mW at tt | 13.99 mW | |
-| gain after a wake (function_tt, function) | >= 10 dB | 16.93 dB (ss_hot) | 16.93 to 17.98 dB |
-| S21, 16 mismatch samples | >= 10 dB | 17.43 dB | 17.43 to 18.10 dB |
-| NF, 16 mismatch samples | <= 4.5 dB | 1.64 dB | 1.56 to 1.64 dB |
-| model against transistors, S21 at 2.44 GHz | <= 1 dB | 0.011 dB (ss_hot) | 0.001 to 0.011 dB |
+| S21 at 2.44 GHz | >= 10 dB | 13.73 dB (ss_hot) | 13.73 to 14.77 dB |
+| S11, 2.40 to 2.4835 GHz | <= -8 dB | -12.81 dB (ss_hot) | -16.57 to -12.81 dB |
+| NF at 2.44 GHz | <= 4.5 dB | 2.56 dB (ss_hot) | 1.56 to 2.56 dB |
+| Rollett K, 0.1 to 10 GHz | > 1 | 30.9 (ff_hot) | 30.9 to 34.6 |
+| wake-up, enable to within 1 dB | <= 150 ns | 63.05 ns (ss_cold) | 62.06 to 63.05 ns |
+| power-down current, with the sequencer's gate netlist | <= 5 uA at ff_hot | 1.57 uA | |
+| active power | <= 18 mW at tt | 13.87 mW | |
+| gain after a wake (function_tt, function) | >= 10 dB | 13.70 dB (ss_hot) | 13.70 to 14.74 dB |
+| S21, 16 mismatch samples | >= 10 dB | 14.19 dB | 14.19 to 14.87 dB |
+| NF, 16 mismatch samples | <= 4.5 dB | 2.04 dB | 1.91 to 2.04 dB |
+| model against transistors, S21 at 2.44 GHz | <= 1 dB | 0.022 dB (ss_hot) | 0.007 to 0.022 dB |
 | sequencer bench, failed checks | 0 | 0 of 87953 | |
 | sequencer reset test, unknown outputs | 0 | 0 | |
 | sequencer routing violations | 0 | 0 | |
 | sequencer slack, slow and fast, 5 % derate | >= 0 ns | 0.219 ns slow, 0.078 ns fast | |
-| S22, 2.40 to 2.4835 GHz (project row) | <= -10 dB | -12.74 dB (ff_cold) | -21.39 to -12.74 dB |
-| K in the package (project row) | > 1 | 2.65 (ff_cold) | 2.65 to 3.58 |
+| S11 with the pads, signed model setting (project row `s11_centred`) | <= -10 dB | -12.81 dB (ss_hot) | -16.57 to -12.81 dB |
+| S11 at `pre_layout=0` (project row `s11_pl0`) | <= -10 dB | -13.28 dB (ff_cold) | -16.87 to -13.28 dB |
+| S22, 2.40 to 2.4835 GHz (project row) | <= -10 dB | -12.53 dB (ff_cold) | -20.52 to -12.53 dB |
+| K in the package, RF pin wires included (project row) | > 1 | 2.99 (ff_cold) | 2.99 to 4.02 |
+| IIP3, transistor two-tone at -30 dBm a tone (project row `iip3_tr`) | >= -10 dBm | -9.00 dBm (ss_cold) | -9.00 to -3.83 dBm |
 | wake final level against the awake copy (project row) | <= 0.1 dB | 0.004 dB (ss_hot) | |
-| core input resistance, core alone (lna_core.toml) | 35 to 70 ohm | met at tt, ss_hot, ff_cold | |
+| core input resistance, core alone (lna_core.toml) | 35 to 70 ohm | met at tt, ss_hot, ff_cold | 54.2 to 59.6 ohm |
 | LU.b and wide-line spacing (lna_core.toml) | 0 violations | 0 | |
-| NF at tt (stretch) | <= 3.5 dB | 1.62 dB | |
-| IIP3 from the model (stretch) | >= -10 dBm | -12.84 dBm (ss_cold), missed | -12.84 to -7.89 dBm |
-| input P1dB (recorded) | no limit | -20.0 dBm (ss_hot) | -22.1 dBm at ss_cold |
+| NF at tt (stretch) | <= 3.5 dB | 2.00 dB | |
+| IIP3 from the model (stretch) | >= -10 dBm | -9.59 dBm (ss_cold) | -9.59 to -4.46 dBm |
+| input P1dB (recorded, the slow corners) | no limit | -19.1 dBm (ss_cold) | -19.1 to -17.0 dBm |
 | planted faults | each caught | 3 of 4 by their rows; Cex at a tenth caught by `make sizing` (listed miss) | |
 
-Also in `signoff/pending`: the stretch IIP3 (-12.84 dBm from the model at
-ss_cold against -10 dBm) and the follower's headroom line of the design
-review (out of reach after three recorded attempts). At the five crossing
-corners (`doc/crossings.md`, `make crossings`, outside CI) every figure that
-was measured meets its row, but the supply bench at ss_cold_bcs and the wake
-bench at ff_hot_wcs stop on 'timestep too small' (design note 34); both
-stand in `signoff/pending`. The datasheet (`doc/datasheet.md`) gives every row with its source
-and the run that made it, and the comparison with the published design.
+Also in `signoff/pending`: the follower's headroom line of the design review
+(out of reach after three recorded attempts). At the five crossing corners
+(`doc/crossings.md`, `make crossings`, outside CI) every bench runs and every
+figure meets its row. The datasheet (`doc/datasheet.md`) gives every row with
+its source and the run that made it, and the comparison with the published
+design.
 
 ## Commands
 
@@ -127,7 +132,10 @@ in `signoff/`, then the list of what is not met or not built yet:
 extracts it; `make flow` takes the sequencer through the stock OpenROAD flow
 and writes its gate netlist; `make datasheet` draws the datasheet's curves and
 fills its results table from the last whole `signoff run`; `make cold-start`,
-`make crossings` and `make pkg-spread` make the records outside CI;
+`make crossings` and `make pkg-spread` make the records outside CI; `make
+one-cell` compares one drawn M1 cell, extracted by Magic, with the model's
+`pre_layout` terms (design note 38); `make tran-gain` holds the wake bench's
+integration settings against S21;
 `.ci/run` installs what the project uses and runs `make` and `make test`.
 
 The datasheet for integration is `doc/datasheet.md`.
@@ -138,7 +146,8 @@ The datasheet for integration is `doc/datasheet.md`.
 - `layout/`: the core's layout script (`lna_core.py`, kit PCells through
   `pcells.py`), the extracted netlist regrouped into the drawn RF cells
   (`cells_netlist.py`), the project's own LU.b and wide-line spacing measure
-  (`rules.py`), and the layout plot (`plot_lna_core.py`).
+  (`rules.py`), the one-cell comparison (`one_cell.py`) and the layout plot
+  (`plot_lna_core.py`).
 - `rtl/`: the sequencer, and its clock gate on the kit's cell for the flow.
 - `tb/`: the sequencer's self-checking bench and reset test (Icarus), run by
   the `logic` bench (`tabwakelna/logic.py`).
@@ -147,9 +156,10 @@ The datasheet for integration is `doc/datasheet.md`.
 - `model/`: the Verilog-A model and the decks of the `model` bench
   (`tabwakelna/model.py`).
 - `benches/`: ngspice decks named as the rows name them (`sp`, `pkg`, `noise`,
-  `wake`, `supply`, `p1db`, `core_zin`), shared parts (`awake.inc`,
+  `wake`, `supply`, `p1db`, `twotone`, `core_zin`), shared parts (`awake.inc`,
   `wakeup.inc`), the cold start (`cold_start.sp`), the package spread
-  (`pkg_spread.py`) and development decks (`benches/dev/`) that no row uses.
+  (`pkg_spread.py`), the one-cell deck (`one_cell.sp`) and the integration
+  check of `make tran-gain` (`benches/dev/`, with its own configuration).
 - `sizing/`: the four sizing steps (`make sizing`).
 - `tabwakelna/`: the extractors (S-parameters, K and mu, NF and its
   contributors, wake time and settled gain), Python on numpy and scikit-rf,

@@ -24,8 +24,8 @@ connect through `on` and `pre`.
 
 | pin | part | direction | function |
 |---|---|---|---|
-| `rfin` | tabwakelna | input | RF input, 50 ohm, through the gate coil Lg (8.45 nH) |
-| `rfout` | tabwakelna | output | RF output into a 50 ohm port, AC coupled (8 pF) |
+| `rfin` | tabwakelna | input | RF input, 50 ohm, through the gate coil Lg (7.2 nH in all) to the `lgo` pad |
+| `rfout` | tabwakelna | output | RF output pad into a 50 ohm port, AC coupled (8 pF) |
 | `iref` | tabwakelna | input | 100 uA reference current into the bias diode, off in power-down |
 | `on`, `pre` | tabwakelna | input | from `lna_seq`: bias on, and precharge (filters bypassed) |
 | `vdd` | both | supply | 1.08 to 1.32 V |
@@ -36,11 +36,30 @@ connect through `on` and `pre`.
 | `en` | lna_seq | input | wake request: high to wake, low to sleep |
 | `rdy` | lna_seq | output | the amplifier has settled |
 
-The coils connect outside the core: Lg from `rfin` to the core input, Ls
-(0.73 nH) from the source of the input device to `vssrf`, and LT (3.5 nH) from
-the tank to `vdd`. The `vssrf` downbonds (0.24 nH together) are part of the
-source degeneration, so you must keep them as stated in the package model
-below.
+The coils connect outside the core: Lg from `rfin` to the `lgo` pad, Ls
+(1.2 nH) from the source of the input device to `vssrf`, and LT (3.5 nH) from
+the tank to `vdd`. Lg is the whole series inductance from the 50 ohm source to
+the pad, so the coil on your board is 7.2 nH less the `rfin` pin wire (6.2 nH
+with the 1 nH wire of the package model). The `vssrf` downbonds (0.24 nH
+together) are part of the source degeneration, so you must keep them as stated
+in the package model below.
+
+### Pads and ESD
+
+`lgo` and `rfout` are bond pads (80 um, TopMetal2), each with the kit's
+`diodevdd_2kv` to `vdd` and `diodevss_2kv` from ground, rated 2 kV HBM. The
+input pad's diodes and substrate ring return on `vssrf`, and a pair of the
+kit's diodes back to back joins `vss` and `vssrf`, so that a zap between
+`lgo` and either ground has a path. The pads' capacitance is an estimate
+(40 fF each, from the pad's metal) until they are drawn and extracted. The
+diodes' leakage is inside the power-down figure of the results table.
+
+The IP has no rail clamp. Your pad ring must provide one between `vdd` and
+`vss`, such as the kit's `nmoscl_2`, which carries a positive zap from an RF
+pad on to ground. Note that `nmoscl_2` leaks 25.4 uA at ff, 1.32 V and 105 C
+(an operating point of the kit's model), five times the IP's power-down limit;
+that leakage belongs to the pad ring and is not in the IP's power-down
+figure.
 
 ## Operation
 
@@ -55,6 +74,13 @@ stops there until the next wake. When `en` falls, all three
 outputs fall at once, and the sequencer's count is held cleared while `en`
 stays low. You can wake the amplifier again after a sleep of one clock
 period, and every wake gets its full precharge.
+
+Each sleep entry draws a charge from `vdd` above the settled sleep current:
+12.4 pC at tt and 11.4 pC at ff with 1.32 V and 105 C, the two corners where
+the `supply` bench runs (its `q_sleep_pc`, in the CI run named under Results). Most of it is the awake current turning off in the first
+10 ns, and the supply settles at its sleep level within about 40 ns. For a
+duty-cycle budget, count this charge once per wake beside the awake current
+and the sleep current.
 
 ### Timing
 
@@ -103,9 +129,15 @@ IP. If your package differs, you must repeat the `pkg` bench with your wires.
 | `vdd` | one bond wire, 2 nH + 0.2 ohm |
 | `vss` | two downbonds to the paddle, 0.5 nH + 0.05 ohm each, coupling 0.3 |
 | `vssrf` | four downbonds to the paddle, 0.5 nH + 0.05 ohm each, coupling 0.3 (0.24 nH together) |
+| `rfin`, `rfout` | one pin wire each, 1 nH + 0.1 ohm |
 
-The spread of the wires (each +-20 %, and the `vss` downbonds doubled) is in
-`doc/package-spread.md`. The least K over that spread is 1.29.
+The spread of the wires (each +-20 %, and each group doubled in turn) is in
+`doc/package-spread.md`. The least K over that spread is 1.44.
+
+Give the source's and the load's grounds on your board separate returns to
+the paddle. One return shared by both RF ports couples the output into the
+input: at ff_cold K stays above 1 only up to 0.3 nH of shared inductance
+(0.82 at 0.4 nH, 0.25 at 1 nH, `make pkg-spread`).
 
 Note that the buffer must share `vdd` and `vss` with the core. A separate
 supply for the buffer, or a large RF decoupling capacitor across `vdd` and
@@ -125,11 +157,9 @@ supply for the buffer, or a large RF decoupling capacitor across `vdd` and
 Five more corners that cross the supply, temperature and passives ranges
 (ff at 1.08 V and 105 C; ss with bcs passives, hot and cold; ff with wcs
 passives, hot and cold) were run outside CI (`doc/crossings.md`). Every
-figure measured there meets its row; the supply run at ss with bcs passives
-and -40 C and the wake run at ff with wcs passives and 105 C stopped on the
-simulator's 'timestep too small', so those two figures are missing. The
-active power, stated at tt, reaches 19.2 mW at ff with wcs passives, 1.32 V
-and 105 C, and the power-down current 1.84 uA there.
+bench ran there, and every figure meets its row. The active power, stated at
+tt, reaches 19.06 mW at ff with wcs passives, 1.32 V and 105 C, and the
+power-down current 1.57 uA there.
 
 S21, NF and K are taken from the 50 ohm source to the buffer output. The noise
 figure comes from ngspice's `.noise` on the awake circuit, with the source and
@@ -154,33 +184,36 @@ The sign-off command labels a row "on the schematic" while any block is still
 a schematic. The table is the sign-off's own table from the run named in it.
 
 <!-- results: begin -->
-<!-- The table below is generated by doc/datasheet.py from signoff run inside .ci/run on a clean clone of commit dc7e848, 2026-12-24; do not edit it by hand. -->
+<!-- The table below is generated by doc/datasheet.py from signoff run inside .ci/run on a clean clone of commit 12ade3d, 2026-12-25; do not edit it by hand. -->
 
 | Row | Limit | Worst | Unit | Corner or sample | Source | Status |
 |---|---|---|---|---|---|---|
-| S21 at 2.44 GHz, source to buffer output, transistors | at least 10 | 16.951 | dB | ss_hot | extracted core, other blocks schematic | met on the schematic |
-| worst S11 from 2.40 to 2.4835 GHz, transistors | at most -8 | -17.95 | dB | ff_hot | extracted core, other blocks schematic | met on the schematic |
-| noise figure at 2.44 GHz from .noise, 50 ohm source at 290 K, noiseless 50 ohm load | at most 4.5 | 2.0427 | dB | ss_hot | extracted core, other blocks schematic | met on the schematic |
-| least Rollett K from 0.1 to 10 GHz (stability), transistors | at least 1 | 27.005 |  | ff_hot | extracted core, other blocks schematic | met on the schematic |
-| enable edge to output envelope within 1 dB of final, 2.44 GHz tone, transistors with the sequencer acting | at most 150 | 63.183 | ns | ss_cold | extracted core, other blocks schematic, sequencer's gate netlist | met on the schematic |
-| power-down supply current, reference off, clock running, taken from a transient | at most 5 | 1.778 | uA | ff_hot | extracted core, other blocks schematic, sequencer's gate netlist | met on the schematic |
-| active power from the supply, all blocks and the sequencer, transistors | at most 18 | 13.988 | mW | tt | extracted core, other blocks schematic, sequencer's gate netlist | met on the schematic |
-| transducer gain of the settled 2.44 GHz tone after a wake from power-down, transient | at least 10 | 17.625 | dB | tt | extracted core, other blocks schematic, sequencer's gate netlist | met on the schematic |
-| transducer gain of the settled 2.44 GHz tone after a wake from power-down, transient, every corner | at least 10 | 16.928 | dB | ss_hot | extracted core, other blocks schematic, sequencer's gate netlist | met on the schematic |
-| S21 at 2.44 GHz over 16 fixed-seed mismatch samples, typical corner | at least 10 | 17.426 | dB | tt sample 4 | extracted core, other blocks schematic | met on the schematic |
-| noise figure over 16 fixed-seed mismatch samples, typical corner | at most 4.5 | 1.6438 | dB | tt sample 1 | extracted core, other blocks schematic | met on the schematic |
-| \|S21 of the model - S21 of the transistors\| at 2.44 GHz, model parameters from block runs at the same corner | at most 1 | 0.01135 | dB | ss_hot | model against the extracted core, other blocks schematic | met on the schematic |
+| S21 at 2.44 GHz, source to buffer output, transistors | at least 10 | 13.727 | dB | ss_hot | extracted core, other blocks schematic | met on the schematic |
+| worst S11 from 2.40 to 2.4835 GHz, transistors | at most -8 | -12.807 | dB | ss_hot | extracted core, other blocks schematic | met on the schematic |
+| noise figure at 2.44 GHz from .noise, 50 ohm source at 290 K, noiseless 50 ohm load | at most 4.5 | 2.558 | dB | ss_hot | extracted core, other blocks schematic | met on the schematic |
+| least Rollett K from 0.1 to 10 GHz (stability), transistors | at least 1 | 30.897 |  | ff_hot | extracted core, other blocks schematic | met on the schematic |
+| enable edge to output envelope within 1 dB of final, 2.44 GHz tone, transistors with the sequencer acting | at most 150 | 63.049 | ns | ss_cold | extracted core, other blocks schematic, sequencer's gate netlist | met on the schematic |
+| power-down supply current, reference off, clock running, taken from a transient | at most 5 | 1.5747 | uA | ff_hot | extracted core, other blocks schematic, sequencer's gate netlist | met on the schematic |
+| active power from the supply, all blocks and the sequencer, transistors | at most 18 | 13.869 | mW | tt | extracted core, other blocks schematic, sequencer's gate netlist | met on the schematic |
+| transducer gain of the settled 2.44 GHz tone after a wake from power-down, transient | at least 10 | 14.386 | dB | tt | extracted core, other blocks schematic, sequencer's gate netlist | met on the schematic |
+| transducer gain of the settled 2.44 GHz tone after a wake from power-down, transient, every corner | at least 10 | 13.7 | dB | ss_hot | extracted core, other blocks schematic, sequencer's gate netlist | met on the schematic |
+| S21 at 2.44 GHz over 16 fixed-seed mismatch samples, typical corner | at least 10 | 14.19 | dB | tt sample 6 | extracted core, other blocks schematic | met on the schematic |
+| noise figure over 16 fixed-seed mismatch samples, typical corner | at most 4.5 | 2.0395 | dB | tt sample 1 | extracted core, other blocks schematic | met on the schematic |
+| \|S21 of the model - S21 of the transistors\| at 2.44 GHz, model parameters from block runs at the same corner | at most 1 | 0.021514 | dB | ss_hot | model against the extracted core, other blocks schematic | met on the schematic |
 | self-checking sequencer bench: failed checks | at most 0 | 0 |  | none (RTL) | sequencer RTL in Icarus | met |
 | outputs unknown after reset in Icarus | at most 0 | 0 |  | none (RTL) | sequencer RTL in Icarus | met |
 | violations left after detailed routing of the sequencer | at most 0 | 0 |  | none (routing) | sequencer routed by the stock OpenROAD flow | met |
 | worst setup and hold slack of the routed sequencer at the slow corner, 5% derate | at least 0 | 0.2189 | ns | the flow's slow corner | sequencer routed by the stock OpenROAD flow | met |
 | worst setup and hold slack of the routed sequencer at the fast corner, 5% derate | at least 0 | 0.0775 | ns | the flow's fast corner | sequencer routed by the stock OpenROAD flow | met |
-| noise figure at 2.44 GHz, typical corner | at most 3.5 | 1.6189 | dB | tt | extracted core, other blocks schematic | met on the schematic (stretch) |
-| input IP3 from a two-tone run on the model | at least -10 | -12.843 | dBm | ss_cold | model | missed on the schematic (stretch) |
-| input 1 dB compression point, recorded, no limit | no limit | -20.002 | dBm | ss_hot | extracted core, other blocks schematic | measured on the schematic (stretch) |
-| worst S22 from 2.40 to 2.4835 GHz, the interstage filter's 50 ohm port, transistors | at most -10 | -12.744 | dB | ff_cold | extracted core, other blocks schematic | met on the schematic |
-| least Rollett K from 0.1 to 10 GHz with the stated package's bond wires on vdd, vss and vssrf, transistors | at least 1 | 2.6469 |  | ff_cold | extracted core, other blocks schematic | met on the schematic |
-| each wake's late window against the settled level of the awake reference copy, transistors | at most 0.1 | 0.0044824 | dB | ss_hot | extracted core, other blocks schematic, sequencer's gate netlist | met on the schematic |
+| noise figure at 2.44 GHz, typical corner | at most 3.5 | 2.0008 | dB | tt | extracted core, other blocks schematic | met on the schematic (stretch) |
+| input IP3 from a two-tone run on the model | at least -10 | -9.5852 | dBm | ss_cold | model | met on the schematic (stretch) |
+| input 1 dB compression point, recorded, no limit | no limit | -17.031 | dBm | ss_hot | extracted core, other blocks schematic | measured on the schematic (stretch) |
+| worst S11 from 2.40 to 2.4835 GHz with the pads, RF cells at pre_layout=1 (signed), transistors | at most -10 | -12.807 | dB | ss_hot | extracted core, other blocks schematic | met on the schematic |
+| worst S11 from 2.40 to 2.4835 GHz, the same deck with the RF cells at pre_layout=0, transistors | at most -10 | -13.284 | dB | ff_cold | extracted core, other blocks schematic | met on the schematic |
+| worst S22 from 2.40 to 2.4835 GHz, the interstage filter's 50 ohm port, transistors | at most -10 | -12.531 | dB | ff_cold | extracted core, other blocks schematic | met on the schematic |
+| least Rollett K from 0.1 to 10 GHz with the stated package's bond wires on vdd, vss, vssrf, rfin and rfout, transistors | at least 1 | 2.9936 |  | ff_cold | extracted core, other blocks schematic | met on the schematic |
+| each wake's late window against the settled level of the awake reference copy, transistors | at most 0.1 | 0.0041828 | dB | ss_hot | extracted core, other blocks schematic, sequencer's gate netlist | met on the schematic |
+| input IP3 from a transistor two-tone run, tones at 2.44 and 2.45 GHz, -30 dBm each | at least -10 | -9.0043 | dBm | ss_cold | extracted core, other blocks schematic | met on the schematic |
 <!-- results: end -->
 
 ## Curves
@@ -234,15 +267,15 @@ holds its S21 at 2.44 GHz within 1 dB of the whole circuit's (row
 transistors' figures:
 
 <!-- model: begin -->
-<!-- The table below is generated by doc/datasheet.py from signoff run inside .ci/run on a clean clone of commit dc7e848, 2026-12-24; do not edit it by hand. -->
+<!-- The table below is generated by doc/datasheet.py from signoff run inside .ci/run on a clean clone of commit 12ade3d, 2026-12-25; do not edit it by hand. -->
 
 | corner | S21 (dB), model / transistors | NF (dB), model / transistors | input P1dB (dBm), model / transistors | IIP3 (dBm), model / transistors |
 |---|---|---|---|---|
-| tt | 17.63 / 17.63 | 1.62 / 1.62 | -20.61 / -19.88 | -9.83 / -8.92 |
-| ss_hot | 16.96 / 16.95 | 2.04 / 2.04 | -20.98 / -20.32 | -10.00 / -9.16 |
-| ss_cold | 18.02 / 18.01 | 1.29 / 1.29 | -22.92 / -22.41 | -12.84 / -11.89 |
-| ff_hot | 17.23 / 17.22 | 1.98 / 1.98 | -19.02 / -18.18 | -7.89 / -6.87 |
-| ff_cold | 17.92 / 17.92 | 1.27 / 1.27 | -20.27 / -19.16 | -9.75 / -8.61 |
+| tt | 14.41 / 14.39 | 2.00 / 2.00 | -17.42 / -16.72 | -6.66 / -5.84 |
+| ss_hot | 13.75 / 13.73 | 2.56 / 2.56 | -17.66 / -17.19 | -6.79 / -6.05 |
+| ss_cold | 14.79 / 14.77 | 1.62 / 1.62 | -19.77 / -18.97 | -9.59 / -8.65 |
+| ff_hot | 14.02 / 14.01 | 2.40 / 2.40 | -15.76 / -15.11 | -4.46 / -3.70 |
+| ff_cold | 14.72 / 14.72 | 1.56 / 1.56 | -17.14 / -16.05 | -6.41 / -5.50 |
 <!-- model: end -->
 
 The differences, which you should allow for when you use the model:
@@ -250,7 +283,7 @@ The differences, which you should allow for when you use the model:
   sources are fitted to the noise of the same circuit at 2.44 GHz. The
   sources are white and fitted at 2.44 GHz only; away from it the model's NF
   was not compared with the transistors'.
-- The model's P1dB is 0.5 to 1.1 dB low and its IIP3 0.8 to 1.1 dB low. Each
+- The model's P1dB is 0.5 to 1.1 dB low and its IIP3 0.7 to 0.9 dB low. Each
   stage's law is fitted to that stage alone, and the two laws in a row
   compress a little earlier than the whole transistor chain; how the stages
   load each other in compression is not modelled. Both errors lie on the
@@ -270,27 +303,28 @@ typed in below beside this design's at the typical corner, each from the run
 named in the last column.
 
 <!-- comparison: begin -->
-<!-- The table below is generated by doc/datasheet.py from signoff run inside .ci/run on a clean clone of commit dc7e848, 2026-12-24; do not edit it by hand. -->
+<!-- The table below is generated by doc/datasheet.py from signoff run inside .ci/run on a clean clone of commit 12ade3d, 2026-12-25; do not edit it by hand. -->
 
 | figure | published design, post-layout at 2.4 GHz, 0.18 um, 1.8 V | tabwakelna at 2.44 GHz, tt, 1.2 V | tabwakelna's run |
 |---|---|---|---|
-| S21 | 16.8 dB | 17.6 dB | sp, extracted core |
-| S11 | -23.3 dB | -27.8 dB | sp, extracted core |
-| S22 | -16.2 dB | -16.5 dB | sp, extracted core |
-| S12 | -45 dB | -53.3 dB | sp, extracted core |
-| NF | 2.8 dB | 1.62 dB | noise, extracted core |
-| IIP3 | -6.6 dBm | -8.9 dBm | model bench's two-tone run on the transistors, extracted core |
-| input P1dB | -17.5 dBm (measured) | -19.9 dBm | model bench's level sweep on the transistors, extracted core |
-| power, total | 19.8 mW | 14.0 mW | sp, extracted core |
-| power, core | 5 mW | 5.1 mW | sp, extracted core |
+| S21 | 16.8 dB | 14.4 dB | sp, extracted core |
+| S11 | -23.3 dB | -15.5 dB | sp, extracted core |
+| S22 | -16.2 dB | -16.1 dB | sp, extracted core |
+| S12 | -45 dB | -51.4 dB | sp, extracted core |
+| NF | 2.8 dB | 2.00 dB | noise, extracted core |
+| IIP3 | -6.6 dBm | -6.0 dBm | twotone, extracted core |
+| input P1dB | -17.5 dBm (measured) | -16.7 dBm | model bench's level sweep on the transistors, extracted core |
+| power, total | 19.8 mW | 13.9 mW | sp, extracted core |
+| power, core | 5 mW | 5.0 mW | sp, extracted core |
 <!-- comparison: end -->
 
 The changes and their reasons:
 - Supply and headroom. At 1.2 V the cascode, the tank and the follower share
   less than two thirds of the published supply. The core was sized for
-  4.5 mA to keep the noise figure (the extracted core draws 4.27 mA at tt,
-  `sp` bench), and the gain is held near 17 dB because the follower cannot
-  swing more at the slow, cold corner.
+  4.5 mA to keep the noise figure (the extracted core draws 4.16 mA at tt,
+  `sp` bench). The gain is held near 14 dB because the follower cannot swing
+  more at the slow, cold corner: each dB of gain given up raises the input
+  IP3 by about a dB there (design note 42).
 - Bias density. The published design biases its input device at 60 uA/um, the
   density of least NFmin in its process. In SG13G2 the NFmin curve is flat past
   about 19 uA/um, and at a fixed current a higher density gives a narrower
@@ -301,17 +335,21 @@ The changes and their reasons:
   current budget, and a 90 fF cap_cmim from gate to source (Cex) brings
   Re{Zopt} to 50 ohm.
 - Shorter gate coil. With the larger input capacitance (the wider device and
-  Cex), Lg falls from 20.27 nH to 8.45 nH, and its loss at Q = 15 falls with
-  it. Ls is 0.73 nH plus the `vssrf` downbonds, against 1.44 nH.
+  Cex), Lg falls from 20.27 nH to 7.2 nH, and its loss at Q = 15 falls with
+  it. Ls is 1.2 nH plus the `vssrf` downbonds, against 1.44 nH. The pad's
+  capacitance at `lgo` shunts the input, so Ls is larger than the matched
+  core alone would need.
 - Power-down with fast wake. The published design is always on. Here the gates
   are grounded and the reference is off in power-down, and a precharge pulse
   bypasses the bias filters so that the amplifier wakes in about 62 ns.
 - Buffer. The published follower (2.75 mA sink) was added for on-wafer
   measurement and attenuates 10 dB from a 29 dB core. Here the follower runs at
   7 mA and drives the filter's port through a 27 ohm back-termination, so that
-  S22 stays below -10 dB at every corner. The core gain is held near 17 dB and
-  the tank's loaded Q is set by a shunt resistor, so that a +-10 % capacitor
-  spread costs less than 1 dB.
+  S22 stays below -10 dB at every corner. The tank's loaded Q is set by a
+  shunt resistor, so that a +-10 % capacitor spread costs less than 1 dB.
+- Pads and ESD. The published design reports no ESD on its RF pins. Here
+  both RF pins carry the kit's 2 kV diode pair and a pad, which cost about
+  1 dB of S21 at ss_hot before the input was re-centred (design note 39).
 
 ## Design notes for integration
 
