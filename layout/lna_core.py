@@ -43,6 +43,10 @@ GUARD_RING = 0.32
 STUB = 0.39
 STACK = 2.1
 
+# Heights of the src and g buses under the array (um, bottom and top)
+SRC_BUS = (-3.0, -0.6)
+G_BUS = (-6.3, -3.9)
+
 
 def snap(value):
     return round(value / 0.005) * 0.005
@@ -111,6 +115,17 @@ class Block:
             cover = top if cut == "TopVia1" and top else (x0, y0, x1, y1)
             self.cuts(cut, max(x0 + below, cover[0] + above), max(y0 + below, cover[1] + above),
                       min(x1 - below, cover[2] - above), min(y1 - below, cover[3] - above))
+
+    def strip_cuts(self, strips, x0, x1, y, parity):
+        # Via2 from a strap between x0 and x1 down to every strip of one parity of a cell at y
+        for index, (_, strip_y0, _, strip_y1) in enumerate(strips):
+            if index % 2 == parity:
+                self.cuts("Via2", x0 + 0.05, y + strip_y0, x1 - 0.05, y + strip_y1)
+
+    def gate_pad(self, ring_x0, ring_x1, x, y):
+        # A Metal2 pad on the gate ring of a cell at x, from height y, with its Via1
+        self.rect("Metal2", x + ring_x0, y, x + ring_x1, y + GATE_RING)
+        self.cuts("Via1", x + ring_x0 + 0.05, y + 0.055, x + ring_x1 - 0.05, y + GATE_RING - 0.055)
 
     def tap(self, x0, y0, x1, y1):
         # Draw a substrate tie
@@ -226,13 +241,10 @@ def main():
                    pitch_y + guard + GUARD_RING)
 
     def strip_cuts(x0, x1, y, parity):
-        for index, (_, strip_y0, _, strip_y1) in enumerate(strips):
-            if index % 2 == parity:
-                block.cuts("Via2", x0 + 0.05, y + strip_y0, x1 - 0.05, y + strip_y1)
+        block.strip_cuts(strips, x0, x1, y, parity)
 
     def gate_pad(x, y):
-        block.rect("Metal2", x + ring_x0, y, x + ring_x1, y + GATE_RING)
-        block.cuts("Via1", x + ring_x0 + 0.05, y + 0.055, x + ring_x1 - 0.05, y + GATE_RING - 0.055)
+        block.gate_pad(ring_x0, ring_x1, x, y)
 
     # Tie the dummies to the guard ring
     for x in (0.0, (columns - 1) * pitch_x):
@@ -248,8 +260,8 @@ def main():
                        y + ring_y0 + GATE_RING - 0.055)
 
     # Bus heights
-    src_bus = (-3.0, -0.6)
-    g_bus = (-6.3, -3.9)
+    src_bus = SRC_BUS
+    g_bus = G_BUS
     vcas_bus = (top + 0.6, top + 2.1)
     tank_bus = (top + 3.0, top + 5.4)
 

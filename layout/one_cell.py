@@ -32,12 +32,16 @@ def fail(message):
     sys.exit(1)
 
 
-def draw():
-    """Write the bare PCell and the cell wired as lna_core.py wires an M1 column."""
+def unit_cell():
+    """M1's unit cell as design/lna_core.spice holds it (XM1a)."""
     devices = core.read_devices(core.NETLIST)
     if "XM1a" not in devices:
         fail(f"{core.NETLIST} has no XM1a")
-    unit = devices["XM1a"]
+    return devices["XM1a"]
+
+
+def draw(unit):
+    """Write the bare PCell and the cell wired as lna_core.py wires an M1 column."""
     params = {"w": f"{unit['w'] * 1e6:g}u", "l": f"{unit['l'] * 1e6:g}u", "ng": unit["ng"]}
     path = core.pcell_path("rfnmos", params)
     core.make_pcells([{"pcell": "rfnmos", "params": params, "out": path}])
@@ -65,16 +69,13 @@ def draw():
         strap = core.snap((strip_x1 - strip_x0 - 0.28) / 2)
         left = (strip_x0, strip_x0 + strap)
         right = (strip_x1 - strap, strip_x1)
-        src_bus, g_bus = (-3.0, -0.6), (-6.3, -3.9)
+        src_bus, g_bus = core.SRC_BUS, core.G_BUS
 
         def strip_cuts(x0, x1, parity):
-            for index, (_, y0, _, y1) in enumerate(strips):
-                if index % 2 == parity:
-                    block.cuts("Via2", x0 + 0.05, y0, x1 - 0.05, y1)
+            block.strip_cuts(strips, x0, x1, 0.0, parity)
 
         # Gate pad and stubs to the g bus
-        block.rect("Metal2", ring_x0, ring_y0, ring_x1, ring_y0 + core.GATE_RING)
-        block.cuts("Via1", ring_x0 + 0.05, ring_y0 + 0.055, ring_x1 - 0.05, ring_y0 + core.GATE_RING - 0.055)
+        block.gate_pad(ring_x0, ring_x1, 0.0, ring_y0)
         block.rect("Metal2", ring_x0, g_bus[0], ring_x0 + core.STUB, ring_y0 + core.GATE_RING)
         block.rect("Metal2", ring_x1 - core.STUB, g_bus[0], ring_x1, ring_y0 + core.GATE_RING)
         block.rect("Metal2", ring_x0, g_bus[0], ring_x0 + pitch_x, g_bus[1])
@@ -220,7 +221,7 @@ def split_library(folder, kit, part):
         handle.write(text.replace(head, head.replace("\n+ ", "\n+ part_pre_layout=1 "), 1))
 
 
-def model(op, pre_layout, part=None):
+def model(op, unit, pre_layout, part=None):
     """The model's capacitance of one cell at op: {(net, net): farads} and its drain current.
 
     With part, pre_layout stays 1 and only that term of the RF nMOS card takes the setting."""
@@ -240,7 +241,6 @@ def model(op, pre_layout, part=None):
         handle.write("set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n"
                      f"setcs sourcepath = ( $sourcepath {kit}/models )\n"
                      + "".join(f"osdi {kit}/osdi/{o}.osdi\n" for o in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")))
-    unit = core.read_devices(core.NETLIST)["XM1a"]
     title, body = open(DECK).read().split("\n", 1)
     params = (f".param vgs={op['m1_vgs_v']} vds={op['m1_vds_v']} vsb={op['m1_vsb_v']} pl={1 if part else pre_layout}\n"
               f".param cell_w={unit['w']} cell_l={unit['l']} cell_ng={unit['ng']} cell_as={unit['as']}"
@@ -292,12 +292,13 @@ def main(argv=None):
     op = operating_point(args.op)
     print(f"one_cell: M1's operating point from {os.path.relpath(args.op, ROOT)}: Vgs {op['m1_vgs_v']:.4f} V,"
           f" Vds {op['m1_vds_v']:.4f} V, Vsb {op['m1_vsb_v']:.4f} V, core {op['i_core_ma']:.3f} mA")
-    gds = draw()
+    unit = unit_cell()
+    gds = draw(unit)
     magic = {}
     for name, path in gds.items():
         magic[name], live = extract(path)
         print(f"one_cell: Magic extracted {name}: {live} fingers")
-    runs = {pl: model(op, pl) for pl in (1, 0)}
+    runs = {pl: model(op, unit, pl) for pl in (1, 0)}
     for pl, (_, ids) in runs.items():
         print(f"one_cell: model at pre_layout={pl}: {ids * 1e3:.4f} mA a cell"
               f" (the core's {op['i_core_ma'] / CELLS:.4f} mA)")
@@ -322,7 +323,7 @@ def main(argv=None):
     print("Shares of the delta, each term alone at pre_layout=0 (fF)")
     print(f"{'term':5} {'g-s':>7} {'g-d':>7} {'g-b':>7} {'Cgg':>7}")
     for part in PARTS:
-        caps, _ = model(op, 0, part)
+        caps, _ = model(op, unit, 0, part)
         print(f"{part:5} " + " ".join(f"{(runs[1][0][p] - caps[p]) * 1e15:7.2f}"
                                        for p in (("g", "s"), ("g", "d"), ("g", "b"), ("g", "all"))))
 
