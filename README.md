@@ -154,7 +154,8 @@ The datasheet for integration is `doc/datasheet.md`.
 - `flow/`: the sequencer's stock OpenROAD flow settings, its constraints, the
   `flow` bench's script and the gate netlist writer (`gate_spice.py`).
 - `model/`: the Verilog-A model and the decks of the `model` bench
-  (`tabwakelna/model.py`).
+  (`tabwakelna/model.py` runs them; `tabwakelna/modelfit.py` holds the
+  model's equations, their fits and the two-tone measurement).
 - `benches/`: ngspice decks named as the rows name them (`sp`, `pkg`, `noise`,
   `wake`, `supply`, `p1db`, `twotone`, `core_zin`), shared parts (`awake.inc`,
   `wakeup.inc`), the cold start (`cold_start.sp`), the package spread
