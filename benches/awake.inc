@@ -4,7 +4,7 @@
 .include design/coil.spice
 .include design/tabwakelna.spice
 .include design/package.spice
-Xdut rfin rfout iref on pre vdd vss vssrf tabwakelna
+Xdut rfin rfout iref on pre lg vdd vss vssrf tabwakelna
 
 * Reference: 100 uA through its 1 Mohm || 1 pF source
 Iref 0 iref 100u
@@ -16,3 +16,8 @@ Von on_d 0 {vdd}
 Ron on_d on 1k
 Vpre pre_d 0 0
 Rpre pre_d pre 1k
+
+* Gain mode: lg_mode=0 high gain, 1 low gain (alterparam in the decks)
+.param lg_mode=0
+Vlg lg_d 0 {lg_mode*vdd}
+Rlg lg_d lg 1k

@@ -3,7 +3,7 @@
 .include design/package.spice
 
 * Core with the coils of the top level, its vssrf downbonds and the buffer as load
-Xcore lgo g src tank vcas vdd vss lna_core
+Xcore lgo g src tank vcas lgon hg vdd vss lna_core
 XLs src vssrf coil l={ls_coil}
 Xret vssrf vss downbonds_rf
 XLT tank vdd coil l={lt_coil}
@@ -29,6 +29,12 @@ Rb vbd g 10k
 Iin 0 lgo dc 0 ac 1
 Rdc lgo 0 1g
 
+* Gain mode: the low-gain switch's gate and the pull-up's far end, as lna_pdwake drives
+* them awake: high gain (lg_mode 0) or low gain (lg_mode 1)
+.param lg_mode=0
+Vlgon lgon 0 {lg_mode*vdd}
+Vhg hg 0 {(1-lg_mode)*vdd}
+
 .control
 op
 let id_core_ma = -1e3*i(vdd)
@@ -38,5 +44,15 @@ let rin = real(v(lgo))
 let xin = imag(v(lgo))
 echo "rin_ohm = $&rin"
 echo "xin_ohm = $&xin"
+
+* The same at low gain
+alterparam lg_mode=1
+reset
+op
+ac lin 1 2.44e9 2.44e9
+let lg_rin = real(v(lgo))
+let lg_xin = imag(v(lgo))
+echo "lg_rin_ohm = $&lg_rin"
+echo "lg_xin_ohm = $&lg_xin"
 .endc
 .end

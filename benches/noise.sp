@@ -27,5 +27,12 @@ print all > noise_parts.txt
 noise v(rfout) Vs lin 46 2.0e9 2.9e9 1
 setplot noise2
 wrdata noise_sweep.dat inoise_spectrum onoise_spectrum
+
+* The low-gain mode at 2.44 GHz (noise_lg.dat)
+alterparam lg_mode=1
+reset
+noise v(rfout) Vs lin 1 2.44e9 2.44e9 1
+setplot noise4
+wrdata noise_lg.dat inoise_spectrum onoise_spectrum
 .endc
 .end

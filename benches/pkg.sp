@@ -38,5 +38,12 @@ reset
 sp lin 991 0.1e9 10e9
 let Rbase = 50
 wrs2p sp.s2p
+
+* The low-gain mode (sp_lg.s2p)
+alterparam lg_mode=1
+reset
+sp lin 991 0.1e9 10e9
+let Rbase = 50
+wrs2p sp_lg.s2p
 .endc
 .end

@@ -64,5 +64,18 @@ reset
 sp lin 991 0.1e9 10e9
 let Rbase = 50
 wrs2p sp_pl0.s2p
+
+* The low-gain mode at the signed setting (sp_lg.s2p), with its currents
+alterparam core_pre_layout=1
+alterparam lg_mode=1
+reset
+op
+let lg_i_core_ma = 1e3*i(l.xdut.xls.l1)
+let lg_p_active = -v(vdd)*1e3*i(vdd)
+echo "lg_i_core_ma = $&lg_i_core_ma"
+echo "lg_p_active_mw = $&lg_p_active"
+sp lin 991 0.1e9 10e9
+let Rbase = 50
+wrs2p sp_lg.s2p
 .endc
 .end

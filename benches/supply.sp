@@ -13,9 +13,14 @@
 .include benches/wakeup.inc
 
 Rs rfin 0 50
-Xdut rfin rfout iref on pre vdd 0 vssrf tabwakelna
+Xdut rfin rfout iref on pre lg vdd 0 vssrf tabwakelna
 Xret vssrf 0 downbonds_rf
 Rl rfout 0 50
+
+* Gain pin held through the whole run: low (lg_mode 0), or high (lg_mode 1) for ipd_lg
+.param lg_mode=0
+Vlg lg_d 0 {lg_mode*vdd}
+Rlg lg_d lg 1k
 
 .save v(vdd) v(en) i(vdd)
 

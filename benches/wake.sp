@@ -27,12 +27,12 @@ Vtone src 0 SIN(0 6.3246m 2.44e9)
 Rs src rfin 50
 Rs_ref src rfin_ref 50
 
-Xdut rfin rfout iref on pre vdd 0 vssrf tabwakelna
+Xdut rfin rfout iref on pre 0 vdd 0 vssrf tabwakelna
 Xret vssrf 0 downbonds_rf
 Rl rfout 0 50
 
 * The reference copy: awake from its operating point
-Xref rfin_ref rfout_ref iref_ref on_ref pre_ref vdd 0 vssrf_ref tabwakelna
+Xref rfin_ref rfout_ref iref_ref on_ref pre_ref 0 vdd 0 vssrf_ref tabwakelna
 Xret_ref vssrf_ref 0 downbonds_rf
 Rl_ref rfout_ref 0 50
 Iref_ref 0 iref_ref 100u

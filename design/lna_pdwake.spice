@@ -1,8 +1,9 @@
 * lna_pdwake power-down and fast-wake switches
-.subckt lna_pdwake on pre vbd vbf g vsd vbs vcas d5 vdd vss
+.subckt lna_pdwake on pre lg vbd vbf g vsd vbs vcas d5 lgon hg vdd vss
 
 * Drivers
-* on -> onb: small input (~5 fF on `on`); onb drives the pull-downs and the vcas driver.
+* on -> onb: small input (~5 fF on `on`); onb drives the pull-downs, the vcas driver and
+*     the low-gain drivers.
 XN1 onb on vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XP1 onb on vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
@@ -29,6 +30,30 @@ XN4 prep pren vss vss sg13_lv_nmos w=4u l=0.13u ng=1
 + as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XP4 prep pren vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
 + as=2.72p ad=1.52p ps=17.36u pd=8.76u
+
+* Low-gain drivers: lgon = NOR(onb, lgb), high only while awake at low gain, for the
+*     core's shunt switch (60 um, ~0.1 pF), so that it is off in sleep whatever lg does;
+*     hg = NOR(onb, lg), high only while awake at high gain, for the core's pull-up Rpu.
+XN6 lgb lg vss vss sg13_lv_nmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XP6 lgb lg vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XN7 lgon onb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XN8 lgon lgb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XP7 lgx onb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
++ as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XP8 lgon lgb lgx vdd sg13_lv_pmos w=8u l=0.13u ng=2
++ as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XN9 hg onb vss vss sg13_lv_nmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XN10 hg lg vss vss sg13_lv_nmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XP9 hgx onb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XP10 hg lg hgx vdd sg13_lv_pmos w=2u l=0.13u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * Sleep pull-downs
 * g: 2 um empties the ~3 pF at g in a few ns after `on` falls; its junction at g is ~2 fF.
@@ -74,6 +99,8 @@ Cw_onb onb vss 5f
 Cw_pren pren vss 3f
 Cw_preb preb vss 10f
 Cw_prep prep vss 10f
+Cw_lgx lgx vss 3f
+Cw_hgx hgx vss 2f
 * Estimated n-well-to-substrate capacitance of the gates' PMOS wells, until extraction
 Cnw_vbd vbd vss 20f
 Cnw_vbf vbf vss 20f

@@ -17,7 +17,8 @@ SHEET = ROOT / "doc" / "datasheet.md"
 
 def fill(block, head, rows, source):
     """Write the table HEAD + ROWS between BLOCK's markers in doc/datasheet.md, with a line
-    naming SOURCE; BLOCK is the markers' word (results, comparison, model, currents, pulses)."""
+    naming SOURCE; BLOCK is the markers' word (results, comparison, model, currents, pulses,
+    lowgain)."""
     begin, end = f"<!-- {block}: begin -->", f"<!-- {block}: end -->"
     text = need(SHEET).read_text()
     if begin not in text or end not in text:
@@ -117,15 +118,32 @@ CURRENTS = [("awake supply current (mA)", "sp", "i_vdd_ma", 2),
 PULSES = [("peak at rfout within 30 ns after en falls (mV)", "wake", "glitch_sleep_mv", 1),
           ("after en rises (mV)", "wake", "glitch_wake_mv", 1),
           ("the -40 dBm tone's settled peak (mV)", "wake", "tone_peak_mv", 1)]
+LOW_GAIN = [("step (dB)", "sp", "lg_step_db", 2),
+            ("S21 (dB)", "sp", "lg_s21_db", 2),
+            ("S11 worst in band (dB)", "sp", "lg_s11_max_db", 2),
+            ("NF (dB)", "noise", "lg_nf_db", 2),
+            ("IIP3 (dBm)", "twotone", "lg_iip3_dbm", 2),
+            ("K, least", "sp", "lg_k_min", 0),
+            ("K in the package, least", "pkg", "lg_k_min", 1),
+            ("settling, worse edge (ns)", "lgstep", "settle_ns", 1)]
 
 
 def write_corner_table(block, figures, runs, source):
-    """One row a corner of FIGURES (label, bench, printed name, digits) into BLOCK."""
+    """One row a corner of FIGURES (label, bench, printed name, digits) into BLOCK; a
+    figure is read from the bench's run.log, or else from its post-processing's post.log."""
     head = ["| corner | " + " | ".join(label for label, *_ in figures) + " |",
             "|---" * (len(figures) + 1) + "|"]
+
+    def figure(corner, bench, name):
+        folder = runs / bench / corner
+        for log in ("run.log", "post.log"):
+            if (folder / log).is_file() and re.search(rf"^{name}\s*=", (folder / log).read_text(), re.M):
+                return printed(folder / log, name)
+        raise SystemExit(f"error: no {name} in {folder}/run.log or post.log")
+
     rows = []
     for corner in CORNERS:
-        cells = [f"{printed(runs / bench / corner / 'run.log', name):.{digits}f}"
+        cells = [f"{figure(corner, bench, name):.{digits}f}"
                  for _, bench, name, digits in figures]
         rows.append(f"| {corner} | " + " | ".join(cells) + " |")
     fill(block, head, rows, source)
@@ -140,6 +158,7 @@ SOURCES = {
     "p1db": "extracted core, other blocks schematic",
     "twotone": "extracted core, other blocks schematic",
     "loop": "extracted core, other blocks schematic",
+    "lgstep": "extracted core, other blocks schematic",
     "wake": "extracted core, other blocks schematic, sequencer's gate netlist",
     "supply": "extracted core, other blocks schematic, sequencer's gate netlist",
     "model": "model against the extracted core, other blocks schematic",
@@ -217,6 +236,7 @@ def main():
         write_comparison(runs, args.source)
         write_corner_table("currents", CURRENTS, runs, args.source)
         write_corner_table("pulses", PULSES, runs, args.source)
+        write_corner_table("lowgain", LOW_GAIN, runs, args.source)
         write_model_table(runs, args.source)
     except ExtractError as exc:
         raise SystemExit(f"error: {exc}")

@@ -8,7 +8,8 @@ reading of the plan gave one more case (C1). The landed design was reviewed
 on the extracted core (R23 to R31), and the plan that answers it was
 reviewed again with short runs (R32 to R36). The landed repairs with pads
 were reviewed once more for the accuracy of the bias (R37, R38), and the plan
-that answers it with short runs (R39 to R43). Each finding below has the case
+that answers it with short runs (R39 to R43). The low-gain step gave three
+findings of its own while it was built (R44 to R46). Each finding below has the case
 that failed, its severity, the fix (or the reason for none), the test or run
 that covers it, and its state. "Shown" means that the named run was made and
 printed what the line says; "later" means that the fix belongs to a step of
@@ -327,9 +328,10 @@ core's extracted netlist with the other blocks as schematic.
      - A 12 dB gain step leaves the chain's IIP3 near -6.5 dBm; ``lg`` high
        in sleep unstacks the core.
      - major
-     - A step of 14 to 20 dB; the steering gates gated with ``on``.
-     - rows ``iip3_lg`` and ``ipd_lg``
-     - later
+     - A step of 14 to 20 dB, built as a load on the tank (R44); the
+       switch's gate driven by AND(``on``, ``lg``), so it is off in sleep.
+     - rows ``lg_step``, ``iip3_lg`` and ``ipd_lg``
+     - shown, extracted
    * - R36
      - M3 as M1's 9-finger cell makes the ratio 1:15; only the core's RF
        fingers are regrouped.
@@ -409,3 +411,32 @@ core's extracted netlist with the other blocks as schematic.
        tone's peak.
      - the rows' definitions in ``signoff/tabwakelna.toml``
      - shown
+   * - R44
+     - Steering M1's current past the tank raises the noise of everything
+       after the core by the square of the step: low-gain NF 11.7 to 12.6 dB
+       against 10 dB (three trials, design note 57).
+     - major
+     - The step is a load switched onto the tank: Cb (3 pF), Rsh and an NMOS
+       switch to vss; M1, every bias and the input match stay as they are.
+     - rows ``nf_lg``, ``lg_step``, ``s11_lg``, ``lg_settle``; ``core_rin_lg``
+       in ``signoff/lna_core.toml``
+     - shown, extracted
+   * - R45
+     - A PMOS switch from the tank to vdd distorts the high-gain mode: held
+       hard at vdd it clipped the tank's peaks; fed through 5 kohm its gate
+       capacitance near threshold put the two-tone slope at 3.25 dB/dB at
+       ff_hot (design note 58).
+     - major
+     - The tank's DC blocked by Cb, so that the switch is an NMOS with its
+       source on vss and its drain held near vdd while awake at high gain.
+     - ``twotone`` (``iip3_tr`` and its slope check) at every corner; the
+       ``model`` bench
+     - shown, extracted
+   * - R46
+     - The off shunt adds about 0.08 pF to the tank, and its pull-up loads
+       it (design note 59).
+     - minor
+     - CT cut from 0.57 to 0.49 pF on the extracted core; the pull-up made
+       31 to 71 kohm. About 0.1 dB of S21 is left as the shunt's cost.
+     - ``s21`` and ``lg_step`` at every corner
+     - shown, extracted

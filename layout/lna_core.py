@@ -52,12 +52,14 @@ def main():
 
     # Request the PCells
     request = {"M": ("rfnmos", {"w": f"{width * 1e6:g}u", "l": f"{length * 1e6:g}u", "ng": fingers})}
-    for name in ("XCex", "XCdc", "XCT", "XCcas"):
+    for name in ("XCex", "XCdc", "XCT", "XCcas", "XCb"):
         w, l = size(name)
         request[name] = ("cmim", {"w": f"{w:g}u", "l": f"{l:g}u"})
-    for name, pcell in (("XRt", "rppd"), ("XRts", "rsil")):
+    for name, pcell in (("XRt", "rppd"), ("XRts", "rsil"), ("XRsh", "rppd"), ("XRpu", "rhigh")):
         w, l = size(name)
         request[name] = (pcell, {"w": f"{w:g}u", "l": f"{l:g}u", "b": devices[name].get("b", "0")})
+    w, l = size("XMN")
+    request["XMN"] = ("nmos", {"w": f"{w:g}u", "l": f"{l:g}u", "ng": devices["XMN"]["ng"]})
     for name, (pcell, params) in request.items():
         print(f"{name}: {pcell} {params}")
     make_pcells([{"pcell": pcell, "params": params, "out": pcell_path(pcell, params)}
@@ -241,6 +243,66 @@ def main():
     block.stack("Metal2", "TopMetal1", vcas_end - STACK, vcas_bus[0], vcas_end, vcas_bus[1],
                 top=(vcas_end - STACK, cas_y + cas_l - 1.0, vcas_end, vcas_bus[1]))
 
+    # Place Cb above Rts, flush right with Ccas, its top plate joined down to the tank bus
+    cb_w, cb_l = size("XCb")
+    cb_x, cb_y = snap(cas_x + cas_w - cb_w), snap(strap_y1 + 1.5 + 0.6)
+    block.place(cells["XCb"], cb_x, cb_y)
+    block.stack("Metal3", "TopMetal1", cb_x + 1.0, tank_bus[0], cb_x + 1.0 + STACK, tank_bus[1],
+                top=(cb_x + 1.0, tank_bus[0], cb_x + 1.0 + STACK, cb_y + 1.0))
+
+    # Rsh left of Cb: its upper head on Cb's bottom plate (x), its lower head to MN (y)
+    rsh_w, rsh_l = size("XRsh")
+    rx, ry = snap(cb_x - 0.6 - 1.5 - rsh_w - 0.2), snap(cb_y + 1.0)
+    block.place(cells["XRsh"], rx, ry)
+    x_head = (ry + rsh_l + 0.13, ry + rsh_l + 0.43)
+    y_head = (ry - 0.43, ry - 0.13)
+    block.stack("Metal1", "Metal5", rx + rsh_w - 0.02 - STACK, x_head[0], rx + rsh_w - 0.02, x_head[1])
+    block.rect("Metal5", rx + rsh_w - 0.02 - STACK, x_head[0], cb_x, x_head[1] + 1.5)
+
+    # MN left of Rsh: drains to the lower head (y), sources to vss, its gates joined
+    mn = cells["XMN"]
+    n_strips = sorted({(round(b[0], 3), round(b[2], 3)) for b in boxes(mn, "Metal1") if b[3] - b[1] > 1.0})
+    n_act = max(boxes(mn, "Activ"), key=lambda box: (box[2] - box[0]) * (box[3] - box[1]))
+    n_poly = boxes(mn, "GatPoly")
+    n_w, n_h = n_act[2], n_act[3]
+    nx, ny = snap(rx - 2.0 - n_w), snap(ry - 2.3)
+    block.place(mn, nx, ny)
+    d_strap = (ny + 0.3, ny + 2.3)            # drains: Metal2, to Rsh's lower head
+    s_strap = (ny + 2.7, ny + 4.7)            # sources: Metal2, to vss
+    for index, (x0, x1) in enumerate(n_strips):
+        centre = (x0 + x1) / 2
+        y0, y1 = d_strap if index % 2 else s_strap
+        block.rect("Metal1", nx + centre - 0.145, y0, nx + centre + 0.145, y1)
+        block.cuts("Via1", nx + centre - 0.095, y0 + 0.05, nx + centre + 0.095, y1 - 0.05)
+    block.rect("Metal2", nx, d_strap[0], rx + rsh_w / 2, d_strap[1])
+    block.cuts("Via1", rx + 0.07, y_head[0] + 0.05, rx + rsh_w / 2 - 0.1, y_head[1] - 0.05)
+    block.rect("Metal2", nx, s_strap[0], nx + n_w, s_strap[1])
+    gate_x0, gate_x1 = nx + min(b[0] for b in n_poly), nx + max(b[2] for b in n_poly)
+    block.rect("GatPoly", gate_x0, ny + n_h + 0.10, gate_x1, ny + n_h + 0.80)
+    block.rect("Metal1", gate_x0, ny + n_h + 0.25, gate_x1, ny + n_h + 0.65)
+    block.cuts("Cont", gate_x0 + 0.2, ny + n_h + 0.30, gate_x1 - 0.2, ny + n_h + 0.60)
+    block.rect("Metal2", gate_x0, ny + n_h + 0.25, gate_x0 + 1.0, ny + n_h + 0.65)
+    block.cuts("Via1", gate_x0 + 0.05, ny + n_h + 0.30, gate_x0 + 0.95, ny + n_h + 0.60)
+    lgon_at = (gate_x0 + 0.5, ny + n_h + 0.45)
+
+    # A substrate tie beside MN, on its source strap
+    block.tap(nx - 1.6, ny, nx - 0.6, ny + n_h)
+    block.rect("Metal2", nx - 1.6, s_strap[0], nx, s_strap[1])
+    block.cuts("Via1", nx - 1.55, s_strap[0] + 0.05, nx - 0.65, s_strap[1] - 0.05)
+
+    # Rpu left of the tie, upright: its lower head to y, its upper head hg
+    px, py = snap(nx - 1.6 - 1.5 - 0.7), snap(ny + 0.6)
+    block.place(cells["XRpu"], px, py)
+    block.rect("Metal1", px + 0.02, py - 0.75, px + 0.48, py - 0.15)
+    block.rect("Metal2", px - 0.1, py - 0.75, px + 0.6, d_strap[0] + 0.4)
+    block.cuts("Via1", px + 0.07, py - 0.70, px + 0.43, py - 0.25)
+    block.rect("Metal2", px - 0.1, d_strap[0], nx, d_strap[0] + 0.4)
+    rpu_l = size("XRpu")[1]
+    block.rect("Metal1", px + 0.02, py + rpu_l + 0.15, px + 0.48, py + rpu_l + 0.75)
+    block.rect("Metal2", px - 0.1, py + rpu_l + 0.3, px + 0.6, py + rpu_l + 0.9)
+    block.cuts("Via1", px + 0.07, py + rpu_l + 0.35, px + 0.43, py + rpu_l + 0.70)
+    hg_at = (px + 0.25, py + rpu_l + 0.6)
+
     # Ring the block with a substrate tie
     (low_x, low_y), (high_x, high_y) = block.cell.bounding_box()
     ring_x0, ring_y0 = snap(low_x - 3.0), snap(low_y - 3.0)
@@ -255,6 +317,10 @@ def main():
         block.rect("Metal1", ring_x0 + 0.5, y - 0.5, guard + GUARD_RING, y + 0.5)
         block.rect("Metal1", columns * pitch_x - guard - GUARD_RING, y - 0.5, ring_x1 - 0.5, y + 0.5)
 
+    # Tie MN's sources and their substrate tie to the ring
+    block.rect("Metal2", ring_x0 + 0.1, s_strap[0], nx - 1.6, s_strap[1])
+    block.cuts("Via1", ring_x0 + 0.15, s_strap[0] + 0.05, ring_x0 + 0.95, s_strap[1] - 0.05)
+
     # Tie the bottom plate of Ccas to the ring
     cas_middle = cas_y + cas_l / 2
     block.rect("Metal5", cas_x + cas_w, cas_middle - 1.0, ring_x1, cas_middle + 1.0)
@@ -267,6 +333,8 @@ def main():
     block.port("src", "Metal3", label_x, sum(src_bus) / 2)
     block.port("tank", "Metal3", label_x, sum(tank_bus) / 2)
     block.port("vcas", "Metal2", label_x, sum(vcas_bus) / 2)
+    block.port("lgon", "Metal2", *lgon_at)
+    block.port("hg", "Metal2", *hg_at)
     block.port("vdd", "Metal5", rt_x + rt_w / 2, ct_y + ct_l + 0.3)
     block.port("vss", "Metal1", (ring_x0 + ring_x1) / 2, ring_y0 + 0.5)
 

@@ -45,9 +45,10 @@ def main(argv=None):
         ap = Parser(prog="python3 -m tabwakelna.noise", description=__doc__.splitlines()[0])
         ap.add_argument("file", nargs="?", help="wrdata file (default $SIGNOFF_DIR/noise.dat)")
         ap.add_argument("--rs", type=float, default=50.0, help="source resistance, ohm (default 50)")
+        ap.add_argument("--prefix", default="", help="put before the figure's name (a second run)")
         args = ap.parse_args(argv)
         cols = read_wrdata(data_path(args.file, "noise.dat"), ("frequency", "inoise_spectrum"))
-        return {"nf_db": nf_db(cols["frequency"], cols["inoise_spectrum"], args.rs)}
+        return {args.prefix + "nf_db": nf_db(cols["frequency"], cols["inoise_spectrum"], args.rs)}
     return run(body, argv)
 
 

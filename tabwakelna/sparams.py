@@ -165,9 +165,15 @@ def main(argv=None):
         ap = Parser(prog="python3 -m tabwakelna.sparams", description=__doc__.splitlines()[0])
         ap.add_argument("file", nargs="?", help="wrs2p Touchstone file (default $SIGNOFF_DIR/sp.s2p)")
         ap.add_argument("--prefix", default="", help="put before every figure's name (a second sweep)")
+        ap.add_argument("--step-from", metavar="FILE",
+                        help="also print step_db: S21 at F0 of FILE less this sweep's")
         opts = ap.parse_args(args)
-        return {opts.prefix + name: value
-                for name, value in figures(*load_s2p(data_path(opts.file, "sp.s2p"))).items()}
+        out = {opts.prefix + name: value
+               for name, value in figures(*load_s2p(data_path(opts.file, "sp.s2p"))).items()}
+        if opts.step_from:
+            ref = figures(*load_s2p(opts.step_from))
+            out[opts.prefix + "step_db"] = ref["s21_db"] - out[opts.prefix + "s21_db"]
+        return out
     return run(body, argv)
 
 

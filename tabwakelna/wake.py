@@ -63,6 +63,113 @@ def tone_fit(x, cos, sin):
     return amp, float(10.0 * np.log10(max(np.mean(rest ** 2), 1e-300) / (amp ** 2 / 2.0)))
 
 
+def rising(t, *waves):
+    """T and WAVES as float arrays without the time points that ngspice repeats; fails
+    unless T rises."""
+    t = np.asarray(t, float)
+    if t.size < 2 or np.any(np.diff(t) < 0) or not t[-1] > t[0]:
+        raise ExtractError("time does not rise")
+    keep = np.concatenate((np.diff(t) > 0, [True]))
+    return (t[keep], *(np.asarray(v, float)[keep] for v in waves))
+
+
+class Tones:
+    """The source SRC and the outputs OUTS resampled onto a uniform grid of PPC points a
+    carrier cycle, with tone fits over whole cycles, a late window of LATE and the I/Q
+    envelope of a sliding window of DEMOD_CYCLES cycles."""
+
+    def __init__(self, t, src, outs, late, f0, ppc):
+        self.late, self.f0 = late, f0
+        self.dt = 1.0 / (f0 * ppc)
+        self.grid, self.src = resample(t, src, self.dt)
+        self.outs = [np.interp(self.grid, t, x) for x in outs]
+        self.cos, self.sin = carrier(self.grid, f0)
+        n_late = int(np.floor(late * f0 + 1e-6))         # whole cycles in the late window
+        if n_late < 4:
+            raise ExtractError(f"late window {late * 1e9:g} ns is under 4 cycles")
+        self.n_fit, self.half = n_late * ppc, (n_late // 2) * ppc
+        if self.grid.size < self.n_fit:
+            raise ExtractError("run shorter than the late window")
+        self.n_env = DEMOD_CYCLES * ppc
+        self.rim = 0.5 * self.n_env * self.dt            # half a demodulation window
+        self.a_src = self.fit(self.src, self.grid.size)[0]
+        if self.a_src == 0.0:
+            raise ExtractError("the source carries no 2.44 GHz tone")
+
+    def fit(self, x, stop, n=None):
+        """(amplitude, off-tone dBc) over the N (default the late window's) grid points
+        before index STOP."""
+        n = self.n_fit if n is None else n
+        sl = slice(stop - n, stop)
+        return tone_fit(x[sl], self.cos[sl], self.sin[sl])
+
+    def stop_index(self, stop):
+        return int(np.searchsorted(self.grid, stop, side="right"))
+
+    def final(self, x, what):
+        """The settled amplitude of a held copy's output X over the run's late window:
+        a live tone, -20 dBc or less off-tone, its two halves within DRIFT_MAX_DB."""
+        end = self.grid.size
+        a_fin, spur = self.fit(x, end)
+        if db20(a_fin / self.a_src) < DEAD_DB:
+            raise ExtractError(f"no 2.44 GHz tone at the {what} output (dead circuit)")
+        if spur > SPUR_MAX_DBC:
+            raise ExtractError(f"{what} output: off-tone power {spur:.1f} dBc > {SPUR_MAX_DBC:g} dBc")
+        drift = db20(self.fit(x, end, self.half)[0] / self.fit(x, end - self.half, self.half)[0])
+        if abs(drift) >= DRIFT_MAX_DB:
+            raise ExtractError(f"{what} not settled: its late window drifts {drift:+.3f} dB "
+                               f"(limit {DRIFT_MAX_DB:g} dB)")
+        return a_fin
+
+    def late_level(self, x, start, stop, a_fin, what):
+        """X's tone over the late window before STOP in dB from A_FIN: the part from START
+        must outlast the window by EXTRA_CYCLES, lie within +-BAND_DB and be -20 dBc or
+        less off-tone."""
+        if stop - start < self.late + EXTRA_CYCLES / self.f0:
+            raise ExtractError(f"{what}: {(stop - start) * 1e9:.1f} ns, shorter than the late "
+                               f"window {self.late * 1e9:g} ns plus {EXTRA_CYCLES} cycles")
+        a_out, spur = self.fit(x, self.stop_index(stop))
+        diff = db20(a_out / a_fin)
+        if abs(diff) > BAND_DB:
+            raise ExtractError(f"{what}: late-window tone {diff:+.1f} dB from final, "
+                               f"outside +-{BAND_DB:g} dB (never settles)")
+        if spur > SPUR_MAX_DBC:
+            raise ExtractError(f"{what}: off-tone power {spur:.1f} dBc > {SPUR_MAX_DBC:g} dBc")
+        return float(diff)
+
+    def envelope(self, x):
+        """(window centres, envelope) of X."""
+        env = envelope(x, self.cos, self.sin, self.n_env)
+        return self.grid[: env.size] + 0.5 * (self.n_env - 1) * self.dt, env
+
+
+def read_run(path, names):
+    """The columns time and NAMES of a transient's wrdata file at PATH."""
+    cols = read_wrdata(path, ("time",) + tuple(names))
+    if any(np.iscomplexobj(cols[n]) for n in names):
+        raise ExtractError("complex columns: not a transient")
+    return [cols["time"], *(cols[n] for n in names)]
+
+
+def settle_time(tc, err, start, stop, late, rim, what):
+    """Time from START to the last entry of ERR (dB from final, on the uniform window
+    centres TC) into +-BAND_DB, over the windows from START whose centres are RIM (half
+    a demodulation window) before STOP; fails if ERR is outside the band in the late
+    window before STOP (never settles)."""
+    dt = tc[1] - tc[0]
+    inside = np.nonzero((tc >= start) & (tc <= stop - rim))[0]
+    e = err[inside]
+    outside = np.abs(e) > BAND_DB
+    if np.any(outside & (tc[inside] >= stop - late)):
+        raise ExtractError(f"{what}: output outside final +-{BAND_DB:g} dB in its late "
+                           f"window (never settles)")
+    if not np.any(outside):
+        return tc[inside[0]] - start
+    j = int(np.nonzero(outside)[0][-1])                  # last point outside the band
+    target = np.sign(e[j]) * BAND_DB
+    return tc[inside[j]] + (target - e[j]) / (e[j + 1] - e[j]) * dt - start
+
+
 def analyse(t, en, src, out, ref, late=LATE, f0=F0, ppc=PPC):
     """All figures (times in ns, levels in dB) from the four waveforms on time T.
 
@@ -89,91 +196,35 @@ def analyse(t, en, src, out, ref, late=LATE, f0=F0, ppc=PPC):
     - wake time: from the rising edge to the last entry of the envelope into
       final +-1 dB; an envelope outside the band in the late window never settled.
     """
-    t = np.asarray(t, float)
-    if t.size < 2 or np.any(np.diff(t) < 0) or not t[-1] > t[0]:
-        raise ExtractError("time does not rise")
-    keep = np.concatenate((np.diff(t) > 0, [True]))      # ngspice may repeat a time point
-    t, en, src, out, ref = (np.asarray(v, float)[keep] for v in (t, en, src, out, ref))
-
+    t, en, src, out, ref = rising(t, en, src, out, ref)
     rise, fall = edges(t, en)
     if rise.size < 2:
         raise ExtractError(f"{rise.size} rising edge(s) of en: the run needs two wakes")
 
-    dt = 1.0 / (f0 * ppc)
-    grid, xs = resample(t, src, dt)
-    xo, xr = np.interp(grid, t, out), np.interp(grid, t, ref)
-    cos, sin = carrier(grid, f0)
-    n_late = int(np.floor(late * f0 + 1e-6))             # whole cycles in the late window
-    if n_late < 4:
-        raise ExtractError(f"late window {late * 1e9:g} ns is under 4 cycles")
-    n_fit, half = n_late * ppc, (n_late // 2) * ppc
-    if grid.size < n_fit:
-        raise ExtractError("run shorter than the late window")
-
-    def fit(x, stop, n):                                 # the N grid points before index STOP
-        sl = slice(stop - n, stop)
-        return tone_fit(x[sl], cos[sl], sin[sl])
-
-    # Final level: the reference's late window at the end of the run.
-    end = grid.size
-    a_src, _ = fit(xs, end, n_fit)
-    if a_src == 0.0:
-        raise ExtractError("the source carries no 2.44 GHz tone")
-    a_fin, spur = fit(xr, end, n_fit)
-    if db20(a_fin / a_src) < DEAD_DB:
-        raise ExtractError("no 2.44 GHz tone at the reference output (dead circuit)")
-    if spur > SPUR_MAX_DBC:
-        raise ExtractError(f"reference output: off-tone power {spur:.1f} dBc > {SPUR_MAX_DBC:g} dBc")
-    drift = db20(fit(xr, end, half)[0] / fit(xr, end - half, half)[0])
-    if abs(drift) >= DRIFT_MAX_DB:
-        raise ExtractError(f"reference not settled: its late window drifts {drift:+.3f} dB "
-                           f"(limit {DRIFT_MAX_DB:g} dB)")
-
-    n_env = DEMOD_CYCLES * ppc
-    env = envelope(xo, cos, sin, n_env)
-    tc = grid[: env.size] + 0.5 * (n_env - 1) * dt       # centre of each I/Q window
+    tones = Tones(t, src, (out, ref), late, f0, ppc)
+    xo, xr = tones.outs
+    a_fin = tones.final(xr, "reference")                # the reference's late window
+    tc, env = tones.envelope(xo)
     err = db20(env / a_fin)                              # dB from final
-    rim = 0.5 * n_env * dt                               # half a demodulation window
 
     wakes, diffs, sleeps, gain = [], [], [], None
     for i, r in enumerate(rise, start=1):
         later = fall[fall > r]
-        stop = min(later[0] if later.size else t[-1], grid[-1])
-        if stop - r < late + EXTRA_CYCLES / f0:
-            raise ExtractError(f"wake {i}: {(stop - r) * 1e9:.1f} ns awake, shorter than the "
-                               f"late window {late * 1e9:g} ns plus {EXTRA_CYCLES} cycles")
-        k_stop = int(np.searchsorted(grid, stop, side="right"))
-        a_out, spur = fit(xo, k_stop, n_fit)
-        if abs(db20(a_out / a_fin)) > BAND_DB:
-            raise ExtractError(f"wake {i}: late-window tone {db20(a_out / a_fin):+.1f} dB from final, "
-                               f"outside +-{BAND_DB:g} dB (never settles)")
-        if spur > SPUR_MAX_DBC:
-            raise ExtractError(f"wake {i}: off-tone power {spur:.1f} dBc > {SPUR_MAX_DBC:g} dBc")
-        diffs.append(abs(db20(a_out / a_fin)))
-        gain = db20(2.0 * a_out / fit(xs, k_stop, n_fit)[0])
+        stop = min(later[0] if later.size else t[-1], tones.grid[-1])
+        diffs.append(abs(tones.late_level(xo, r, stop, a_fin, f"wake {i}")))
+        k_stop = tones.stop_index(stop)
+        gain = db20(2.0 * tones.fit(xo, k_stop)[0] / tones.fit(tones.src, k_stop)[0])
 
         if r - SLEEP_WINDOW < tc[0]:
             raise ExtractError(f"wake {i}: less than {SLEEP_WINDOW * 1e9:g} ns of run before en rises")
-        before = (tc >= r - SLEEP_WINDOW) & (tc <= r - rim)
+        before = (tc >= r - SLEEP_WINDOW) & (tc <= r - tones.rim)
         sleep = db20(np.mean(env[before]) / a_fin)
         if sleep > -SLEEP_MIN_DB:
             raise ExtractError(f"wake {i}: sleep level {sleep:.1f} dB from final, "
                                f"not {SLEEP_MIN_DB:g} dB below")
         sleeps.append(sleep)
 
-        awake = np.nonzero((tc >= r) & (tc <= stop - rim))[0]
-        e = err[awake]
-        outside = np.abs(e) > BAND_DB
-        if np.any(outside & (tc[awake] >= stop - late)):
-            raise ExtractError(f"wake {i}: output outside final +-{BAND_DB:g} dB in its late "
-                               f"window (never settles)")
-        if not np.any(outside):
-            wakes.append(tc[awake[0]] - r)
-            continue
-        j = int(np.nonzero(outside)[0][-1])              # last point outside the band
-        target = np.sign(e[j]) * BAND_DB
-        t_in = tc[awake[j]] + (target - e[j]) / (e[j + 1] - e[j]) * dt
-        wakes.append(t_in - r)
+        wakes.append(settle_time(tc, err, r, stop, late, tones.rim, f"wake {i}"))
 
     return {
         "wake1_ns": wakes[0] * 1e9,
@@ -196,10 +247,7 @@ def main(argv=None):
         ap.add_argument("--late-ns", type=float, default=LATE * 1e9, help="late window, ns (default 20)")
         args = ap.parse_args(argv)
         names = (args.en, args.src, args.out, args.ref)
-        cols = read_wrdata(data_path(args.file, "wake.dat"), ("time",) + names)
-        if any(np.iscomplexobj(cols[n]) for n in names):
-            raise ExtractError("complex columns: not a transient")
-        return analyse(cols["time"], *(cols[n] for n in names), late=args.late_ns * 1e-9)
+        return analyse(*read_run(data_path(args.file, "wake.dat"), names), late=args.late_ns * 1e-9)
     return run(body, argv)
 
 

@@ -43,3 +43,12 @@ def test_picks_2g44_among_points():
 def test_missing_2g44_fails():
     with pytest.raises(ExtractError, match="no point at 2.44 GHz"):
         noise.nf_db(np.array([2.43e9, 2.45e9]), np.array([1e-9, 1e-9]))
+
+
+def test_cli_prefix_names_a_second_run(tmp_path):
+    run_deck("pad_noise.cir", tmp_path, temp=27, loss_db=6)
+    res = run_cli("noise", "--prefix", "lg_", tmp_path / "noise.dat")
+    assert res.returncode == 0, res.stderr
+    name, value = res.stdout.strip().split(" = ")
+    assert name == "lg_nf_db"
+    assert float(value) == pytest.approx(pad_nf_db(6, 27), abs=3e-3)

@@ -70,6 +70,24 @@ def test_cli_prefix_names_a_second_sweep(tmp_path):
     assert float(figs["pl0_s21_db"]) == pytest.approx(-6.0, abs=1e-4)
 
 
+def test_cli_step_from_a_first_sweep(tmp_path):
+    run_deck("pad_sp.cir", tmp_path / "hg", loss_db=6)
+    run_deck("pad_sp.cir", tmp_path / "lg", loss_db=23)
+    res = run_cli("sparams", "--prefix", "lg_", "--step-from", str(tmp_path / "hg" / "sp.s2p"),
+                  str(tmp_path / "lg" / "sp.s2p"))
+    assert res.returncode == 0, res.stderr
+    figs = dict(line.split(" = ") for line in res.stdout.splitlines())
+    assert list(figs)[-1] == "lg_step_db"
+    assert float(figs["lg_s21_db"]) == pytest.approx(-23.0, abs=1e-4)
+    assert float(figs["lg_step_db"]) == pytest.approx(17.0, abs=1e-4)
+
+
+def test_cli_missing_step_reference_fails(tmp_path):
+    run_deck("pad_sp.cir", tmp_path, loss_db=6)
+    res = run_cli("sparams", "--step-from", str(tmp_path / "nothing.s2p"), str(tmp_path / "sp.s2p"))
+    assert res.returncode == 1 and "error:" in res.stderr and not res.stdout
+
+
 def test_cli_missing_second_sweep_fails(tmp_path):
     res = run_cli("sparams", "--prefix", "pl0_", str(tmp_path / "sp_pl0.s2p"))
     assert res.returncode == 1 and "error:" in res.stderr and not res.stdout

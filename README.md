@@ -13,6 +13,8 @@ hold within 8 % over process, supply and temperature. A source follower with a 2
 back-termination drives the 50 ohm port of an interstage filter. The input
 stage returns on its own pin, `vssrf`. The two RF pads (`lgo`, where the
 outside gate coil lands, and `rfout`) carry the kit's 2 kV ESD diode pair.
+A gain pin, `lg`, steps the gain down about 17 dB for strong signals while
+awake: a switch in the core loads the tank, and nothing else moves.
 
 ## Block diagram
 
@@ -24,15 +26,17 @@ rfin ─50Ω─┤L├─ lgo ─Cdc─┬─ g ──┤M1├─ mid ─┤M2�
  iref ► lna_bias: M3 diode under its cascode (vbd) ─Rf─ vbf(Cf) ─Rb─► g;  vcb, vcas legs
                   buffer leg: M4 (cascode) ► MP1/MP2 ► M5 (drain d5) ─ lna_ota (d5 = sfr) ─ vsd ─Rq─ vbs(Cq) ─► sink
  clk rst_n en ► lna_seq ─ on, pre ─► lna_pdwake: drivers; vcas to vdd while pre; g, vbs low in sleep;
-                          rdy ◄──                 Rf, Rb, Rq bypassed and M5 a diode while pre
+                          rdy ◄──                 Rf, Rb, Rq bypassed and M5 a diode while pre;
+ lg ────────────────────────────────► lgon = on AND lg ─► MN: tank ─Cb─ Rsh ─MN─ vss (low gain);
+                                      hg = on AND NOT lg ─► Rpu: MN's drain held near vdd (high gain)
 ```
 
 | block | file | what it is |
 |---|---|---|
-| `lna_core` | `design/lna_core.spice` | M1 and M2 (15 rfnmos cells of 9 fingers each), Cex, Cdc, CT, Rt (rppd and rsil in series), Ccas: the drawn core (`layout/lna_core.py`) |
+| `lna_core` | `design/lna_core.spice` | M1 and M2 (15 rfnmos cells of 9 fingers each), Cex, Cdc, CT, Rt (rppd and rsil in series), Ccas, and the low-gain shunt (Cb, Rsh, MN, Rpu): the drawn core (`layout/lna_core.py`) |
 | `lna_bias` | `design/lna_bias.spice` | M3 diode (1:45 to M1) and M4 under cascodes on `vcb`, the `vcb` and `vcas` legs, Rsrc, Rf/Cf, Rb; the buffer leg (1:70 to the sink) with Rq/Cq and a follower replica |
 | `lna_ota` | `design/lna_ota.spice` | the amplifier that holds M5's drain at the follower replica's source, resting while `pre` |
-| `lna_pdwake` | `design/lna_pdwake.spice` | drivers, vcas driver, sleep pull-downs, precharge transmission gates (across Rf, Rb, Rq and M5) |
+| `lna_pdwake` | `design/lna_pdwake.spice` | drivers, vcas driver, the low-gain driver (`lg` gated with `on`), sleep pull-downs, precharge transmission gates (across Rf, Rb, Rq and M5) |
 | `lna_buf` | `design/lna_buf.spice` | source follower, sink with its footer switch, back-termination Rbt, Cout, supply decoupling |
 | `lna_esd` | `design/lna_esd.spice` | an RF pad: the kit's `diodevdd_2kv` and `diodevss_2kv` and the pad's estimated 40 fF |
 | `coil` | `design/coil.spice` | lumped coil, Q = 15 at 2.44 GHz (not drawn), and the three coil values |
@@ -48,6 +52,7 @@ rfin ─50Ω─┤L├─ lgo ─Cdc─┬─ g ──┤M1├─ mid ─┤M2�
 | `rfin`, `rfout` | RF input (through Lg to the `lgo` pad) and output pad, 50 ohm, each on a 1 nH pin wire |
 | `iref` | 100 uA reference, off in sleep |
 | `on`, `pre` | from the sequencer |
+| `lg` | gain step: high for about 17 dB less gain, any time while awake; ignored in sleep |
 | `clk`, `rst_n`, `en`, `rdy` | the sequencer's clock (32 MHz), reset, wake request and ready |
 | `vdd` | 1.08 to 1.32 V, one 2 mm pin wire (2 nH + 0.2 ohm) |
 | `vss` | ground of every block but the input stage, two downbonds to the paddle |
@@ -184,13 +189,14 @@ The datasheet for integration is `doc/datasheet.md`.
   (`tabwakelna/model.py` runs them; `tabwakelna/modelfit.py` holds the
   model's equations, their fits and the two-tone measurement).
 - `benches/`: ngspice decks named as the rows name them (`sp`, `pkg`, `noise`,
-  `wake`, `supply`, `p1db`, `twotone`, `loop`, `core_zin`), shared parts (`awake.inc`,
+  `wake`, `supply`, `p1db`, `twotone`, `loop`, `lgstep`, `core_zin`), shared parts (`awake.inc`,
   `wakeup.inc`), the cold start (`cold_start.sp`), the package spread
   (`pkg_spread.py`), the one-cell deck (`one_cell.sp`) and the integration
   check of `make tran-gain` (`benches/dev/`, with its own configuration).
 - `sizing/`: the four sizing steps (`make sizing`).
 - `tabwakelna/`: the extractors (S-parameters, K and mu, NF and its
-  contributors, wake time and settled gain, loop gain and phase margin), Python on numpy and scikit-rf,
+  contributors, wake time and settled gain, the gain step's settling, loop gain and phase
+  margin), Python on numpy and scikit-rf,
   run as the benches' post scripts, and the commands of the `model`, `logic`
   and `flow` benches; their tests are in `tests/`, with inputs
   the project writes in `tests/cases/` and planted faults in `tests/faults/`.

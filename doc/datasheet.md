@@ -28,6 +28,7 @@ connect through `on` and `pre`.
 | `rfout` | tabwakelna | output | RF output pad into a 50 ohm port, AC coupled (8 pF) |
 | `iref` | tabwakelna | input | 100 uA reference current into the bias diode, off in power-down |
 | `on`, `pre` | tabwakelna | input | from `lna_seq`: bias on, and precharge (filters bypassed) |
+| `lg` | tabwakelna | input | gain step: low for high gain, high for low gain (about 17 dB less); a level, asynchronous, any time while awake; ignored in power-down |
 | `vdd` | both | supply | 1.08 to 1.32 V |
 | `vss` | both | ground | ground of every block except the input stage |
 | `vssrf` | tabwakelna | ground | return of the input stage (the far end of Ls) on its own pads |
@@ -114,6 +115,31 @@ the `supply` bench runs (its `q_sleep_pc`, in the CI run named under Results). M
 10 ns, and the supply settles at its sleep level within about 40 ns. For a
 duty-cycle budget, count this charge once per wake beside the awake current
 and the sleep current.
+
+### Gain step
+
+`lg` is the radio's gain control: a level that may change at any time while
+the amplifier is awake, with no clock and no precharge. With `lg` high a
+switch in the core (a 60 um NMOS to `vss`, behind 10 ohm of rppd and a 3 pF
+capacitor that blocks the tank's DC) loads the tank, so the gain falls about
+17 dB. The input device's bias, the input match and every bias voltage stay
+where they are, so nothing settles but the tank itself: the output is within
+1 dB of its new level a few nanoseconds after either edge (row `lg_settle`).
+In power-down the switch is held off whatever `lg` does, and `lg` held high
+through a sleep adds nothing measurable to the power-down current (row
+`ipd_lg`). After a wake, and after each return to high gain, the switch's
+drain takes 90 to 210 ns to rise to `vdd` through its pull-up; until then
+the high-gain mode's linearity at large signals is not stated. The step is in
+the tank's load rather than in the core's output current, since steering part
+of the input device's current past the tank raised the noise of the tank and
+the buffer by the square of the step and put the low-gain NF at 11.7 to
+12.6 dB (design note 57).
+
+The low-gain figures at each corner (the `sp`, `pkg`, `noise`, `twotone` and
+`lgstep` benches run again with `lg` high; the two tones are -20 dBm each):
+
+<!-- lowgain: begin -->
+<!-- lowgain: end -->
 
 ### Timing
 

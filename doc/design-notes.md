@@ -551,3 +551,72 @@ removed when the flow's gate netlist took the RTL's place in those benches (note
     given back, since `iip3_tr` stays below -8.5 dBm at ss_cold. The three goals
     stay missed with these best figures (S21 13.87 dB, `iip3_tr` -8.56 dBm, NF
     2.50 dB); they are goals, not rows.
+57. **Steering M1's current past the tank missed the low-gain NF.** The plan's
+    route for the gain step was cascode cells that steer part of M1's current
+    to vdd. Three trials, each a trial netlist of the core on the schematic
+    (`signoff sim ... --schematic`, `sp` and `noise`; trial netlists not kept):
+    - 13 of 15 cascode cells switched off and 13 steering cells on `mid`,
+      every gate switched between `vcas` and vss by PMOS switches fed from
+      `vcas` (`vcas` is a bias level now, 0.84 to 0.92 V, not vdd): step 18.2
+      to 18.8 dB at the five corners, but NF at low gain 12.25 dB at tt. The
+      two kept cascode cells see the steering cells' 1/gm at their sources,
+      so their own noise reaches the tank undamped (41 % of the output noise),
+      and every noise after the core (Rt, LT, the follower's Rbt) rises by the
+      square of the current ratio, 56 times (43 %).
+    - The same with `mid` split, the two kept cells on two M1 cells of their
+      own: NF 11.73 dB at tt and 12.57 dB at ss_hot; now the two M1 cells'
+      own noise led (44 %). Its two-tone run at ss_cold in both modes had not
+      finished after 18 CPU minutes and was stopped (cause not found; the
+      deck that was taken runs in 85 s).
+    - Steering gates driven to vdd by logic (no switch in the cascodes' gate
+      path): the step fell to 10.3 dB at ss_cold, where `vcas` sits only
+      0.16 V below vdd and the switched cells stay on, and M1's current rose
+      16 % at low gain (its drain rose from 0.30 to 0.55 V at tt).
+    Cause: a step in the output current divides the signal ahead of the tank
+    but not the noise after it. Fix: the step is a load on the tank, switched
+    in at low gain: the tank's noise then rises only with the added
+    conductance and the follower's by the square of the step, and M1, its
+    bias and the input match stay as they are. A resistive load (a PMOS switch
+    and 25 ohm to vdd) read NF 4.9 to 7.9 dB at low gain (the first whole
+    `signoff run` on the extracted core with that switch, a working tree not
+    committed); the load as built (note 58) reads as in the README.
+58. **A PMOS shunt switch distorted the tank in high gain.** The first load was
+    a 300 um PMOS and 25 ohm of rppd from the tank to vdd, since the tank and
+    vdd share their DC level. Two failures, and a third trial:
+    - With the PMOS's gate held at vdd by its driver (and 2 pF to vdd as its
+      AC ground), the model bench at tt (schematic) stopped: "IIP3 from the
+      two-tone levels [-40, -35]: -7.76, -8.37 dBm (they must agree within
+      0.5 dB)". Above vdd plus its threshold the tank became the PMOS's source
+      and the PMOS conducted: the core's level sweep (`core_tran`) read
+      0.529 V at the tank at -16 dBm against 0.633 V without the switch, a
+      1 dB point of the core alone about 6 dB lower.
+    - With the gate fed through 5 kohm, so that it rode half the tank's swing,
+      the model bench ran, but the whole `signoff run` on the extracted core
+      stopped at ff_hot on the two-tone bench's slope check: 3.25 dB/dB at
+      high gain (IIP3 -6.49 dBm at -30 dBm a tone, -5.84 dBm at -35, against
+      -4.33 dBm before the switch). At ff_hot the off PMOS sits near its
+      threshold, and its gate-to-channel capacitance swings with the tank.
+      Schematic two-tone runs at ff_hot: slope 3.27 with the junction areas
+      set to zero (so not the junctions), 3.50 at 450 um / 0.26 um, 3.75 at
+      300 um / 0.5 um, 3.11 at 100 um / 0.13 um: it grows with the gate's
+      area, not with its leakage.
+    - Fix: Cb (3 pF) blocks the tank's DC, so that the switch is an NMOS (MN,
+      60 um) whose source sits on vss and whose drain a 31 to 71 kohm pull-up
+      holds near vdd while awake at high gain: off, its channel is held by
+      the fixed source. Schematic, ff_hot: slope 3.03, IIP3 -4.28 dBm at high
+      gain (-4.13 dBm before the switch), and S21 at tt 14.78 dB against 14.77
+      before it. The pull-up is off in sleep, where MN's drain at vdd would
+      leak 0.56 uA at ff_hot, and at low gain.
+59. **The shunt's off capacitance detuned the tank, and its pull-up loaded it.**
+    Run: a tank-impedance deck on the extracted core (the core as
+    `benches/core_zin.sp` wires it, an AC current into the tank; a trial deck,
+    not kept): the peak of the tank's impedance at tt moved from 2.565 GHz
+    (the design before the shunt) to 2.474 GHz, about 0.08 pF more on the
+    tank. Fix: CT from 19.5 to 18.0 um (0.57 to 0.49 pF), which put the peak
+    at 2.567 GHz. `sp` on the extracted core then read S21 14.45 dB at tt and
+    13.72 dB at ff_hot (14.60 and 13.87 dB before the shunt); the pull-up Rpu
+    of 15 to 36 kohm loaded the tank with up to 67 uS, and at twice the length
+    S21 rose to 14.48 and 13.76 dB. The rest, about 0.1 dB, is what the shunt
+    costs the high-gain mode. Cb, first drawn square (45 um), made the core
+    151 um tall; drawn 84 by 24 um it lies in one row above Rts, and the core
+    grew from 126.27 x 103.66 to 126.27 x 130.16 um (`make layout`).
