@@ -116,7 +116,7 @@ datasheet: all
 # written even when a run fails, and then the target fails.
 CROSSING_CONFIG  := crossings/tabwakelna.toml
 CROSSING_CORNERS := ff_hot_low ss_hot_bcs ss_cold_bcs ff_hot_wcs ff_cold_wcs
-CROSSING_BENCHES := sp pkg noise loop supply wake
+CROSSING_BENCHES := sp pkg noise loop supply wake lgstep
 CROSSING_JOBS    := 3
 CROSSING_FLAGS   ?=
 

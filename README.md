@@ -66,9 +66,10 @@ not part of the IP (`doc/datasheet.md`, Pins).
 
 ## Results
 
-The figures below are from `signoff run signoff/tabwakelna.toml` and
-`signoff run signoff/lna_core.toml` on commit 9372726, 2026-12-25, over the
-five locked corners (tt; ss_hot, ss_cold: 1.08 V, 105 / -40 C, wcs passives;
+The figures below are from `.ci/run` on a clean clone of commit db26c29 with
+an empty HOME (2026-12-25, 16 minutes on 8 cores), which runs `signoff run
+signoff/lna_core.toml` and `signoff run signoff/tabwakelna.toml` over the five
+locked corners (tt; ss_hot, ss_cold: 1.08 V, 105 / -40 C, wcs passives;
 ff_hot, ff_cold: 1.32 V, 105 / -40 C, bcs passives) and 16 fixed-seed
 mismatch samples at tt. The core (`lna_core`) is the extracted layout
 (Magic's capacitance, each drawn rfnmos cell one RF device at the model's
@@ -79,64 +80,77 @@ gate netlist on the kit's standard cells. `signoff run signoff/lna_core.toml`
 ends in SIGNOFF PASS (zero DRC errors, LVS match). The verdict of `signoff run
 signoff/tabwakelna.toml` is SIGNOFF OPEN: every row is met, and the one
 planted fault that its row does not catch stands in `signoff/pending` with
-the entry that catches it. `.ci/run` on a clean clone of commit a389811 with
-an empty HOME gave the same figures (its sign-off values equal these line for
-line) in 14 minutes on 8 cores.
+the entry that catches it.
 
 | row | limit | worst (corner) | range over corners |
 |---|---|---|---|
-| S21 at 2.44 GHz | >= 10 dB | 13.87 dB (ff_hot) | 13.87 to 15.09 dB |
-| S11, 2.40 to 2.4835 GHz | <= -8 dB | -12.80 dB (ss_hot) | -16.16 to -12.80 dB |
-| NF at 2.44 GHz | <= 4.5 dB | 2.50 dB (ff_hot) | 1.55 to 2.50 dB |
-| Rollett K, 0.1 to 10 GHz | > 1 | 29.7 (ff_hot) | 29.7 to 39.1 |
-| wake-up, enable to within 1 dB | <= 150 ns | 62.94 ns (ss_hot) | 62.50 to 62.94 ns |
-| power-down current, with the sequencer's gate netlist | <= 5 uA at ff_hot | 1.65 uA | |
+| S21 at 2.44 GHz | >= 10 dB | 13.78 dB (ff_hot) | 13.78 to 14.98 dB |
+| S11, 2.40 to 2.4835 GHz | <= -8 dB | -12.78 dB (ss_hot) | -16.27 to -12.78 dB |
+| NF at 2.44 GHz | <= 4.5 dB | 2.51 dB (ff_hot) | 1.55 to 2.51 dB |
+| Rollett K, 0.1 to 10 GHz | > 1 | 30.8 (ss_hot) | 30.8 to 40.0 |
+| wake-up, enable to within 1 dB | <= 150 ns | 62.93 ns (ss_hot) | 62.47 to 62.93 ns |
+| power-down current, with the sequencer's gate netlist | <= 5 uA at ff_hot | 1.70 uA | |
 | active power | <= 18 mW at tt | 14.35 mW | |
-| gain after a wake (function_tt, function) | >= 10 dB | 13.85 dB (ff_hot) | 13.85 to 15.05 dB |
-| S21, 16 mismatch samples | >= 10 dB | 14.24 dB | 14.24 to 14.90 dB |
-| NF, 16 mismatch samples | <= 4.5 dB | 2.05 dB | 1.92 to 2.05 dB |
-| model against transistors, S21 at 2.44 GHz | <= 1 dB | 0.025 dB (ss_hot) | 0.006 to 0.025 dB |
+| gain after a wake (function_tt, function) | >= 10 dB | 13.75 dB (ff_hot) | 13.75 to 14.94 dB |
+| S21, 16 mismatch samples | >= 10 dB | 13.84 dB | 13.84 to 14.80 dB |
+| NF, 16 mismatch samples | <= 4.5 dB | 2.11 dB | 1.92 to 2.11 dB |
+| model against transistors, S21 at 2.44 GHz | <= 1 dB | 0.024 dB (ss_hot) | 0.007 to 0.024 dB |
 | sequencer bench, failed checks | 0 | 0 of 87953 | |
 | sequencer reset test, unknown outputs | 0 | 0 | |
 | sequencer routing violations | 0 | 0 | |
 | sequencer slack, slow and fast, 5 % derate | >= 0 ns | 0.219 ns slow, 0.078 ns fast | |
-| S11 with the pads, signed model setting (project row `s11_centred`) | <= -10 dB | -12.80 dB (ss_hot) | -16.16 to -12.80 dB |
-| S11 at `pre_layout=0` (project row `s11_pl0`) | <= -10 dB | -13.00 dB (ff_cold) | -15.73 to -13.00 dB |
-| S22, 2.40 to 2.4835 GHz (project row) | <= -10 dB | -13.01 dB (ff_cold) | -19.45 to -13.01 dB |
-| K in the package, RF pin wires included (project row) | > 1 | 3.01 (ff_cold) | 3.01 to 3.42 |
-| IIP3, transistor two-tone at -30 dBm a tone (project row `iip3_tr`) | >= -10 dBm | -8.56 dBm (ss_cold) | -8.56 to -4.33 dBm |
+| S11 with the pads, signed model setting (project row `s11_centred`) | <= -10 dB | -12.78 dB (ss_hot) | -16.27 to -12.78 dB |
+| S11 at `pre_layout=0` (project row `s11_pl0`) | <= -10 dB | -13.07 dB (ff_cold) | -15.56 to -13.07 dB |
+| S22, 2.40 to 2.4835 GHz (project row) | <= -10 dB | -13.09 dB (ff_cold) | -19.19 to -13.09 dB |
+| K in the package, RF pin wires included (project row) | > 1 | 3.04 (ff_cold) | 3.04 to 3.46 |
+| IIP3, transistor two-tone at -30 dBm a tone (project row `iip3_tr`) | >= -10 dBm | -8.43 dBm (ss_cold) | -8.43 to -4.26 dBm |
 | wake final level against the awake copy (project row) | <= 0.1 dB | 0.032 dB (ff_cold) | |
 | core current, the current in Ls (project row `i_core`) | 4.14 to 4.86 mA | 4.67 mA (ff_hot) | 4.55 to 4.67 mA |
 | sink current of the follower (project row `i_follower`) | 6.44 to 7.56 mA | 6.78 mA (ss_hot) | 6.78 to 7.09 mA |
 | awake power at every corner (project row `p_active_all`) | <= 18 mW | 16.18 mW (ff_hot) | 12.73 to 16.18 mW |
 | phase margin of `lna_ota`'s loop (project row `ota_pm`) | >= 60 deg | 72.8 deg (ff_hot) | 72.8 to 86.2 deg |
-| core input resistance, core alone (lna_core.toml) | 35 to 70 ohm | met at tt, ss_hot, ff_cold | 54.0 to 54.5 ohm |
+| low gain: step, S21 at high gain less at low gain (project row `lg_step`) | 14 to 20 dB | 15.84 dB (ff_cold) | 15.84 to 17.53 dB |
+| low gain: S11, 2.40 to 2.4835 GHz (`s11_lg`) | <= -8 dB | -17.84 dB (ss_hot) | -24.15 to -17.84 dB |
+| low gain: Rollett K (`k_lg`) | > 1 | 500 (ff_hot) | 500 to 1029 |
+| low gain: K in the package (`k_pkg_lg`) | > 1 | 4.04 (ff_cold) | 4.04 to 4.24 |
+| low gain: NF (`nf_lg`) | <= 10 dB | 7.09 dB (ss_hot) | 4.81 to 7.09 dB |
+| low gain: IIP3, two tones at -20 dBm a tone (`iip3_lg`) | >= -5 dBm | -0.87 dBm (ss_cold) | -0.87 to 3.14 dBm |
+| `lg` edge to the new level within 1 dB, either way (`lg_settle`) | <= 20 ns | 2.84 ns (ff_cold) | 2.41 to 2.84 ns |
+| power-down current with `lg` held high (`ipd_lg`) | <= 5 uA at ff_hot | 1.72 uA | |
+| core input resistance, core alone (lna_core.toml) | 35 to 70 ohm | met at tt, ss_hot, ff_cold | 53.7 to 54.7 ohm |
+| the same with the low-gain shunt on (lna_core.toml, `core_rin_lg`) | 35 to 70 ohm | met at tt, ss_hot, ff_cold | 61.5 to 63.5 ohm |
 | LU.b and wide-line spacing (lna_core.toml) | 0 violations | 0 | |
 | NF at tt (stretch) | <= 3.5 dB | 1.98 dB | |
-| IIP3 from the model (stretch) | >= -10 dBm | -8.95 dBm (ss_cold) | -8.95 to -4.96 dBm |
-| input P1dB (recorded, the slow corners) | no limit | -18.5 dBm (ss_cold) | -18.5 to -17.7 dBm |
-| output peak after `en` falls, tone included (recorded) | no limit | 91.0 mV (tt) | 79.3 to 91.0 mV |
-| output peak after `en` rises, tone included (recorded) | no limit | 57.3 mV (ff_hot) | 4.3 to 57.3 mV |
-| the -40 dBm tone's settled peak at `rfout` (recorded) | no limit | | 15.7 to 18.0 mV |
+| IIP3 from the model (stretch) | >= -10 dBm | -8.82 dBm (ss_cold) | -8.82 to -4.87 dBm |
+| input P1dB (recorded, the slow corners) | no limit | -18.4 dBm (ss_cold) | -18.4 to -17.5 dBm |
+| output peak after `en` falls, tone included (recorded) | no limit | 95.4 mV (tt) | 65.1 to 95.4 mV |
+| output peak after `en` rises, tone included (recorded) | no limit | 56.9 mV (ff_hot) | 4.3 to 56.9 mV |
+| the -40 dBm tone's settled peak at `rfout` (recorded) | no limit | | 15.5 to 17.8 mV |
 | planted faults | each caught | 3 of 4 by their rows; Cex at a tenth caught by `make sizing` (listed miss) | |
 
-The awake supply current now spans 11.78 to 12.26 mA over the five corners
-(9.27 to 14.44 mA before the bias held the copies' drains). The figure of
-merit G/((F-1)P) at tt is 3.49 /mW (S21 14.60 dB, NF 1.98 dB, 14.37 mW
-from the `sp` bench's operating point). Three goals of the re-trim stay
-missed after three recorded trials (design note 56); they are goals, not
-rows:
+The low-gain step is a load switched onto the tank (design notes 57 to 59):
+steering part of M1's current past the tank, the first plan, put the
+low-gain NF at 11.7 to 12.6 dB. The shunt costs the high-gain mode about
+0.1 dB of S21 (13.87 dB at ff_hot before it) and the core 26 % more area
+(126.27 x 130.16 um). The awake supply current spans 11.78 to 12.26 mA over
+the five corners, and the figure of merit G/((F-1)P) at tt is 3.38 /mW (S21
+14.48 dB, NF 1.98 dB, 14.37 mW from the `sp` bench's operating point). Of the
+three goals of the re-trim (design note 56), two stay missed; they are goals,
+not rows:
 
-| goal | best figure (corner) |
+| goal | figure (corner) |
 |---|---|
-| S21 >= 14 dB at the worst corner | 13.87 dB (ff_hot) |
-| `iip3_tr` >= -8.5 dBm at the worst corner | -8.56 dBm (ss_cold) |
-| NF <= 2.3 dB at the worst corner | 2.50 dB (ff_hot) |
+| S21 >= 14 dB at the worst corner | 13.78 dB (ff_hot), missed |
+| `iip3_tr` >= -8.5 dBm at the worst corner | -8.43 dBm (ss_cold), met |
+| NF <= 2.3 dB at the worst corner | 2.51 dB (ff_hot), missed |
 
 Also in `signoff/pending`: the follower's headroom line of the design review
 (out of reach after three recorded attempts; 0.174 V at ss_cold with the sink
 held at 6.8 mA). At the five crossing corners (`doc/crossings.md`, `make
-crossings`, outside CI) every bench runs and every figure meets its row. The
+crossings`, outside CI) every figure that was measured meets its row, the
+low-gain rows included; the `wake` bench at ff_hot_wcs stops on 'timestep too
+small' since the low-gain shunt was added, and stands in `signoff/pending`
+(design note 60). The
 datasheet (`doc/datasheet.md`) gives every row with its source and the run
 that made it, and the comparison with the published design.
 

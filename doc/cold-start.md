@@ -1,7 +1,7 @@
 # Cold start
 
 This is the record of one run made outside CI: `make cold-start` at tt (1.2 V,
-27 C), on the circuit of commit d2708d0. The deck is
+27 C), on the circuit of commit db26c29. The deck is
 `benches/cold_start.sp`; the core is the extracted layout, the bias, switch
 buffer and pad blocks are schematics and the sequencer is the flow's gate netlist
 on the kit's standard cells (`make flow`).
@@ -30,10 +30,10 @@ on the kit's standard cells (`make flow`).
 | `on` after `en` rising, first wake | 0.26 ns | |
 | `pre` high time, first and second wake | 61.0 ns, 61.0 ns | two clock edges, as in the datasheet |
 | `rdy` after `en`, first and second wake | 123.6 ns, 123.6 ns | four clock edges |
-| wake time, first and second wake | 62.72 ns, 62.06 ns | the `wake` bench at tt reads 62.72 ns; the bias, with its amplifier and cascode legs, starts from the ramped supply and the reference alone |
-| settled gain after the wake | 14.57 dB | the same as the `wake` bench at tt (14.57 dB) |
-| settled level against the awake copy | 0.028 dB | |
-| mean supply current from 250 to 312.5 ns | 0.67 uA | the sleep after the reset (0.43 uA settled in the `supply` bench at tt) |
+| wake time, first and second wake | 62.72 ns, 62.05 ns | the `wake` bench at tt reads 62.71 ns; the bias, with its amplifier and cascode legs, starts from the ramped supply and the reference alone |
+| settled gain after the wake | 14.45 dB | the same as the `wake` bench at tt (14.45 dB) |
+| settled level against the awake copy | 0.030 dB | |
+| mean supply current from 250 to 312.5 ns | 9.07 uA | the sleep after the reset; see the note below |
 
 Notes:
 - While the supply is below about 0.5 V, the gates' outputs are not driven
@@ -43,5 +43,9 @@ Notes:
 - The mean supply current from the release of reset to the first wake was
   3.56 uA before the follower's source got its sleep pull-up (design note
   45), against 0.69 uA in a settled sleep; it was 0.52 uA after that fix, and
-  it is 0.67 uA on this circuit. The cause of that rise was not looked into;
-  the `supply` bench's settled sleep at tt moved from 0.42 to 0.43 uA.
+  it was 0.67 uA on the circuit before the low-gain shunt. On this circuit it
+  is 9.07 uA: the shunt's 3 pF capacitor, from the tank (at `vdd`) to the
+  switch's drain, charges through its 31 to 71 kohm pull-up, which is held
+  low in sleep, with a time constant of 100 to 200 ns, and the window opens
+  only 50 ns after the ramp; this run does not show the settled sleep, which
+  the `supply` bench gives (ipd, about 0.5 us after sleep entry).

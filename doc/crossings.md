@@ -12,41 +12,51 @@ The locked corners pair slow transistors with the worst-case passives at low sup
 | `ff_hot_wcs` | ff | 1.32 | 105 | wcs | wcs |
 | `ff_cold_wcs` | ff | 1.32 | -40 | wcs | wcs |
 
-Each corner runs the benches sp, pkg, noise, loop, supply, wake once, without mismatch samples, through `signoff sim crossings/tabwakelna.toml`, which judges each row against its locked limit. The mismatch rows are left out. A row that the limits state at fewer corners (see the column "locked at") is judged here too, as a record, and stretch rows gate nothing.
+Each corner runs the benches sp, pkg, noise, loop, supply, wake, lgstep once, without mismatch samples, through `signoff sim crossings/tabwakelna.toml`, which judges each row against its locked limit. The mismatch rows are left out. A row that the limits state at fewer corners (see the column "locked at") is judged here too, as a record, and stretch rows gate nothing.
 
 ## Results
 
 | row | limit | locked at | `ff_hot_low` | `ss_hot_bcs` | `ss_cold_bcs` | `ff_hot_wcs` | `ff_cold_wcs` |
 |---|---|---|---|---|---|---|---|
-| `s21` (dB) | at least 10 | every corner | 13.6 met | 13.648 met | 13.979 met | 14.772 met | 14.905 met |
-| `s11` (dB) | at most -8 | every corner | -13.059 met | -13.607 met | -16.413 met | -12.74 met | -14.62 met |
-| `nf` (dB) | at most 4.5 | every corner | 2.5401 met | 2.5301 met | 1.6048 met | 2.4499 met | 1.5723 met |
-| `k` | at least 1 | every corner | 29.295 met | 30.901 met | 40.199 met | 28.526 met | 37.36 met |
-| `wake` (ns) | at most 150 | every corner | 62.749 met | 62.924 met | 62.886 met | 62.544 met | 62.282 met |
-| `ipd` (uA) | at most 5 | ff_hot | 1.4218 met | 0.39639 met | 0.36303 met | 1.6495 met | 0.48257 met |
-| `pactive` (mW) | at most 18 | tt | 12.979 met | 12.719 met | 12.678 met | 16.202 met | 15.95 met |
-| `function_tt` (dB) | at least 10 | tt | 13.594 met | 13.658 met | 13.986 met | 14.678 met | 14.808 met |
-| `function` (dB) | at least 10 | every corner | 13.594 met | 13.658 met | 13.986 met | 14.678 met | 14.808 met |
-| `nf_stretch` (dB) (stretch) | at most 3.5 | tt | 2.5401 met | 2.5301 met | 1.6048 met | 2.4499 met | 1.5723 met |
-| `s11_centred` (dB) | at most -10 | every corner | -13.059 met | -13.607 met | -16.413 met | -12.74 met | -14.62 met |
-| `s11_pl0` (dB) | at most -10 | every corner | -13.307 met | -12.253 met | -11.998 met | -17.292 met | -17.003 met |
+| `s21` (dB) | at least 10 | every corner | 13.489 met | 13.555 met | 13.91 met | 14.67 met | 14.839 met |
+| `s11` (dB) | at most -8 | every corner | -13.2 met | -13.749 met | -16.559 met | -12.693 met | -14.583 met |
+| `nf` (dB) | at most 4.5 | every corner | 2.5512 met | 2.5405 met | 1.6103 met | 2.4572 met | 1.5757 met |
+| `k` | at least 1 | every corner | 30.578 met | 32.318 met | 41.696 met | 29.239 met | 37.965 met |
+| `wake` (ns) | at most 150 | every corner | 62.745 met | 62.931 met | 62.889 met | not measured | 62.278 met |
+| `ipd` (uA) | at most 5 | ff_hot | 1.4598 met | 0.40893 met | 0.41372 met | 1.9022 met | 0.94599 met |
+| `pactive` (mW) | at most 18 | tt | 12.979 met | 12.719 met | 12.678 met | 16.203 met | 15.95 met |
+| `function_tt` (dB) | at least 10 | tt | 13.479 met | 13.562 met | 13.914 met | not measured | 14.737 met |
+| `function` (dB) | at least 10 | every corner | 13.479 met | 13.562 met | 13.914 met | not measured | 14.737 met |
+| `nf_stretch` (dB) (stretch) | at most 3.5 | tt | 2.5512 met | 2.5405 met | 1.6103 met | 2.4572 met | 1.5757 met |
+| `s11_centred` (dB) | at most -10 | every corner | -13.2 met | -13.749 met | -16.559 met | -12.693 met | -14.583 met |
+| `s11_pl0` (dB) | at most -10 | every corner | -13.428 met | -12.355 met | -12.071 met | -17.043 met | -16.79 met |
 | `i_core` (mA) | at least 4.14, at most 4.86 | every corner | 4.621 met | 4.5697 met | 4.5081 met | 4.718 met | 4.6195 met |
 | `i_follower` (mA) | at least 6.44, at most 7.56 | every corner | 6.9345 met | 6.7687 met | 6.7973 met | 7.0949 met | 7.0137 met |
 | `p_active_all` (mW) | at most 18 | every corner | 12.985 met | 12.722 met | 12.681 met | 16.244 met | 15.991 met |
-| `s22` (dB) | at most -10 | every corner | -13.782 met | -13.651 met | -12.831 met | -19.792 met | -18.097 met |
-| `k_pkg` | at least 1 | every corner | 3.2643 met | 3.145 met | 2.8977 met | 3.4743 met | 3.2718 met |
-| `wake_final` (dB) | at most 0.1 | every corner | 0.012224 met | 0.0035418 met | 0.0013333 met | 0.060614 met | 0.062694 met |
-| `glitch_sleep` (mV) (stretch) | no limit | every corner | 85.787 measured | 74.44 measured | 73.666 measured | 80.533 measured | 89.634 measured |
-| `glitch_wake` (mV) (stretch) | no limit | every corner | 50.454 measured | 4.7299 measured | 4.7061 measured | 34.422 measured | 4.8271 measured |
-| `tone_peak` (mV) (stretch) | no limit | every corner | 15.208 measured | 15.313 measured | 15.902 measured | 17.324 measured | 17.6 measured |
+| `s22` (dB) | at most -10 | every corner | -13.882 met | -13.758 met | -12.912 met | -19.48 met | -17.891 met |
+| `k_pkg` | at least 1 | every corner | 3.3185 met | 3.2011 met | 2.934 met | 3.4983 met | 3.2754 met |
+| `wake_final` (dB) | at most 0.1 | every corner | 0.012421 met | 0.0032225 met | 0.0010197 met | not measured | 0.076415 met |
+| `glitch_sleep` (mV) (stretch) | no limit | every corner | 87.902 measured | 66.651 measured | 62.169 measured | not measured (stretch) | 86.32 measured |
+| `glitch_wake` (mV) (stretch) | no limit | every corner | 50.582 measured | 4.718 measured | 4.6976 measured | not measured (stretch) | 4.8963 measured |
+| `tone_peak` (mV) (stretch) | no limit | every corner | 15.01 measured | 15.143 measured | 15.77 measured | not measured (stretch) | 17.474 measured |
 | `ota_pm` (deg) | at least 60 | every corner | 71.33 met | 70.296 met | 75.083 met | 82.248 met | 91.323 met |
+| `lg_step` (dB) | at least 14, at most 20 | every corner | 15.699 met | 15.465 met | 15.227 met | 18.243 met | 18.059 met |
+| `s11_lg` (dB) | at most -8 | every corner | -18.959 met | -19.517 met | -22.03 met | -17.89 met | -20.978 met |
+| `k_lg` | at least 1 | every corner | 514.33 met | 595.04 met | 645.91 met | 787.79 met | 859 met |
+| `k_pkg_lg` | at least 1 | every corner | 4.079 met | 4.007 met | 4.0059 met | 4.2978 met | 4.3054 met |
+| `nf_lg` (dB) | at most 10 | every corner | 6.6178 met | 6.4806 met | 4.5435 met | 7.4653 met | 5.5395 met |
+| `lg_settle` (ns) | at most 20 | every corner | 2.2855 met | 2.3935 met | 2.4352 met | 2.6056 met | 3.0115 met |
+| `ipd_lg` (uA) | at most 5 | ff_hot | 1.478 met | 0.39837 met | 0.36331 met | 1.7157 met | 0.48138 met |
 
 signoff labels the figures "on the schematic": `lna_core` is its extracted layout; `lna_seq` is `build/flow/lna_seq.spice`; the other blocks are their schematics.
 
 ## Misses
 
-No row is missed at any crossing, and every bench ran.
+- `wake` at `ff_hot_wcs`: no figure (at most 150), not measured.
+- `function_tt` at `ff_hot_wcs`: no figure (at least 10), not measured.
+- `function` at `ff_hot_wcs`: no figure (at least 10), not measured.
+- `wake_final` at `ff_hot_wcs`: no figure (at most 0.1), not measured.
 
 ## Runs
 
-Made by `make crossings` on commit 9372726 with uncommitted changes in design/, benches/, signoff/ or crossings/; the table was written at 2026-12-25 07:05 UTC. Each corner's logs and decks are in `build/crossings/CORNER/spec/`.
+Made by `make crossings` on commit db26c29 with uncommitted changes in design/, benches/, signoff/ or crossings/; the table was written at 2026-12-25 11:05 UTC. Each corner's logs and decks are in `build/crossings/CORNER/spec/`.

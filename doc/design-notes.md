@@ -620,3 +620,15 @@ removed when the flow's gate netlist took the RTL's place in those benches (note
     costs the high-gain mode. Cb, first drawn square (45 um), made the core
     151 um tall; drawn 84 by 24 um it lies in one row above Rts, and the core
     grew from 126.27 x 103.66 to 126.27 x 130.16 um (`make layout`).
+60. **The wake bench stops at ff_hot_wcs since the low-gain shunt.** Run: `make
+    crossings` on db26c29: at ff with wcs passives, 1.32 V and 105 C the
+    `wake` bench stops at 46.9 ns, the first falling clock edge in the sleep
+    before the first wake: "Timestep too small; time = 4.6875e-08, timestep =
+    1.25e-23: trouble with node vdd#branch". Every other bench there, and every
+    bench at the other four crossing corners and the five locked corners, runs;
+    before the shunt this corner's wake ran (62.5 ns). Two attempts on copies
+    of the deck, at that corner alone, stopped at the same point: chgtol 1 fC
+    (0.1 fC in the deck) and abstol 10 nA (1 nA). Cause not found; the shunt
+    adds a node (MN's drain) that sits at pA currents in sleep, as `mid` does,
+    whose truncation errors cut the step at a source's corner (the deck's
+    notes). Open in `signoff/pending`.

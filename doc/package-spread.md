@@ -8,51 +8,51 @@ The nominal package has a 2 nH + 0.2 ohm vdd pin wire, two vss downbonds and fou
 
 | case | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| nominal | 3.16 | 3.42 | 3.15 | 3.18 | 3.01 |
-| every wire 20 % shorter | 4.02 | 4.32 | 4.01 | 4.03 | 3.85 |
-| every wire 20 % longer | 2.56 | 2.79 | 2.54 | 2.58 | 2.43 |
-| vdd wire twice as long | 2.94 | 3.19 | 2.91 | 2.98 | 2.81 |
-| vss downbonds twice as long | 1.56 | 1.73 | 1.56 | 1.57 | 1.47 |
-| vssrf downbonds twice as long | 3.18 | 3.45 | 3.17 | 3.19 | 3.03 |
-| RF pin wires twice as long | 3.10 | 3.35 | 3.08 | 3.11 | 2.95 |
+| nominal | 3.19 | 3.46 | 3.16 | 3.23 | 3.04 |
+| every wire 20 % shorter | 4.06 | 4.38 | 4.04 | 4.10 | 3.89 |
+| every wire 20 % longer | 2.58 | 2.81 | 2.55 | 2.61 | 2.45 |
+| vdd wire twice as long | 2.96 | 3.21 | 2.91 | 3.01 | 2.82 |
+| vss downbonds twice as long | 1.58 | 1.75 | 1.57 | 1.60 | 1.49 |
+| vssrf downbonds twice as long | 3.21 | 3.48 | 3.19 | 3.24 | 3.06 |
+| RF pin wires twice as long | 3.12 | 3.38 | 3.09 | 3.16 | 2.97 |
 
 ## s21_db (dB)
 
 | case | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| nominal | 13.96 | 14.38 | 14.66 | 13.06 | 13.21 |
-| every wire 20 % shorter | 14.03 | 14.40 | 14.70 | 13.14 | 13.30 |
-| every wire 20 % longer | 13.89 | 14.35 | 14.62 | 12.96 | 13.11 |
-| vdd wire twice as long | 14.10 | 14.54 | 14.84 | 13.16 | 13.34 |
-| vss downbonds twice as long | 13.75 | 14.28 | 14.53 | 12.79 | 12.95 |
-| vssrf downbonds twice as long | 13.49 | 13.95 | 14.17 | 12.60 | 12.71 |
-| RF pin wires twice as long | 13.95 | 14.38 | 14.66 | 13.03 | 13.18 |
+| nominal | 13.77 | 14.10 | 14.43 | 12.91 | 13.10 |
+| every wire 20 % shorter | 13.83 | 14.13 | 14.47 | 12.99 | 13.18 |
+| every wire 20 % longer | 13.69 | 14.06 | 14.38 | 12.82 | 13.01 |
+| vdd wire twice as long | 13.91 | 14.26 | 14.61 | 13.03 | 13.23 |
+| vss downbonds twice as long | 13.55 | 13.96 | 14.27 | 12.66 | 12.85 |
+| vssrf downbonds twice as long | 13.29 | 13.66 | 13.94 | 12.45 | 12.60 |
+| RF pin wires twice as long | 13.75 | 14.10 | 14.43 | 12.89 | 13.07 |
 
 ## s11_max_db (dB)
 
 | case | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| nominal | -15.66 | -14.39 | -17.20 | -14.26 | -16.73 |
-| every wire 20 % shorter | -14.57 | -13.36 | -15.73 | -13.47 | -15.66 |
-| every wire 20 % longer | -16.93 | -15.61 | -19.03 | -15.16 | -17.99 |
-| vdd wire twice as long | -16.23 | -14.92 | -18.02 | -14.64 | -17.26 |
-| vss downbonds twice as long | -16.49 | -15.96 | -19.07 | -14.63 | -16.99 |
-| vssrf downbonds twice as long | -19.56 | -17.42 | -22.10 | -17.47 | -21.59 |
-| RF pin wires twice as long | -15.62 | -14.25 | -17.10 | -14.15 | -16.63 |
+| nominal | -15.57 | -14.12 | -16.84 | -14.32 | -16.77 |
+| every wire 20 % shorter | -14.52 | -13.15 | -15.48 | -13.53 | -15.70 |
+| every wire 20 % longer | -16.80 | -15.24 | -18.52 | -15.22 | -18.01 |
+| vdd wire twice as long | -16.18 | -14.66 | -17.69 | -14.73 | -17.34 |
+| vss downbonds twice as long | -16.24 | -15.34 | -18.23 | -14.64 | -16.96 |
+| vssrf downbonds twice as long | -19.46 | -17.08 | -21.57 | -17.57 | -21.66 |
+| RF pin wires twice as long | -15.51 | -13.98 | -16.75 | -14.19 | -16.62 |
 
 ## s22_max_db (dB)
 
 | case | tt | ss_hot | ss_cold | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| nominal | -16.43 | -17.82 | -16.69 | -15.93 | -15.08 |
-| every wire 20 % shorter | -16.45 | -18.34 | -17.07 | -15.68 | -14.86 |
-| every wire 20 % longer | -16.27 | -17.16 | -16.19 | -16.03 | -15.16 |
-| vdd wire twice as long | -16.02 | -17.19 | -16.11 | -15.68 | -14.84 |
-| vss downbonds twice as long | -14.50 | -14.06 | -13.49 | -15.47 | -14.71 |
-| vssrf downbonds twice as long | -16.43 | -17.94 | -16.83 | -15.81 | -14.99 |
-| RF pin wires twice as long | -13.21 | -13.94 | -13.50 | -12.74 | -12.28 |
+| nominal | -16.15 | -17.70 | -16.61 | -15.53 | -14.74 |
+| every wire 20 % shorter | -16.14 | -18.07 | -16.88 | -15.30 | -14.54 |
+| every wire 20 % longer | -16.03 | -17.17 | -16.21 | -15.62 | -14.82 |
+| vdd wire twice as long | -15.75 | -17.08 | -16.03 | -15.27 | -14.49 |
+| vss downbonds twice as long | -14.48 | -14.36 | -13.74 | -15.13 | -14.40 |
+| vssrf downbonds twice as long | -16.15 | -17.79 | -16.73 | -15.43 | -14.67 |
+| RF pin wires twice as long | -13.09 | -13.92 | -13.50 | -12.57 | -12.13 |
 
-The least K over every case and corner is 1.47.
+The least K over every case and corner is 1.49.
 
 ## Shared RF return
 
@@ -60,15 +60,15 @@ Here the source's and the load's grounds are joined and taken to the bench groun
 
 | shared return | k_min | s21_db (dB) | s11_max_db (dB) | s22_max_db (dB) |
 |---|---|---|---|---|
-| 0.1 nH | 1.93 | 12.74 | -21.13 | -18.07 |
-| 0.2 nH | 1.40 | 12.30 | -24.80 | -20.20 |
-| 0.3 nH | 1.07 | 11.88 | -22.47 | -19.77 |
-| 0.4 nH | 0.84 | 11.49 | -18.77 | -17.76 |
-| 0.5 nH | 0.68 | 11.12 | -16.11 | -15.72 |
-| 0.6 nH | 0.56 | 10.76 | -14.18 | -14.01 |
-| 0.7 nH | 0.46 | 10.42 | -12.71 | -12.62 |
-| 0.8 nH | 0.39 | 10.10 | -11.52 | -11.48 |
-| 0.9 nH | 0.33 | 9.79 | -10.54 | -10.53 |
-| 1 nH | 0.28 | 9.49 | -9.71 | -9.72 |
+| 0.1 nH | 1.95 | 12.64 | -21.18 | -17.55 |
+| 0.2 nH | 1.41 | 12.21 | -25.16 | -19.61 |
+| 0.3 nH | 1.08 | 11.80 | -22.93 | -19.50 |
+| 0.4 nH | 0.85 | 11.41 | -19.07 | -17.77 |
+| 0.5 nH | 0.69 | 11.05 | -16.33 | -15.84 |
+| 0.6 nH | 0.57 | 10.70 | -14.37 | -14.17 |
+| 0.7 nH | 0.47 | 10.37 | -12.87 | -12.79 |
+| 0.8 nH | 0.40 | 10.05 | -11.68 | -11.64 |
+| 0.9 nH | 0.34 | 9.74 | -10.68 | -10.68 |
+| 1 nH | 0.29 | 9.45 | -9.84 | -9.87 |
 
-The largest shared return that keeps K above 1 at ff_cold is 0.3 nH; at 0.4 nH K is 0.84.
+The largest shared return that keeps K above 1 at ff_cold is 0.3 nH; at 0.4 nH K is 0.85.
