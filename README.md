@@ -80,7 +80,8 @@ gate netlist on the kit's standard cells. `signoff run signoff/lna_core.toml`
 ends in SIGNOFF PASS (zero DRC errors, LVS match). The verdict of `signoff run
 signoff/tabwakelna.toml` is SIGNOFF OPEN: every row is met, and the one
 planted fault that its row does not catch stands in `signoff/pending` with
-the entry that catches it.
+the entry that catches it. `.ci/run` on a clean clone of a709804, which adds
+only these records, gave the same sign-off values line for line (15 minutes).
 
 | row | limit | worst (corner) | range over corners |
 |---|---|---|---|
