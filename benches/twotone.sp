@@ -22,7 +22,8 @@ set names = ( lo f1 f2 hi )
 set tags = ( a b )
 
 * Two modes: high gain (lg_mode 0) at -30 and -35 dBm a tone, low gain (lg_mode 1)
-* 10 dB higher, where its products stand as far above the run's numerical floor.
+* 10 dB higher, where its products at the output lie within 3 dB of the high-gain
+* run's (0.7 to 2.9 dB below them at the five corners in the CI run of db26c29).
 * Run each level from the operating point: reset first, because an operating point
 * taken after a transient is wrong with the coupled vssrf downbonds. The tones start
 * at zero phase and the window opens 20 ns later, after the start transient of the DC

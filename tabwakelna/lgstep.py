@@ -1,6 +1,6 @@
 """Settling of the gain step from a transient with `lg` toggled up and down while awake."""
 from .common import ExtractError, Parser, data_path, run
-from .wake import F0, LATE, PPC, Tones, db20, edges, read_run, rising, settle_time
+from .wake import F0, LATE, PPC, Tones, db20, edges, read_run, rising
 
 
 def analyse(t, lg, src, out, ref_hg, ref_lg, late=LATE, f0=F0, ppc=PPC):
@@ -43,10 +43,10 @@ def analyse(t, lg, src, out, ref_hg, ref_lg, late=LATE, f0=F0, ppc=PPC):
              ("after the fall", "high gain", down, tones.grid[-1]))
     diffs, settles = [], []
     for what, mode, start, stop in parts:
-        diffs.append(abs(tones.late_level(xo, start, stop, finals[mode], what)))
+        diffs.append(abs(tones.late_level(xo, start, stop, finals[mode], what)[0]))
         if start > tones.grid[0]:
             err = db20(env / finals[mode])
-            settles.append(settle_time(tc, err, start, stop, late, tones.rim, what))
+            settles.append(tones.settle_time(tc, err, start, stop, what))
 
     return {
         "settle_down_ns": settles[0] * 1e9,

@@ -73,15 +73,27 @@ def edwards_mu(s):
     return (1.0 - abs(s11) ** 2) / np.maximum(den, 1e-300)
 
 
-def figures(f, s):
-    """All printed figures from frequencies F (Hz) and S (n x 2 x 2, complex)."""
+def checked(f, s):
+    """F (Hz) and S (n x 2 x 2) as arrays; fails on nan or inf, or a sweep that does not rise."""
     f, s = np.asarray(f, float), np.asarray(s, complex)
     if np.any(~np.isfinite(s)) or np.any(~np.isfinite(f)):
         raise ExtractError("nan or inf in the S-parameters")
     if f.size < 2 or np.any(np.diff(f) <= 0):
         raise ExtractError("frequencies are not a rising sweep of two or more points")
+    return f, s
+
+
+def s21_db(f, s):
+    """|S21| at F0 in dB."""
+    f, s = checked(f, s)
+    return float(db20(interp_complex(f, s[:, 1, 0], F0)))
+
+
+def figures(f, s):
+    """All printed figures from frequencies F (Hz) and S (n x 2 x 2, complex)."""
+    f, s = checked(f, s)
     return {
-        "s21_db": float(db20(interp_complex(f, s[:, 1, 0], F0))),
+        "s21_db": s21_db(f, s),
         "s11_max_db": band_max_db(f, s[:, 0, 0]),
         "s22_db": float(db20(interp_complex(f, s[:, 1, 1], F0))),
         "s22_max_db": band_max_db(f, s[:, 1, 1]),
@@ -171,8 +183,8 @@ def main(argv=None):
         out = {opts.prefix + name: value
                for name, value in figures(*load_s2p(data_path(opts.file, "sp.s2p"))).items()}
         if opts.step_from:
-            ref = figures(*load_s2p(opts.step_from))
-            out[opts.prefix + "step_db"] = ref["s21_db"] - out[opts.prefix + "s21_db"]
+            out[opts.prefix + "step_db"] = (s21_db(*load_s2p(opts.step_from))
+                                            - out[opts.prefix + "s21_db"])
         return out
     return run(body, argv)
 

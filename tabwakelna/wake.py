@@ -122,9 +122,9 @@ class Tones:
         return a_fin
 
     def late_level(self, x, start, stop, a_fin, what):
-        """X's tone over the late window before STOP in dB from A_FIN: the part from START
-        must outlast the window by EXTRA_CYCLES, lie within +-BAND_DB and be -20 dBc or
-        less off-tone."""
+        """(dB from A_FIN, amplitude) of X's tone over the late window before STOP: the part
+        from START must outlast the window by EXTRA_CYCLES, lie within +-BAND_DB and be
+        -20 dBc or less off-tone."""
         if stop - start < self.late + EXTRA_CYCLES / self.f0:
             raise ExtractError(f"{what}: {(stop - start) * 1e9:.1f} ns, shorter than the late "
                                f"window {self.late * 1e9:g} ns plus {EXTRA_CYCLES} cycles")
@@ -135,12 +135,29 @@ class Tones:
                                f"outside +-{BAND_DB:g} dB (never settles)")
         if spur > SPUR_MAX_DBC:
             raise ExtractError(f"{what}: off-tone power {spur:.1f} dBc > {SPUR_MAX_DBC:g} dBc")
-        return float(diff)
+        return float(diff), a_out
 
     def envelope(self, x):
         """(window centres, envelope) of X."""
         env = envelope(x, self.cos, self.sin, self.n_env)
         return self.grid[: env.size] + 0.5 * (self.n_env - 1) * self.dt, env
+
+    def settle_time(self, tc, err, start, stop, what):
+        """Time from START to the last entry of ERR (dB from final, on the window centres
+        TC of envelope()) into +-BAND_DB, over the windows from START whose centres lie
+        half a window before STOP; fails if ERR is outside the band in the late window
+        before STOP (never settles)."""
+        inside = np.nonzero((tc >= start) & (tc <= stop - self.rim))[0]
+        e = err[inside]
+        outside = np.abs(e) > BAND_DB
+        if np.any(outside & (tc[inside] >= stop - self.late)):
+            raise ExtractError(f"{what}: output outside final +-{BAND_DB:g} dB in its late "
+                               f"window (never settles)")
+        if not np.any(outside):
+            return tc[inside[0]] - start
+        j = int(np.nonzero(outside)[0][-1])              # last point outside the band
+        target = np.sign(e[j]) * BAND_DB
+        return tc[inside[j]] + (target - e[j]) / (e[j + 1] - e[j]) * self.dt - start
 
 
 def read_run(path, names):
@@ -149,25 +166,6 @@ def read_run(path, names):
     if any(np.iscomplexobj(cols[n]) for n in names):
         raise ExtractError("complex columns: not a transient")
     return [cols["time"], *(cols[n] for n in names)]
-
-
-def settle_time(tc, err, start, stop, late, rim, what):
-    """Time from START to the last entry of ERR (dB from final, on the uniform window
-    centres TC) into +-BAND_DB, over the windows from START whose centres are RIM (half
-    a demodulation window) before STOP; fails if ERR is outside the band in the late
-    window before STOP (never settles)."""
-    dt = tc[1] - tc[0]
-    inside = np.nonzero((tc >= start) & (tc <= stop - rim))[0]
-    e = err[inside]
-    outside = np.abs(e) > BAND_DB
-    if np.any(outside & (tc[inside] >= stop - late)):
-        raise ExtractError(f"{what}: output outside final +-{BAND_DB:g} dB in its late "
-                           f"window (never settles)")
-    if not np.any(outside):
-        return tc[inside[0]] - start
-    j = int(np.nonzero(outside)[0][-1])                  # last point outside the band
-    target = np.sign(e[j]) * BAND_DB
-    return tc[inside[j]] + (target - e[j]) / (e[j + 1] - e[j]) * dt - start
 
 
 def analyse(t, en, src, out, ref, late=LATE, f0=F0, ppc=PPC):
@@ -211,9 +209,9 @@ def analyse(t, en, src, out, ref, late=LATE, f0=F0, ppc=PPC):
     for i, r in enumerate(rise, start=1):
         later = fall[fall > r]
         stop = min(later[0] if later.size else t[-1], tones.grid[-1])
-        diffs.append(abs(tones.late_level(xo, r, stop, a_fin, f"wake {i}")))
-        k_stop = tones.stop_index(stop)
-        gain = db20(2.0 * tones.fit(xo, k_stop)[0] / tones.fit(tones.src, k_stop)[0])
+        diff, a_out = tones.late_level(xo, r, stop, a_fin, f"wake {i}")
+        diffs.append(abs(diff))
+        gain = db20(2.0 * a_out / tones.fit(tones.src, tones.stop_index(stop))[0])
 
         if r - SLEEP_WINDOW < tc[0]:
             raise ExtractError(f"wake {i}: less than {SLEEP_WINDOW * 1e9:g} ns of run before en rises")
@@ -224,7 +222,7 @@ def analyse(t, en, src, out, ref, late=LATE, f0=F0, ppc=PPC):
                                f"not {SLEEP_MIN_DB:g} dB below")
         sleeps.append(sleep)
 
-        wakes.append(settle_time(tc, err, r, stop, late, tones.rim, f"wake {i}"))
+        wakes.append(tones.settle_time(tc, err, r, stop, f"wake {i}"))
 
     return {
         "wake1_ns": wakes[0] * 1e9,
