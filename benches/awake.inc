@@ -4,7 +4,7 @@
 .include design/coil.spice
 .include design/tabwakelna.spice
 .include design/package.spice
-Xdut rfin rfout iref on pre lg vdd vss vssrf tabwakelna
+Xdut rfin rfout iref on pre lg lp iok vdd vss vssrf tabwakelna
 
 * Reference: 100 uA through its 1 Mohm || 1 pF source
 Iref 0 iref 100u
@@ -21,3 +21,8 @@ Rpre pre_d pre 1k
 .param lg_mode=0
 Vlg lg_d 0 {lg_mode*vdd}
 Rlg lg_d lg 1k
+
+* Power mode: lp_mode=0 high power, 1 low power (alterparam in the decks)
+.param lp_mode=0
+Vlp lp_d 0 {lp_mode*vdd}
+Rlp lp_d lp 1k

@@ -3,7 +3,7 @@
 .include design/package.spice
 
 * Core with the coils of the top level, its vssrf downbonds and the buffer as load
-Xcore lgo g src tank vcas lgon hg vdd vss lna_core
+Xcore lgo g src tank vcas lgon hg lpon vdd vss lna_core
 XLs src vssrf coil l={ls_coil}
 Xret vssrf vss downbonds_rf
 XLT tank vdd coil l={lt_coil}
@@ -34,6 +34,9 @@ Rdc lgo 0 1g
 .param lg_mode=0
 Vlgon lgon 0 {lg_mode*vdd}
 Vhg hg 0 {(1-lg_mode)*vdd}
+
+* Power mode: the tank's Rlp bypass closed (high power)
+Vlpon lpon 0 0
 
 .control
 op

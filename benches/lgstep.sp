@@ -30,7 +30,7 @@ Rlo lo_d lo 1k
 
 * Each copy has its own 100 uA reference (1 Mohm || 1 pF), vssrf return and 50 ohm load
 Rs src rfin 50
-Xdut rfin rfout iref on pre lg vdd 0 vssrf tabwakelna
+Xdut rfin rfout iref on pre lg 0 iok vdd 0 vssrf tabwakelna
 Xret vssrf 0 downbonds_rf
 Rl rfout 0 50
 Iref 0 iref 100u
@@ -38,7 +38,7 @@ Rref iref 0 1meg
 Cref iref 0 1p
 
 Rs_hg src rfin_hg 50
-Xhg rfin_hg rfout_hg iref_hg on pre lo vdd 0 vssrf_hg tabwakelna
+Xhg rfin_hg rfout_hg iref_hg on pre lo 0 iok_hg vdd 0 vssrf_hg tabwakelna
 Xret_hg vssrf_hg 0 downbonds_rf
 Rl_hg rfout_hg 0 50
 Iref_hg 0 iref_hg 100u
@@ -46,7 +46,7 @@ Rref_hg iref_hg 0 1meg
 Cref_hg iref_hg 0 1p
 
 Rs_lg src rfin_lg 50
-Xlg rfin_lg rfout_lg iref_lg on pre hi vdd 0 vssrf_lg tabwakelna
+Xlg rfin_lg rfout_lg iref_lg on pre hi 0 iok_lg vdd 0 vssrf_lg tabwakelna
 Xret_lg vssrf_lg 0 downbonds_rf
 Rl_lg rfout_lg 0 50
 Iref_lg 0 iref_lg 100u

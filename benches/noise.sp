@@ -34,5 +34,13 @@ reset
 noise v(rfout) Vs lin 1 2.44e9 2.44e9 1
 setplot noise4
 wrdata noise_lg.dat inoise_spectrum onoise_spectrum
+
+* The low-power mode at 2.44 GHz (noise_lp.dat)
+alterparam lg_mode=0
+alterparam lp_mode=1
+reset
+noise v(rfout) Vs lin 1 2.44e9 2.44e9 1
+setplot noise5
+wrdata noise_lp.dat inoise_spectrum onoise_spectrum
 .endc
 .end

@@ -45,5 +45,13 @@ reset
 sp lin 991 0.1e9 10e9
 let Rbase = 50
 wrs2p sp_lg.s2p
+
+* The low-power mode (sp_lp.s2p)
+alterparam lg_mode=0
+alterparam lp_mode=1
+reset
+sp lin 991 0.1e9 10e9
+let Rbase = 50
+wrs2p sp_lp.s2p
 .endc
 .end

@@ -25,7 +25,7 @@ echo "m1_vgs_v = $&m1_vgs"
 echo "m1_vsb_v = $&m1_vsb"
 echo "i_core_ma = $&i_core_ma"
 echo "i_vdd_ma = $&i_vdd_ma"
-let i_follower = 1e3*@n.xdut.xbuf.xmsk.nsg13_lv_nmos[ids]
+let i_follower = 1e3*(@n.xdut.xbuf.xmska.nsg13_lv_nmos[ids] + @n.xdut.xbuf.xmskb.nsg13_lv_nmos[ids])
 let p_active = v(vdd)*i_vdd_ma
 echo "i_follower_ma = $&i_follower"
 echo "p_active_mw = $&p_active"
@@ -48,7 +48,7 @@ echo "v_sfo = $&v_sfo"
 echo "v_vcas = $&v_vcas"
 
 * Print the follower's headroom: vdd - Vgs(follower) - Vdsat(sink), footer drop included
-let buf_hr = v(xdut.xbuf.sfo) - v(xdut.xbuf.sks) - @n.xdut.xbuf.xmsk.nsg13_lv_nmos[vdss]
+let buf_hr = v(xdut.xbuf.sfo) - v(xdut.xbuf.ska) - @n.xdut.xbuf.xmska.nsg13_lv_nmos[vdss]
 echo "buf_headroom_v = $&buf_hr"
 
 * Sweep in 10 MHz steps: 2.44 GHz on the grid, nine points in the band
@@ -77,5 +77,27 @@ echo "lg_p_active_mw = $&lg_p_active"
 sp lin 991 0.1e9 10e9
 let Rbase = 50
 wrs2p sp_lg.s2p
+
+* The low-power mode (sp_lp.s2p), with its currents
+alterparam lg_mode=0
+alterparam lp_mode=1
+reset
+op
+let lp_i_core_ma = 1e3*i(l.xdut.xls.l1)
+let lp_i_follower = 1e3*(@n.xdut.xbuf.xmska.nsg13_lv_nmos[ids] + @n.xdut.xbuf.xmskb.nsg13_lv_nmos[ids])
+let lp_p_active = -v(vdd)*1e3*i(vdd)
+echo "lp_i_core_ma = $&lp_i_core_ma"
+echo "lp_i_follower_ma = $&lp_i_follower"
+echo "lp_p_active_mw = $&lp_p_active"
+sp lin 991 0.1e9 10e9
+let Rbase = 50
+wrs2p sp_lp.s2p
+
+* Both modes together (sp_lglp.s2p)
+alterparam lg_mode=1
+reset
+sp lin 991 0.1e9 10e9
+let Rbase = 50
+wrs2p sp_lglp.s2p
 .endc
 .end

@@ -1,5 +1,5 @@
 * lna_bias ratioed-mirror bias
-.subckt lna_bias iref vbd vbf g vsd vbs vcas d5 sfr vpm vdd vss
+.subckt lna_bias iref vbd vbf g vsd vbs vcas d5 sfr vpm lpon iok vdd vss
 
 * Core leg
 * Rin: 500 ohm from the pin to the diode; keeps the reference line's capacitance one RC
@@ -13,6 +13,14 @@ XMC3 vbd vcb d3 vss sg13_lv_nmos w=6u l=0.13u ng=3
 * M3: core-leg diode, 3 fingers of 2 um at L = 0.13 um: M1's finger and density
 *     (16.7 uA/um at 100 uA), ratio 135/3 = 45 to M1.
 XM3 d3 vbd vsrc vss sg13_lv_nmos w=6u l=0.13u ng=3
++ as=1.44p ad=1.44p ps=9.44u pd=9.44u
+* M3L: the low-power diode, a copy of M3 that MSL joins to it while lpon is high: with six
+*      diode fingers on vbd every leg that copies vbd runs at half its current, the core
+*      at 2.25 mA and the sink's per-finger current halved (design note 61)
+XM3L d3l vbd vsrc vss sg13_lv_nmos w=6u l=0.13u ng=3
++ as=1.44p ad=1.44p ps=9.44u pd=9.44u
+* MSL: in M3L's drain, under MC3, so that its drop moves only M3L's drain voltage
+XMSL d3 lpon d3l vss sg13_lv_nmos w=6u l=0.13u ng=3
 + as=1.44p ad=1.44p ps=9.44u pd=9.44u
 * Rsrc: M1's source sits 5.6 mV above vssrf on the Ls coil's 1.23 ohm and the downbonds'
 *       0.0125 ohm (167 ohm a finger). The eight bias fingers on vsrc (M3 3, M4 3, M6 1,
@@ -111,10 +119,12 @@ Cw_d5 d5 vss 5f
 Cw_sfr sfr vss 3f
 Cw_d3 d3 vss 2f
 Cw_d4 d4 vss 2f
+Cw_d3l d3l vss 2f
 Cw_vsrc vsrc vss 5f
 Cw_vp6 vp6 vss 3f
 Cw_scb scb vss 2f
 Cw_scc scc vss 2f
 Cw_dr dr vss 1f
 Cw_cz cz vss 1f
+Riok_stub iok vss 1meg
 .ends lna_bias

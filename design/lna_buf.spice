@@ -1,5 +1,5 @@
 * lna_buf output buffer
-.subckt lna_buf tank vbs on rfout vdd vss
+.subckt lna_buf tank vbs on hpon rfout vdd vss
 
 * Follower
 * MSF: 200 fingers of 2 um = 400 um at 17.5 uA/um, low Vgs for headroom; 1/gm ~ 10 ohm.
@@ -28,13 +28,21 @@ XMSFt vdd tank sfo vss sg13_lv_nmos w=20u l=0.13u ng=10 rfmode=1 as=4.4p ad=3.8p
 * Sink and footer
 * MSK: 70 fingers of 7 um at L = 0.25 um, 70:1 to the bias leg's M5 (7 mA). Short and wide
 *      for a low Vdsat (~0.14 V) at the gate area the wake precharge can charge in time.
-XMSK sfo vbs sks vss sg13_lv_nmos w=490u l=0.25u ng=70
-+ as=95.2p ad=93.1p ps=531.2u pd=516.6u
-* MFT: footer switch, ~3 ohm (20 mV at 7 mA) while awake. In sleep the follower's gate
-*      sits at vdd through LT, so the sink alone would leak ~7 uA at ff_hot; the stacked
-*      footer cuts that. lna_bias holds a 1:70 replica under M5.
-XMFT sks on vss vss sg13_lv_nmos w=154u l=0.13u ng=70
-+ as=29.92p ad=29.26p ps=185.6u pd=180.6u
+*      Split 25 + 45 with a footer each: at low power only MSKA's footer closes, and with
+*      the legs at half current the follower runs at 25 x 50 uA = 1.25 mA nominal
+*      (design note 61).
+XMSKA sfo vbs ska vss sg13_lv_nmos w=175u l=0.25u ng=25
++ as=34.3p ad=33.6p ps=191.8u pd=186.6u
+XMSKB sfo vbs skb vss sg13_lv_nmos w=315u l=0.25u ng=45
++ as=60.9p ad=59.5p ps=339.4u pd=330.6u
+* MFTA, MFTB: footer switches, ~3 ohm (20 mV at 7 mA) together while awake. In sleep the
+*      follower's gate sits at vdd through LT, so the sink alone would leak ~7 uA at
+*      ff_hot; the stacked footers cut that. lna_bias holds a 1:70 replica under M5.
+*      MFTB's gate is hpon (awake at high power).
+XMFTA ska on vss vss sg13_lv_nmos w=55u l=0.13u ng=25
++ as=10.56p ad=10.34p ps=65.6u pd=63.8u
+XMFTB skb hpon vss vss sg13_lv_nmos w=99u l=0.13u ng=45
++ as=19.14p ad=18.92p ps=117.6u pd=116u
 * MPU: sleep pull-up of the follower's source. With the footer off nothing else holds
 *      sfo, and the follower (its gate at vdd through LT) charged sfo and Cout in weak
 *      inversion for microseconds after each sleep entry, a 1/t tail in the supply
@@ -65,7 +73,9 @@ XRdec dcx vss vss rppd w=60u l=0.4u b=0
 Cw_sfo sfo vss 30f
 Cw_sbt sbt vss 10f
 Cw_vbs vbs vss 10f
-Cw_sks sks vss 20f
+Cw_ska ska vss 8f
+Cw_skb skb vss 12f
+Cw_hpon hpon vss 6f
 Cw_on on vss 10f
 Cw_rfout rfout vss 20f
 .ends lna_buf

@@ -1,5 +1,5 @@
 * lna_core cascode core
-.subckt lna_core lgo g src tank vcas lgon hg vdd vss
+.subckt lna_core lgo g src tank vcas lgon hg lpon vdd vss
 
 * Input device
 * M1: 135 fingers of 2 um at L = 0.13 um = 270 um, 4.5 mA at 16.7 uA/um (make sizing).
@@ -57,7 +57,13 @@ XCT tank vdd cap_cmim w=18u l=18u
 * Rt's rppd: 193.8 ohm at +170 ppm/K
 XRt tank rtm vss rppd w=4u l=2.72u b=0
 * Rts: 122.3 ohm of rsil at +3100 ppm/K, 17 squares; its share puts the pair near +1300 ppm/K
-XRts rtm vdd vss rsil w=2u l=34u b=0
+XRts rtm rx vss rsil w=2u l=34u b=0
+* Rlp: about 150 ohm more in the tank's load at low power (lpon high), where MPR opens:
+*      Rp rises from 227 to about 295 ohm, for about 1.8 dB of S21 at no current
+*      (design note 61)
+XRlp rx vdd vss rppd w=4u l=2u b=0
+* MPR: 80 um, about 25 ohm, shorts Rlp at high gain and in sleep
+XMPR rx lpon vdd vdd sg13_lv_pmos w=80u l=0.13u ng=16 as=15.2p ad=15.2p ps=101u pd=93u
 * Low-gain shunt: with lgon high (low gain, awake) MN closes Cb and Rsh from the tank to
 *     vss, about 20 ohm in series with 3 pF (-j22 ohm), so that the tank's impedance and
 *     the gain fall ~17 dB while M1's bias, the input match and every bias stay as they

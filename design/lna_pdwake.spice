@@ -1,5 +1,5 @@
 * lna_pdwake power-down and fast-wake switches
-.subckt lna_pdwake on pre lg vbd vbf g vsd vbs vcas d5 lgon hg vdd vss
+.subckt lna_pdwake on pre lg lp vbd vbf g vsd vbs vcas d5 lgon hg lpon hpon vdd vss
 
 * Drivers
 * on -> onb: small input (~5 fF on `on`); onb drives the pull-downs, the vcas driver and
@@ -55,6 +55,30 @@ XP9 hgx onb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 XP10 hg lg hgx vdd sg13_lv_pmos w=2u l=0.13u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
+* Power-mode drivers: lpon = NOR(onb, lpb), high only while awake at low power, for the
+*     core's MPR (80 um PMOS, ~0.1 pF) and lna_bias's MSL; hpon = NOR(onb, lp), high only
+*     while awake at high power, for the buffer's MFTB (99 um, ~0.15 pF)
+XN11 lpb lp vss vss sg13_lv_nmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XP11 lpb lp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XN12 lpon onb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XN13 lpon lpb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XP12 lpx onb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2
++ as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XP13 lpon lpb lpx vdd sg13_lv_pmos w=8u l=0.13u ng=2
++ as=2.72p ad=1.52p ps=17.36u pd=8.76u
+XN14 hpon onb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XN15 hpon lp vss vss sg13_lv_nmos w=2u l=0.13u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XP14 hpx onb vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2
++ as=3.4p ad=1.9p ps=21.36u pd=10.76u
+XP15 hpon lp hpx vdd sg13_lv_pmos w=10u l=0.13u ng=2
++ as=3.4p ad=1.9p ps=21.36u pd=10.76u
+
 * Sleep pull-downs
 * g: 2 um empties the ~3 pF at g in a few ns after `on` falls; its junction at g is ~2 fF.
 XNG g onb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
@@ -101,6 +125,9 @@ Cw_preb preb vss 10f
 Cw_prep prep vss 10f
 Cw_lgx lgx vss 3f
 Cw_hgx hgx vss 2f
+Cw_lpb lpb vss 3f
+Cw_lpx lpx vss 3f
+Cw_hpx hpx vss 3f
 * Estimated n-well-to-substrate capacitance of the gates' PMOS wells, until extraction
 Cnw_vbd vbd vss 20f
 Cnw_vbf vbf vss 20f

@@ -4,7 +4,7 @@
 * the model's own overlap and fringe capacitance, which Magic does not extract
 .param core_pre_layout=1
 
-.subckt tabwakelna rfin rfout iref on pre lg vdd vss vssrf
+.subckt tabwakelna rfin rfout iref on pre lg lp iok vdd vss vssrf
 
 * Coils (design/coil.spice)
 XLg rfin lgo coil l={lg_coil}
@@ -12,11 +12,11 @@ XLs src vssrf coil l={ls_coil}
 XLT tank vdd coil l={lt_coil}
 
 * Blocks
-Xcore lgo g src tank vcas lgon hg vdd vss lna_core
-Xbias iref vbd vbf g vsd vbs vcas d5 sfr vpm vdd vss lna_bias
+Xcore lgo g src tank vcas lgon hg lpon vdd vss lna_core
+Xbias iref vbd vbf g vsd vbs vcas d5 sfr vpm lpon iok vdd vss lna_bias
 Xota d5 sfr vsd vpm pre vdd vss lna_ota
-Xpd on pre lg vbd vbf g vsd vbs vcas d5 lgon hg vdd vss lna_pdwake
-Xbuf tank vbs on rfout vdd vss lna_buf
+Xpd on pre lg lp vbd vbf g vsd vbs vcas d5 lgon hg lpon hpon vdd vss lna_pdwake
+Xbuf tank vbs on hpon rfout vdd vss lna_buf
 
 * Pads of the RF pins: lgo (Lg is an outside part) and rfout
 * The input pad returns on vssrf, its substrate ring tied there: returned on vss, its

@@ -4,10 +4,10 @@
 .include @ROOT@/model/awake.inc
 
 * Buffer with its bias and power-down blocks; the tank held at vdd by a source
-Xbias iref vbd vbf g vsd vbs vcas d5 sfr vpm vdd vss lna_bias
+Xbias iref vbd vbf g vsd vbs vcas d5 sfr vpm lpon iok vdd vss lna_bias
 Xota d5 sfr vsd vpm pre vdd vss lna_ota
-Xpd on pre 0 vbd vbf g vsd vbs vcas d5 lgon hg vdd vss lna_pdwake
-Xbuf tank vbs on rfout vdd vss lna_buf
+Xpd on pre 0 0 vbd vbf g vsd vbs vcas d5 lgon hg lpon hpon vdd vss lna_pdwake
+Xbuf tank vbs on hpon rfout vdd vss lna_buf
 Xpadout rfout vdd vss lna_esd
 Vt tank 0 dc {vdd} ac 1
 

@@ -10,11 +10,11 @@
 XLg rfin lgo coil l={lg_coil}
 XLs src vssrf coil l={ls_coil}
 XLT tank vdd coil l={lt_coil}
-Xcore lgo g src tank vcas lgon hg vdd vss lna_core
-Xbias iref vbd vbf g vsd vbs vcas d5 sfr vpm vdd vss lna_bias
+Xcore lgo g src tank vcas lgon hg lpon vdd vss lna_core
+Xbias iref vbd vbf g vsd vbs vcas d5 sfr vpm lpon iok vdd vss lna_bias
 Xota d5 sfr vsd vpm pre vdd vss lna_ota
-Xpd on pre 0 vbd vbf g vsd vbs vcas d5 lgon hg vdd vss lna_pdwake
-Xbuf tank vbs on rfout vdd vss lna_buf
+Xpd on pre 0 0 vbd vbf g vsd vbs vcas d5 lgon hg lpon hpon vdd vss lna_pdwake
+Xbuf tank vbs on hpon rfout vdd vss lna_buf
 Xpadin lgo vdd vssrf lna_esd
 Xpadout rfout vdd vss lna_esd
 XDRA vdd vssrf vss diodevss_2kv

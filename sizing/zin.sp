@@ -16,11 +16,11 @@
 * The pads and the return diodes sit as the top level places them, and the core's RF
 * devices run at the model's default pre_layout=1, the signed setting.
 iin 0 lgo dc 0 ac 1
-xc lgo g src tank vcas lgon hg vdd 0 lna_core
-xbias iref vbd vbf g vsd vbs vcas d5 sfr vpm vdd 0 lna_bias
+xc lgo g src tank vcas lgon hg lpon vdd 0 lna_core
+xbias iref vbd vbf g vsd vbs vcas d5 sfr vpm lpon iok vdd 0 lna_bias
 xota d5 sfr vsd vpm 0 vdd 0 lna_ota
-xpd vdd 0 0 vbd vbf g vsd vbs vcas d5 lgon hg vdd 0 lna_pdwake
-xb tank vbs vddb rfout vddb 0 lna_buf
+xpd vdd 0 0 0 vbd vbf g vsd vbs vcas d5 lgon hg lpon hpon vdd 0 lna_pdwake
+xb tank vbs vddb vddb rfout vddb 0 lna_buf
 rload rfout 0 50
 xlt tank vdd coil l={lt_coil}
 ls src sx 1n

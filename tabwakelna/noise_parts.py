@@ -45,17 +45,21 @@ def core_roles(netlist):
         elif len(words) > 4 and words[4] in RESISTORS:
             resistors[words[0]] = {words[1], words[2]}
 
-    # Rt: one resistor across tank and vdd, or two in series through a net of their own
-    for name, nets in resistors.items():
-        if nets == {"tank", "vdd"}:
-            roles[name] = "rt"
+    # Rt: resistors in series from tank to vdd, each inner net (not a port) on two of them
+    for first, nets in resistors.items():
+        if "tank" not in nets:
             continue
-        middle = nets - {"tank"}
-        if len(nets) != 2 or len(middle) != 1 or middle <= ports:
-            continue
-        along = [other for other, pair in resistors.items() if other != name and middle <= pair]
-        if len(along) == 1 and resistors[along[0]] == middle | {"vdd"}:
-            roles[name] = roles[along[0]] = "rt"
+        chain, name, net = [], first, "tank"
+        while name is not None:
+            chain.append(name)
+            net = next(iter(resistors[name] - {net}), net)
+            if net == "vdd" or net in ports:
+                break
+            along = [other for other, pair in resistors.items() if net in pair and other not in chain]
+            touching = [other for other, pair in resistors.items() if net in pair]
+            name = along[0] if len(along) == 1 and len(touching) == 2 else None
+        if net == "vdd":
+            roles.update((member, "rt") for member in chain)
     found = set(roles.values())
     if found != set(ROLES):
         raise ExtractError(f"the netlist's lna_core has no {', '.join(sorted(set(ROLES) - found))}")
@@ -141,8 +145,8 @@ def figures(path):
     The core's devices are told apart by their nets in the run's netlist
     (cells.spice beside the print-out), since an extracted core numbers its
     fingers X0, X1, ...: a MOS with its gate on `g` is M1, on `vcas` M2, and Rt is
-    the rppd or rsil across `tank` and `vdd`, or two of them in series through an
-    inner net that no other resistor touches (rtm, whatever the extraction calls it).
+    the rppd or rsil resistors in series from `tank` to `vdd`, each inner net (rtm, rx,
+    whatever the extraction calls them) on no other resistor and on no port.
     """
     netlist = os.path.join(os.path.dirname(os.path.abspath(path)), "cells.spice")
     return shares(parse(read_text(path)), core_roles(read_text(netlist)))

@@ -88,6 +88,12 @@ def test_split_rt_by_nets():
     single = NETLIST.replace("XRt tank rtm vss rppd w=4u l=2.72u b=0\nXRts rtm vdd vss rsil w=2u l=34u b=0",
                              "XRt tank vdd vss rppd w=4u l=4.6u b=0")
     assert noise_parts.core_roles(single)["xrt"] == "rt" and "xrts" not in noise_parts.core_roles(single)
+    # three in series, the last bridged by a switch (the low-power Rlp)
+    three = NETLIST.replace("XRts rtm vdd vss rsil w=2u l=34u b=0",
+                            "XRts rtm rx vss rsil w=2u l=34u b=0\nXRlp rx vdd vss rppd w=4u l=2u b=0\n"
+                            "XMPR rx lpon vdd vdd sg13_lv_pmos w=80u l=0.13u ng=16")
+    roles = noise_parts.core_roles(three)
+    assert [roles.get(n) for n in ("xrt", "xrts", "xrlp", "xmpr")] == ["rt", "rt", "rt", None]
 
 
 def test_extracted_core_by_nets():
@@ -111,6 +117,8 @@ def test_extracted_core_by_nets():
     (NETLIST.replace("XRt tank rtm", "XRt tank src").replace("XRts rtm", "XRts src"), "no rt"),
     (NETLIST.replace("XCex", "XRx rtm vss vss rppd w=1u l=1u\nXCex"), "no rt"),
     (EXTRACTED.replace("X31 vdd", "X31 vss"), "no rt"),
+    (NETLIST.replace("XRts rtm vdd", "XRts rtm rx").replace("XCex", "XRlp rx lpon vss rppd w=4u l=2u\nXCex")
+     .replace("lna_core lgo g src tank vcas vdd vss", "lna_core lgo g src tank vcas lpon vdd vss"), "no rt"),
     (NETLIST.replace(".subckt lna_core", ".subckt lna_other"), "no m1, m2, rt"),
 ])
 def test_netlist_without_a_role_fails(netlist, says):
