@@ -56,13 +56,13 @@ XCT tank vdd cap_cmim w=18u l=18u
 *     ff_hot, 260 at ff_cold.
 * Rt's rppd: 193.8 ohm at +170 ppm/K
 XRt tank rtm vss rppd w=4u l=2.72u b=0
-* Rts: 122.3 ohm of rsil at +3100 ppm/K, 17 squares; its share puts the pair near +1300 ppm/K
-XRts rtm rx vss rsil w=2u l=34u b=0
-* Rlp: about 150 ohm more in the tank's load at low power (lpon high), where MPR opens:
-*      Rp rises from 227 to about 295 ohm, for about 1.8 dB of S21 at no current
-*      (design note 61)
-XRlp rx vdd vss rppd w=4u l=2u b=0
-* MPR: 80 um, about 25 ohm, shorts Rlp at high gain and in sleep
+* Rts: 101.4 ohm of rsil at +3100 ppm/K, 14.1 squares; with MPR's share below, the chain
+*      reads 318 ohm at high power and sits near +1300 ppm/K
+XRts rtm rx vss rsil w=2u l=28.2u b=0
+* Rlp: 212 ohm of rppd put in the tank's load at low power, where MPR opens: Rp rises from
+*      227 to 311 ohm, for 2.7 dB of S21 at no current (design note 61)
+XRlp rx vdd vss rppd w=4u l=3u b=0
+* MPR: 80 um, about 25 ohm, bridges Rlp at high power and in sleep (lpon low)
 XMPR rx lpon vdd vdd sg13_lv_pmos w=80u l=0.13u ng=16 as=15.2p ad=15.2p ps=101u pd=93u
 * Low-gain shunt: with lgon high (low gain, awake) MN closes Cb and Rsh from the tank to
 *     vss, about 20 ohm in series with 3 pF (-j22 ohm), so that the tank's impedance and
