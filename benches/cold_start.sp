@@ -19,8 +19,8 @@ Venu en_u 0 PWL(0 0 {t1} 0 {t1+100p} 1 {t2} 1 {t2+100p} 0 {t3} 0 {t3+100p} 1)
 Ben en_s 0 V = v(vdd)*v(en_u)
 Ren en_s en 100
 
-* The sequencer's gate netlist on the ramping vdd
-Xseq clk rst_n en on pre rdy vdd 0 lna_seq
+* The sequencer's gate netlist on the ramping vdd, high power requested
+Xseq clk rst_n en 0 iok on pre lp rdy vdd 0 lna_seq
 
 * The reference current: on 5 ns after enable, off in sleep
 Iref 0 iref PWL(0 0 {t1+5n} 0 {t1+7n} 100u {t2} 100u {t2+2n} 0 {t3+5n} 0 {t3+7n} 100u)
@@ -32,14 +32,14 @@ Vtone src 0 SIN(0 6.3246m 2.44e9)
 Rs src rfin 50
 Rs_ref src rfin_ref 50
 
-Xdut rfin rfout iref on pre 0 vdd 0 vssrf tabwakelna
+Xdut rfin rfout iref on pre 0 lp iok vdd 0 vssrf tabwakelna
 Xret vssrf 0 downbonds_rf
 Rl rfout 0 50
 
 * The reference copy: awake from its operating point on a steady supply, as the
 * settled level for the wake extractor (python3 -m tabwakelna.wake wake.dat)
 Vdd_ref vdd_ref 0 {vdd}
-Xref rfin_ref rfout_ref iref_ref on_ref pre_ref 0 vdd_ref 0 vssrf_ref tabwakelna
+Xref rfin_ref rfout_ref iref_ref on_ref pre_ref 0 0 iok_ref vdd_ref 0 vssrf_ref tabwakelna
 Xret_ref vssrf_ref 0 downbonds_rf
 Rl_ref rfout_ref 0 50
 Iref_ref 0 iref_ref 100u

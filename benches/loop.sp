@@ -15,7 +15,7 @@ Xbias iref vbd vbf g vsd vbs vcas d5 sfr vpm lpon iok vdd vss lna_bias
 Xota d5 sfr oa vpm pre vdd vss lna_ota
 Vz vsd oa dc 0 ac 0
 Iz 0 oa dc 0 ac 0
-Xpd on pre 0 0 vbd vbf g vsd vbs vcas d5 lgon hg lpon hpon vdd vss lna_pdwake
+Xpd on pre 0 lp vbd vbf g vsd vbs vcas d5 lgon hg lpon hpon vdd vss lna_pdwake
 Xbuf tank vbs on hpon rfout vdd vss lna_buf
 Xpadin lgo vdd vssrf lna_esd
 Xpadout rfout vdd vss lna_esd
@@ -35,6 +35,11 @@ Von on_d 0 {vdd}
 Ron on_d on 1k
 Vpre pre_d 0 0
 Rpre pre_d pre 1k
+
+* Power mode: lp_mode=0 high power, 1 low power (the row's `at`)
+.param lp_mode=0
+Vlp lp_d 0 {lp_mode*vdd}
+Rlp lp_d lp 1k
 
 .control
 set wr_singlescale

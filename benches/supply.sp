@@ -12,8 +12,13 @@
 
 .include benches/wakeup.inc
 
+* Power mode requested through the whole run: high (lp_mode 0) or low (lp_mode 1)
+.param lp_mode=0
+Vlpreq lp_req_s 0 {lp_mode*vdd}
+Rlpreq lp_req_s lp_req 100
+
 Rs rfin 0 50
-Xdut rfin rfout iref on pre lg vdd 0 vssrf tabwakelna
+Xdut rfin rfout iref on pre lg lp iok vdd 0 vssrf tabwakelna
 Xret vssrf 0 downbonds_rf
 Rl rfout 0 50
 

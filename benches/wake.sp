@@ -22,17 +22,22 @@
 
 .include benches/wakeup.inc
 
+* Power mode requested through the whole run: high (lp_mode 0) or low (lp_mode 1)
+.param lp_mode=0
+Vlpreq lp_req_s 0 {lp_mode*vdd}
+Rlpreq lp_req_s lp_req 100
+
 * The tone: -40 dBm available from 50 ohm (6.325 mV peak EMF), to both copies
 Vtone src 0 SIN(0 6.3246m 2.44e9)
 Rs src rfin 50
 Rs_ref src rfin_ref 50
 
-Xdut rfin rfout iref on pre 0 vdd 0 vssrf tabwakelna
+Xdut rfin rfout iref on pre 0 lp iok vdd 0 vssrf tabwakelna
 Xret vssrf 0 downbonds_rf
 Rl rfout 0 50
 
 * The reference copy: awake from its operating point
-Xref rfin_ref rfout_ref iref_ref on_ref pre_ref 0 vdd 0 vssrf_ref tabwakelna
+Xref rfin_ref rfout_ref iref_ref on_ref pre_ref 0 lp_ref iok_ref vdd 0 vssrf_ref tabwakelna
 Xret_ref vssrf_ref 0 downbonds_rf
 Rl_ref rfout_ref 0 50
 Iref_ref 0 iref_ref 100u
@@ -42,6 +47,8 @@ Von_ref on_ref_d 0 {vdd}
 Ron_ref on_ref_d on_ref 1k
 Vpre_ref pre_ref_d 0 0
 Rpre_ref pre_ref_d pre_ref 1k
+Vlp_ref lp_ref_d 0 {lp_mode*vdd}
+Rlp_ref lp_ref_d lp_ref 1k
 
 .save v(vdd) v(en) v(src) v(rfout) v(rfout_ref) v(pre) v(on)
 + v(xdut.g) v(xdut.vbs) v(xdut.vcas)

@@ -3,6 +3,54 @@ from .common import ExtractError, Parser, data_path, run
 from .wake import F0, LATE, PPC, Tones, db20, edges, read_run, rising
 
 
+def toggled(t, pin, src, out, refs, modes, late=LATE, f0=F0, ppc=PPC, clk=None):
+    """Figures of a copy whose mode PIN rises once and falls once while awake, against two
+    copies held in MODES[0] (the mode before the rise and after the fall) and MODES[1].
+
+    REFS are the held copies' outputs, in the order of MODES. Each settling time counts
+    from the pin's edge or, with CLK, from the last rising edge of CLK at or before it
+    (the clock edge that launched the pin)."""
+    t, pin, src, out, first, second, *rest = rising(t, pin, src, out, *refs, *([] if clk is None else [clk]))
+    rise, fall = edges(t, pin)
+    if rise.size != 1 or fall.size != 1 or not fall[0] > rise[0]:
+        raise ExtractError(f"the mode pin has {rise.size} rise(s) and {fall.size} fall(s); "
+                           f"the run needs one rise, then one fall")
+    up, down = float(rise[0]), float(fall[0])
+    if rest:
+        ticks = edges(t, rest[0])[0]
+        launched = []
+        for edge in (up, down):
+            before = ticks[ticks <= edge]
+            if before.size == 0:
+                raise ExtractError("no rising clock edge before the mode pin's edge")
+            launched.append(float(before[-1]))
+        up, down = launched
+
+    tones = Tones(t, src, (out, first, second), late, f0, ppc)
+    xo, x0, x1 = tones.outs
+    finals = {modes[0]: tones.final(x0, f"{modes[0]} copy"),
+              modes[1]: tones.final(x1, f"{modes[1]} copy")}
+    tc, env = tones.envelope(xo)
+
+    parts = (("before the rise", modes[0], tones.grid[0], up),
+             ("after the rise", modes[1], up, down),
+             ("after the fall", modes[0], down, tones.grid[-1]))
+    diffs, settles = [], []
+    for what, mode, begin, stop in parts:
+        diffs.append(abs(tones.late_level(xo, begin, stop, finals[mode], what)[0]))
+        if begin > tones.grid[0]:
+            err = db20(env / finals[mode])
+            settles.append(tones.settle_time(tc, err, begin, stop, what))
+
+    return {
+        "settle_down_ns": settles[0] * 1e9,
+        "settle_up_ns": settles[1] * 1e9,
+        "settle_ns": max(settles) * 1e9,
+        "step_db": float(db20(finals[modes[0]] / finals[modes[1]])),
+        "final_diff_db": float(max(diffs)),
+    }
+
+
 def analyse(t, lg, src, out, ref_hg, ref_lg, late=LATE, f0=F0, ppc=PPC):
     """All figures (times in ns, levels in dB) from the five waveforms on time T.
 
@@ -25,36 +73,7 @@ def analyse(t, lg, src, out, ref_hg, ref_lg, late=LATE, f0=F0, ppc=PPC):
     - settling: from each edge to the last entry of the envelope into the new mode's
       level +-1 dB; an envelope outside the band in the late window never settled.
     """
-    t, lg, src, out, ref_hg, ref_lg = rising(t, lg, src, out, ref_hg, ref_lg)
-    rise, fall = edges(t, lg)
-    if rise.size != 1 or fall.size != 1 or not fall[0] > rise[0]:
-        raise ExtractError(f"lg has {rise.size} rise(s) and {fall.size} fall(s); "
-                           f"the run needs one rise, then one fall")
-    up, down = float(rise[0]), float(fall[0])
-
-    tones = Tones(t, src, (out, ref_hg, ref_lg), late, f0, ppc)
-    xo, xh, xl = tones.outs
-    finals = {"high gain": tones.final(xh, "high gain copy"),
-              "low gain": tones.final(xl, "low gain copy")}
-    tc, env = tones.envelope(xo)
-
-    parts = (("before the rise", "high gain", tones.grid[0], up),
-             ("after the rise", "low gain", up, down),
-             ("after the fall", "high gain", down, tones.grid[-1]))
-    diffs, settles = [], []
-    for what, mode, start, stop in parts:
-        diffs.append(abs(tones.late_level(xo, start, stop, finals[mode], what)[0]))
-        if start > tones.grid[0]:
-            err = db20(env / finals[mode])
-            settles.append(tones.settle_time(tc, err, start, stop, what))
-
-    return {
-        "settle_down_ns": settles[0] * 1e9,
-        "settle_up_ns": settles[1] * 1e9,
-        "settle_ns": max(settles) * 1e9,
-        "step_db": float(db20(finals["high gain"] / finals["low gain"])),
-        "final_diff_db": float(max(diffs)),
-    }
+    return toggled(t, lg, src, out, (ref_hg, ref_lg), ("high gain", "low gain"), late, f0, ppc)
 
 
 def main(argv=None):
