@@ -15,8 +15,8 @@ XMC3 vbd vcb d3 vss sg13_lv_nmos w=6u l=0.13u ng=3
 XM3 d3 vbd vsrc vss sg13_lv_nmos w=6u l=0.13u ng=3
 + as=1.44p ad=1.44p ps=9.44u pd=9.44u
 * M3L: the low-power diode, a copy of M3 that MSL joins to it while lpon is high: with six
-*      diode fingers on vbd every leg that copies vbd runs at half its current, the core
-*      at 2.25 mA and the sink's per-finger current halved (design note 61)
+*      diode fingers on vbd every leg that copies vbd runs at half its current: the core
+*      at 2.56 mA (tt) and each sink finger at 50 uA (design note 61)
 XM3L d3l vbd vsrc vss sg13_lv_nmos w=6u l=0.13u ng=3
 + as=1.44p ad=1.44p ps=9.44u pd=9.44u
 * MSL: in M3L's drain, under MC3, so that its drop moves only M3L's drain voltage

@@ -28,21 +28,21 @@ XMSFt vdd tank sfo vss sg13_lv_nmos w=20u l=0.13u ng=10 rfmode=1 as=4.4p ad=3.8p
 * Sink and footer
 * MSK: 70 fingers of 7 um at L = 0.25 um, 70:1 to the bias leg's M5 (7 mA). Short and wide
 *      for a low Vdsat (~0.14 V) at the gate area the wake precharge can charge in time.
-*      Split 25 + 45 with a footer each: at low power only MSKA's footer closes, and with
-*      the legs at half current the follower runs at 25 x 50 uA = 1.25 mA nominal
-*      (design note 61).
-XMSKA sfo vbs ska vss sg13_lv_nmos w=175u l=0.25u ng=25
-+ as=34.3p ad=33.6p ps=191.8u pd=186.6u
-XMSKB sfo vbs skb vss sg13_lv_nmos w=315u l=0.25u ng=45
-+ as=60.9p ad=59.5p ps=339.4u pd=330.6u
+*      Split 20 + 50 with a footer each: at low power only MSKA's footer closes, and with
+*      the bias legs at half current the follower runs at 1.1 mA (tt), the share that the
+*      low-power sweep chose (design note 61).
+XMSKA sfo vbs ska vss sg13_lv_nmos w=140u l=0.25u ng=20
++ as=27.2p ad=26.6p ps=151.8u pd=147.6u
+XMSKB sfo vbs skb vss sg13_lv_nmos w=350u l=0.25u ng=50
++ as=68.0p ad=66.5p ps=379.4u pd=369u
 * MFTA, MFTB: footer switches, ~3 ohm (20 mV at 7 mA) together while awake. In sleep the
 *      follower's gate sits at vdd through LT, so the sink alone would leak ~7 uA at
 *      ff_hot; the stacked footers cut that. lna_bias holds a 1:70 replica under M5.
 *      MFTB's gate is hpon (awake at high power).
-XMFTA ska on vss vss sg13_lv_nmos w=55u l=0.13u ng=25
-+ as=10.56p ad=10.34p ps=65.6u pd=63.8u
-XMFTB skb hpon vss vss sg13_lv_nmos w=99u l=0.13u ng=45
-+ as=19.14p ad=18.92p ps=117.6u pd=116u
+XMFTA ska on vss vss sg13_lv_nmos w=44u l=0.13u ng=20
++ as=8.55p ad=8.36p ps=53u pd=51.6u
+XMFTB skb hpon vss vss sg13_lv_nmos w=110u l=0.13u ng=50
++ as=21.37p ad=20.9p ps=132.6u pd=129u
 * MPU: sleep pull-up of the follower's source. With the footer off nothing else holds
 *      sfo, and the follower (its gate at vdd through LT) charged sfo and Cout in weak
 *      inversion for microseconds after each sleep entry, a 1/t tail in the supply
@@ -73,8 +73,8 @@ XRdec dcx vss vss rppd w=60u l=0.4u b=0
 Cw_sfo sfo vss 30f
 Cw_sbt sbt vss 10f
 Cw_vbs vbs vss 10f
-Cw_ska ska vss 8f
-Cw_skb skb vss 12f
+Cw_ska ska vss 6f
+Cw_skb skb vss 14f
 Cw_hpon hpon vss 6f
 Cw_on on vss 10f
 Cw_rfout rfout vss 20f

@@ -57,7 +57,7 @@ XP10 hg lg hgx vdd sg13_lv_pmos w=2u l=0.13u ng=1
 
 * Power-mode drivers: lpon = NOR(onb, lpb), high only while awake at low power, for the
 *     core's MPR (80 um PMOS, ~0.1 pF) and lna_bias's MSL; hpon = NOR(onb, lp), high only
-*     while awake at high power, for the buffer's MFTB (99 um, ~0.15 pF)
+*     while awake at high power, for the buffer's MFTB (110 um, ~0.17 pF)
 XN11 lpb lp vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XP11 lpb lp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
