@@ -14,7 +14,7 @@ PCELLS = os.path.join(ROOT, "build", "layout", "pcells")
 
 # Kit layers (GDS layer, datatype)
 LAYER = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0),
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
     "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
     "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
@@ -102,6 +102,12 @@ class Block:
         # Draw a substrate tie
         self.rect("Activ", x0, y0, x1, y1)
         self.rect("pSD", x0 - 0.03, y0 - 0.03, x1 + 0.03, y1 + 0.03)
+        self.rect("Metal1", x0, y0, x1, y1)
+        self.cuts("Cont", x0 + 0.10, y0 + 0.10, x1 - 0.10, y1 - 0.10)
+
+    def well_tap(self, x0, y0, x1, y1):
+        # Draw an NWell tie; the NWell around it is the caller's
+        self.rect("Activ", x0, y0, x1, y1)
         self.rect("Metal1", x0, y0, x1, y1)
         self.cuts("Cont", x0 + 0.10, y0 + 0.10, x1 - 0.10, y1 - 0.10)
 

@@ -55,11 +55,13 @@ def main():
     for name in ("XCex", "XCdc", "XCT", "XCcas", "XCb"):
         w, l = size(name)
         request[name] = ("cmim", {"w": f"{w:g}u", "l": f"{l:g}u"})
-    for name, pcell in (("XRt", "rppd"), ("XRts", "rsil"), ("XRsh", "rppd"), ("XRpu", "rhigh")):
+    for name, pcell in (("XRt", "rppd"), ("XRts", "rsil"), ("XRsh", "rppd"), ("XRpu", "rhigh"),
+                        ("XRlp", "rppd")):
         w, l = size(name)
         request[name] = (pcell, {"w": f"{w:g}u", "l": f"{l:g}u", "b": devices[name].get("b", "0")})
-    w, l = size("XMN")
-    request["XMN"] = ("nmos", {"w": f"{w:g}u", "l": f"{l:g}u", "ng": devices["XMN"]["ng"]})
+    for name, pcell in (("XMN", "nmos"), ("XMPR", "pmos")):
+        w, l = size(name)
+        request[name] = (pcell, {"w": f"{w:g}u", "l": f"{l:g}u", "ng": devices[name]["ng"]})
     for name, (pcell, params) in request.items():
         print(f"{name}: {pcell} {params}")
     make_pcells([{"pcell": pcell, "params": params, "out": pcell_path(pcell, params)}
@@ -208,8 +210,6 @@ def main():
     rts_y = rt_y + rt_l + 0.28 - rts_w / 2
     vdd_x = rts_x - rts_l
     block.place(cells["XRts"], rts_x, rts_y, quarter_turns=1)
-    if vdd_x - rts_head - 2.0 < first:
-        sys.exit("error: Rts is too long to lie over the array beside Rt")
 
     # Place Ccas right of Cex, under the vcas strap, and below CT where they would meet
     cas_w, cas_l = size("XCcas")
@@ -229,10 +229,63 @@ def main():
     # Join Rt's top contact to the near head of Rts (rtm)
     block.rect("Metal1", rts_x + 0.07, rt_y + rt_l + 0.13, rt_x + rt_w - 0.02, rt_y + rt_l + 0.43)
 
-    # Join the far head of Rts to the bottom plate of CT (vdd), over Rts and Rt
+    # Place Rlp upright left of the far head of Rts (rx), and MPR left of Rlp
+    rlp_w, rlp_l = size("XRlp")
+    mpr = cells["XMPR"]
+    p_strips = sorted({(round(b[0], 3), round(b[2], 3)) for b in boxes(mpr, "Metal1") if b[3] - b[1] > 1.0})
+    p_act = max(boxes(mpr, "Activ"), key=lambda box: (box[2] - box[0]) * (box[3] - box[1]))
+    p_poly = boxes(mpr, "GatPoly")
+    p_w, p_h = p_act[2], p_act[3]
+    lp_x = snap(vdd_x - rts_head - 1.0 - rlp_w - 0.2)
+    mp_x, mp_y = snap(lp_x - 0.2 - 1.0 - 0.31 - p_w), snap(tank_bus[1] + 1.0)
+    lp_y = snap(mp_y + 0.9)
+    block.place(cells["XRlp"], lp_x, lp_y)
+    block.place(mpr, mp_x, mp_y)
+    rx_strap = (mp_y + 0.3, mp_y + 2.3)       # drains, Rlp's lower head, Rts: Metal2
+    vdd_strap = (mp_y + 2.7, mp_y + 4.7)      # sources, well tie, Rlp's upper head: Metal2
+    if lp_y - 0.43 < rx_strap[0] or lp_y + rlp_l + 0.43 > vdd_strap[1]:
+        sys.exit("error: Rlp's heads do not meet the drain and source straps of MPR")
+
+    # Join MPR's drains to rx and its sources to vdd, strip by strip
+    for index, (x0, x1) in enumerate(p_strips):
+        middle = mp_x + (x0 + x1) / 2
+        y0, y1 = rx_strap if index % 2 else vdd_strap
+        block.rect("Metal1", middle - 0.145, y0, middle + 0.145, y1)
+        block.cuts("Via1", middle - 0.095, y0 + 0.05, middle + 0.095, y1 - 0.05)
+    block.rect("Metal2", mp_x, rx_strap[0], vdd_x - 0.07, rx_strap[1])
+    block.rect("Metal2", mp_x - 1.5, vdd_strap[0], lp_x + rlp_w - 0.02, vdd_strap[1])
+    block.cuts("Via1", lp_x + 0.07, lp_y - 0.38, lp_x + rlp_w - 0.07, lp_y - 0.18)
+    block.cuts("Via1", lp_x + 0.07, lp_y + rlp_l + 0.18, lp_x + rlp_w - 0.07, lp_y + rlp_l + 0.38)
+
+    # Join the far head of Rts to the drain strap (rx)
     strap_y0, strap_y1 = rts_y + 0.02, rts_y + rts_w - 0.02
-    block.stack("Metal1", "Metal5", vdd_x - 2.0, strap_y0, vdd_x - 0.07, strap_y1)
-    block.rect("Metal5", vdd_x - 2.0, strap_y0, rt_x + rt_w - 0.02, strap_y1)
+    head_x0 = snap(lp_x + rlp_w + 0.3)
+    block.rect("Metal1", head_x0, strap_y0, vdd_x - 0.07, strap_y1)
+    block.cuts("Via1", head_x0 + 0.05, strap_y0 + 0.05, vdd_x - 0.12, rx_strap[1] - 0.05)
+
+    # Draw MPR's NWell, with a tie to vdd on its left
+    well = (mp_x - 1.74, mp_y - 0.31, mp_x + p_w + 0.31, mp_y + p_h + 0.31)
+    block.rect("NWell", *well)
+    block.well_tap(mp_x - 1.5, mp_y, mp_x - 0.5, mp_y + p_h)
+    block.cuts("Via1", mp_x - 1.45, vdd_strap[0] + 0.05, mp_x - 0.55, vdd_strap[1] - 0.05)
+
+    # Join MPR's gates under it, and take lpon left
+    gate_x0, gate_x1 = mp_x + min(b[0] for b in p_poly), mp_x + max(b[2] for b in p_poly)
+    block.rect("GatPoly", gate_x0, mp_y - 0.80, gate_x1, mp_y - 0.10)
+    block.rect("Metal1", gate_x0, mp_y - 0.65, gate_x1, mp_y - 0.25)
+    block.cuts("Cont", gate_x0 + 0.2, mp_y - 0.60, gate_x1 - 0.2, mp_y - 0.30)
+    block.cuts("Via1", gate_x0 + 0.05, mp_y - 0.60, gate_x0 + 0.95, mp_y - 0.30)
+    lpon_x = snap(mp_x - 2.6)
+    lpon_y = (mp_y + 3.0, mp_y + 3.4)
+    block.rect("Metal2", lpon_x, mp_y - 0.65, gate_x0 + 1.0, mp_y - 0.25)
+    block.rect("Metal2", lpon_x, mp_y - 0.65, lpon_x + 0.4, lpon_y[1])
+    if lpon_x < first:
+        sys.exit("error: Rts, Rlp and MPR are too long to lie over the array beside Rt")
+
+    # Join the sources and Rlp's upper head to the bottom plate of CT (vdd), over Rts and Rt
+    block.stack("Metal2", "Metal5", lp_x + 0.02, vdd_strap[0], lp_x + 0.02 + STACK, vdd_strap[1])
+    block.rect("Metal5", lp_x + 0.02, strap_y0, lp_x + 0.02 + STACK, vdd_strap[1])
+    block.rect("Metal5", lp_x + 0.02, strap_y0, rt_x + rt_w - 0.02, strap_y1)
     block.rect("Metal5", rt_x + 0.02, ct_y + ct_l, rt_x + rt_w - 0.02, strap_y1)
 
     # Join the top plate of CT to the tank bus
@@ -243,9 +296,9 @@ def main():
     block.stack("Metal2", "TopMetal1", vcas_end - STACK, vcas_bus[0], vcas_end, vcas_bus[1],
                 top=(vcas_end - STACK, cas_y + cas_l - 1.0, vcas_end, vcas_bus[1]))
 
-    # Place Cb above Rts, flush right with Ccas, its top plate joined down to the tank bus
+    # Place Cb above Rts and MPR's well, flush right with Ccas, its top plate joined to the tank bus
     cb_w, cb_l = size("XCb")
-    cb_x, cb_y = snap(cas_x + cas_w - cb_w), snap(strap_y1 + 1.5 + 0.6)
+    cb_x, cb_y = snap(cas_x + cas_w - cb_w), snap(max(strap_y1 + 1.5, well[3] + 0.3) + 0.6)
     block.place(cells["XCb"], cb_x, cb_y)
     block.stack("Metal3", "TopMetal1", cb_x + 1.0, tank_bus[0], cb_x + 1.0 + STACK, tank_bus[1],
                 top=(cb_x + 1.0, tank_bus[0], cb_x + 1.0 + STACK, cb_y + 1.0))
@@ -321,6 +374,9 @@ def main():
     block.rect("Metal2", ring_x0 + 0.1, s_strap[0], nx - 1.6, s_strap[1])
     block.cuts("Via1", ring_x0 + 0.15, s_strap[0] + 0.05, ring_x0 + 0.95, s_strap[1] - 0.05)
 
+    # Take lpon to the left edge
+    block.rect("Metal2", ring_x0 + 0.1, lpon_y[0], lpon_x + 0.4, lpon_y[1])
+
     # Tie the bottom plate of Ccas to the ring
     cas_middle = cas_y + cas_l / 2
     block.rect("Metal5", cas_x + cas_w, cas_middle - 1.0, ring_x1, cas_middle + 1.0)
@@ -335,6 +391,7 @@ def main():
     block.port("vcas", "Metal2", label_x, sum(vcas_bus) / 2)
     block.port("lgon", "Metal2", *lgon_at)
     block.port("hg", "Metal2", *hg_at)
+    block.port("lpon", "Metal2", ring_x0 + 1.5, sum(lpon_y) / 2)
     block.port("vdd", "Metal5", rt_x + rt_w / 2, ct_y + ct_l + 0.3)
     block.port("vss", "Metal1", (ring_x0 + ring_x1) / 2, ring_y0 + 0.5)
 

@@ -17,6 +17,7 @@ PNG = os.path.join(ROOT, "doc", "img", "lna_core_layout.png")
 
 # Layers drawn, bottom first: name, GDS layer, fill colour (None: outline only), opacity
 LAYERS = [
+    ("NWell", (31, 0), "#f7dc6f", 0.35),
     ("Activ", (1, 0), "#2e9e44", 0.45),
     ("GatPoly", (5, 0), "#c0392b", 0.55),
     ("resistor body", (128, 0), "#8e44ad", 0.7),
