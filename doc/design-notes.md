@@ -632,3 +632,47 @@ removed when the flow's gate netlist took the RTL's place in those benches (note
     adds a node (MN's drain) that sits at pA currents in sleep, as `mid` does,
     whose truncation errors cut the step at a source's corner (the deck's
     notes). Open in `signoff/pending`.
+
+## Low-power mode and the reference flag
+
+61. **A low-power mode at the planned split missed S21.** The first cut put a
+    second diode beside M3 (every leg at half current) and 50 of the sink's
+    70 fingers on the low-power footer: core 2.54 mA and follower 2.89 mA
+    read 6.85 mW at tt, above the 6 mW row, with S21 11.56 dB at tt (`sp` at
+    tt on the extracted core, a working tree not committed). Fewer diode or
+    sink fingers trade power for gain at 0.5 to 0.9 dB a milliwatt, and the
+    least S21 sits at ff_hot, 0.8 dB under tt. Cause: with the tank loaded to
+    227 ohm for its Q, the gain falls with M1's gm and nothing gives it back.
+    Two cures were tried on copies of the extracted core at 2.95 mA and
+    1.55 mA: Cex cut to 9 fF (+0.6 dB at every corner, but a switch on the RF
+    input) and 135 ohm more in the tank's load (+1.9 dB at tt, at no current
+    and away from the input). Fix: Rlp (212 ohm of rppd) in series
+    with Rt and Rts, bridged by MPR (80 um PMOS) except at low power; Rts was
+    cut from 34 to 28.2 um so that the chain with MPR closed stays at
+    318 ohm. The split was then chosen from one sweep
+    (`python3 benches/dev/lp_split.py`, the `sp` bench on copies of the
+    extracted core with MPR drawn, five corners each): power at tt against
+    S21 at ss_hot and at its least corner.
+
+    | M3L fingers | MSKA fingers | core, mA (tt) | follower, mA (tt) | P, mW (tt) | S21 at ss_hot, dB | least S21, dB (corner) | worst S11, dB | worst S22, dB |
+    |---|---|---|---|---|---|---|---|---|
+    | 2 | 15 | 2.96 | 0.98 | 5.11 | 12.46 | 11.88 (ff_hot) | -10.74 | -10.66 |
+    | 2 | 20 | 2.96 | 1.30 | 5.50 | 13.10 | 12.50 (ff_hot) | -10.67 | -12.72 |
+    | 2 | 25 | 2.96 | 1.62 | 5.88 | 13.50 | 12.90 (ff_hot) | -10.63 | -14.61 |
+    | 2 | 30 | 2.96 | 1.94 | 6.26 | 13.79 | 13.18 (ff_hot) | -10.60 | -16.45 |
+    | 3 | 15 | 2.56 | 0.85 | 4.42 | 11.58 | 10.99 (ff_hot) | -10.32 | -9.77 |
+    | 3 | 20 | 2.56 | 1.12 | 4.75 | 12.28 | 11.69 (ff_hot) | -10.24 | -11.66 |
+    | 3 | 25 | 2.56 | 1.39 | 5.07 | 12.73 | 12.13 (ff_hot) | -10.20 | -13.37 |
+    | 3 | 30 | 2.56 | 1.67 | 5.40 | 13.05 | 12.44 (ff_hot) | -10.17 | -14.98 |
+    | 4 | 15 | 2.27 | 0.75 | 3.92 | 10.83 | 10.23 (ff_hot) | -10.00 | -9.12 |
+    | 4 | 20 | 2.27 | 0.99 | 4.21 | 11.60 | 10.98 (ff_hot) | -9.93 | -10.88 |
+    | 4 | 25 | 2.27 | 1.23 | 4.50 | 12.09 | 11.46 (ff_hot) | -9.89 | -12.46 |
+    | 4 | 30 | 2.27 | 1.47 | 4.79 | 12.43 | 11.80 (ff_hot) | -9.86 | -13.94 |
+
+    The follower's current costs less gain than the core's: once the tank is
+    unloaded its 1/gm matters little beside Rbt, and S22 has margin. The
+    chosen point is M3L a copy of M3 (3 fingers, so that every leg halves
+    exactly) and 20 sink fingers on MSKA: 4.75 mW at tt with the least S21
+    11.69 dB, 1.7 dB above the row, and S22 1.7 dB inside its row. The next
+    cheaper points keep 1 dB at ss_hot but not at ff_hot ((4, 20), 10.98 dB),
+    or miss S22 ((3, 15), -9.77 dB).
