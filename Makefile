@@ -30,7 +30,7 @@ $(BUILD)/extracted/lna_core_cells.spice: $(BUILD)/layout/lna_core.gds layout/cel
 FLOW_OUT   := $(BUILD)/flow
 FLOW_FINAL := $(FLOW_OUT)/work/results/ihp-sg13g2/lna_seq/base/6_final.v
 FLOW_SRC   := flow/bench.sh flow/config.mk flow/constraint.sdc $(wildcard flow/*.tcl) \
-              rtl/lna_seq.sv rtl/lna_seq_icg_sg13g2.sv tabwakelna/flow.py
+              rtl/lna_seq.sv rtl/lna_seq_icg_sg13g2.sv rtl/lna_seq_mode_sg13g2.sv tabwakelna/flow.py
 
 .PHONY: flow cold-start
 flow: $(FLOW_OUT)/lna_seq.spice
@@ -129,6 +129,26 @@ TRAN_GAIN_CASES  := 1,2,3,4,5,6,7,8,9,10,11
 tran-gain: all
 	$(SIGNOFF) sim benches/dev/tran_gain.toml tran_gain --corner $(TRAN_GAIN_CORNER) --samples 0 -j 2 \
 	  --at case=$(TRAN_GAIN_CASES) --out $(BUILD)/tran_gain
+
+# The sequencer's gate netlist at transistor level against the RTL's edges, outside CI:
+# one run of benches/dev/seq_gates.sp at tt, with the deck's relative include made
+# absolute, since it runs in SEQ_GATES_OUT
+SEQ_GATES_OUT := $(BUILD)/seq_gates
+
+.PHONY: seq-gates
+seq-gates: flow
+	rm -rf $(SEQ_GATES_OUT) && mkdir -p $(SEQ_GATES_OUT)
+	cp $(KIT_NGSPICE)/.spiceinit $(SEQ_GATES_OUT)/.spiceinit
+	echo 'set num_threads=1' >> $(SEQ_GATES_OUT)/.spiceinit
+	{ sed -n 1p benches/dev/seq_gates.sp; \
+	  echo '.lib $(KIT_NGSPICE)/models/cornerMOSlv.lib mos_tt'; \
+	  echo '.include $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice'; \
+	  sed -e 1d -e 's#^\.include #.include $(CURDIR)/#' benches/dev/seq_gates.sp; } > $(SEQ_GATES_OUT)/run.sp
+	@echo "seq-gates: ngspice on $(SEQ_GATES_OUT)/run.sp"
+	cd $(SEQ_GATES_OUT) && PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2>&1 || { tail -n 20 run.log; exit 1; }
+	@if grep -q -i -e 'error' -e 'failed' -e 'timestep too small' $(SEQ_GATES_OUT)/run.log; then \
+	  grep -i -e 'error' -e 'failed' -e 'timestep too small' $(SEQ_GATES_OUT)/run.log; exit 1; fi
+	@grep -E '^[a-z_0-9]+ = ' $(SEQ_GATES_OUT)/run.log
 
 # The pkg bench with the bond wires varied, outside CI (doc/package-spread.md)
 .PHONY: pkg-spread

@@ -7,10 +7,12 @@ export DESIGN_NICKNAME = lna_seq
 export PLATFORM        = ihp-sg13g2
 
 # Synthesis
-# The kit's clock gate is placed by hand in rtl/lna_seq_icg_sg13g2.sv, which
-# stands in for rtl/lna_seq_icg.sv.
+# The kit's clock gate and mode flop are placed by hand in rtl/lna_seq_icg_sg13g2.sv
+# and rtl/lna_seq_mode_sg13g2.sv, which stand in for rtl/lna_seq_icg.sv and
+# rtl/lna_seq_mode.sv.
 export SYNTH_HDL_FRONTEND = slang
-export VERILOG_FILES = $(ROOT_DIR)/rtl/lna_seq.sv $(ROOT_DIR)/rtl/lna_seq_icg_sg13g2.sv
+export VERILOG_FILES = $(ROOT_DIR)/rtl/lna_seq.sv $(ROOT_DIR)/rtl/lna_seq_icg_sg13g2.sv \
+                       $(ROOT_DIR)/rtl/lna_seq_mode_sg13g2.sv
 export SDC_FILE      = $(FLOW_DIR)/constraint.sdc
 export LNA_SEQ_SDC   = $(FLOW_DIR)/constraint.sdc
 
@@ -28,8 +30,10 @@ export MAKE_TRACKS   = $(FLOW_DIR)/make_tracks.tcl
 export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
 
 # Clock tree
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+# The stock arguments, with no dummy load: CTS would hang an unconnected buffer on
+# one leaf to balance two leaves of three flops each.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -distance_between_buffers 100 \
+                  -sink_clustering_size 8 -dont_use_dummy_load
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 

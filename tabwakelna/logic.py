@@ -9,7 +9,7 @@ from pathlib import Path
 from .common import ExtractError, Parser, read_text, run
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL = ("rtl/lna_seq.sv", "rtl/lna_seq_icg.sv")
+RTL = ("rtl/lna_seq.sv", "rtl/lna_seq_icg.sv", "rtl/lna_seq_mode.sv")
 PRINT_MAX = 200          # failure lines a testbench prints before it only counts
 TIMEOUT = 600            # seconds for one compile or run
 
@@ -30,7 +30,9 @@ class Bench:
 
 BENCH = Bench("lna_seq_tb",
               ("wake_from_reset", "back_to_back", "sleep_one_period", "short_en",
-               "launch_phase", "reset_mid_wake", "random"),
+               "launch_phase", "reset_mid_wake", "random", "lp_after_rdy", "lp_in_precharge",
+               "lp_every_cycle", "lp_wake", "iok_late", "iok_never", "iok_bounce",
+               "iok_low_en_fall", "iok_aperture", "random_modes"),
               "FAIL", "checks", "failures")
 
 RESET = Bench("lna_seq_reset_tb",

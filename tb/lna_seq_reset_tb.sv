@@ -7,16 +7,19 @@ module lna_seq_reset_tb;
   localparam realtime SETTLE = 0.01;
   localparam int PRINT_MAX = 200;
 
-  logic clk, rst_n, en;  // unknown at power-up
-  logic on, pre, rdy;
+  logic clk, rst_n, en, lp_req, iok;  // unknown at power-up
+  logic on, pre, lp, rdy;
 
   lna_seq dut (
-      .clk  (clk),
-      .rst_n(rst_n),
-      .en   (en),
-      .on   (on),
-      .pre  (pre),
-      .rdy  (rdy)
+      .clk   (clk),
+      .rst_n (rst_n),
+      .en    (en),
+      .lp_req(lp_req),
+      .iok   (iok),
+      .on    (on),
+      .pre   (pre),
+      .lp    (lp),
+      .rdy   (rdy)
   );
 
   // Clock that can be stopped at either level
@@ -52,19 +55,19 @@ module lna_seq_reset_tb;
   endtask
 
   // Check every output after each event, once settled, from reset on
-  logic [2:0] outputs;
+  logic [3:0] outputs;
 
-  always @(clk or en or rst_n or on or pre or rdy) begin
+  always @(clk or en or rst_n or lp_req or iok or on or pre or lp or rdy) begin
     #(SETTLE);
-    outputs = {on, pre, rdy};
+    outputs = {on, pre, lp, rdy};
     if (armed)
-      for (int i = 0; i < 3; i++) begin
+      for (int i = 0; i < 4; i++) begin
         checks++;
         if ($isunknown(outputs[i])) begin
           unknown++;
           if (unknown <= PRINT_MAX)
             $display("UNKNOWN t=%0.3f ns case=%s %s=%b", $realtime, case_name,
-                     i == 2 ? "on" : i == 1 ? "pre" : "rdy", outputs[i]);
+                     i == 3 ? "on" : i == 2 ? "pre" : i == 1 ? "lp" : "rdy", outputs[i]);
         end
       end
   end
@@ -76,17 +79,26 @@ module lna_seq_reset_tb;
     armed = 1'b0;
     rst_n = 1'bx;
     en = 1'bx;
+    lp_req = 1'bx;
+    iok = 1'bx;
     force dut.cnt_q = 'x;
+    force dut.iok_q = 1'bx;
+    force dut.u_mode.q = 1'bx;
     force dut.u_icg.gate_l = 1'bx;
     #(1.0);
     release dut.cnt_q;
+    release dut.iok_q;
+    release dut.u_mode.q;
     release dut.u_icg.gate_l;
     #(1.0);
   endtask
 
-  // Assert reset with en at LEVEL; checking starts with the assertion
-  task automatic assert_reset(input logic level);
+  // Assert reset with en at LEVEL and lp_req at MODE, iok present while en is high;
+  // checking starts with the assertion
+  task automatic assert_reset(input logic level, input logic mode);
     en = level;
+    lp_req = mode;
+    iok = level;
     #(1.0) rst_n = 1'b0;
     armed = 1'b1;
   endtask
@@ -102,16 +114,27 @@ module lna_seq_reset_tb;
     rst_n = 1'b1;
   endtask
 
-  // Drive en N rising edges on, 1 ns after the edge
+  // Drive en N rising edges on, 1 ns after the edge; iok follows it, 10 ns later as it rises
   task automatic set_en(input logic value, input int n);
     repeat (n) @(posedge clk);
     #(1.0) en = value;
+    if (value) #(10.0) iok = 1'b1;
+    else iok = 1'b0;
   endtask
 
-  // Two wakes after reset, the second after a sleep of one period
+  // Drive lp_req N rising edges on, 1 ns after the edge
+  task automatic set_lp(input logic value, input int n);
+    repeat (n) @(posedge clk);
+    #(1.0) lp_req = value;
+  endtask
+
+  // Two wakes after reset, the second after a sleep of one period: a mode change
+  // after rdy in the first, and one back in sleep
   task automatic wakes;
     set_en(1'b1, 2);
+    set_lp(!lp_req, 5);
     set_en(1'b0, 6);
+    set_lp(!lp_req, 1);
     set_en(1'b1, 1);
     set_en(1'b0, 6);
     repeat (3) @(posedge clk);
@@ -121,7 +144,7 @@ module lna_seq_reset_tb;
   initial begin
     // Power-up: inputs and state unknown, the clock unknown until after reset
     begin_case("power_up_en_low");
-    #(10.0) assert_reset(1'b0);
+    #(10.0) assert_reset(1'b0, 1'b0);
     #(20.0) start_clock();
     repeat (2) @(posedge clk);
     release_reset();
@@ -132,7 +155,7 @@ module lna_seq_reset_tb;
     stop_clock(1'bx);
     rst_n = 1'bx;
     en = 1'bx;
-    #(10.0) assert_reset(1'b1);
+    #(10.0) assert_reset(1'b1, 1'b1);
     #(20.0) start_clock();
     repeat (2) @(posedge clk);
     en = 1'b0;
@@ -144,7 +167,7 @@ module lna_seq_reset_tb;
     stop_clock(1'b1);
     rst_n = 1'bx;
     en = 1'bx;
-    #(10.0) assert_reset(1'b0);
+    #(10.0) assert_reset(1'b0, 1'b1);
     #(40.0) start_clock();
     release_reset();
     wakes();
@@ -153,14 +176,14 @@ module lna_seq_reset_tb;
     begin_case("clock_running_en_low");
     start_clock();
     scramble();
-    assert_reset(1'b0);
+    assert_reset(1'b0, 1'b0);
     repeat (3) @(posedge clk);
     release_reset();
     wakes();
 
     begin_case("clock_running_en_high");
     scramble();
-    assert_reset(1'b1);
+    assert_reset(1'b1, 1'b1);
     repeat (3) @(posedge clk);
     release_reset();
     wakes();
@@ -169,7 +192,7 @@ module lna_seq_reset_tb;
     begin_case("clock_stopped_low");
     stop_clock(1'b0);
     scramble();
-    assert_reset(1'b0);
+    assert_reset(1'b0, 1'b1);
     #(50.0) en = 1'b1;
     #(50.0) en = 1'b0;
     release_reset();
@@ -179,17 +202,18 @@ module lna_seq_reset_tb;
     begin_case("clock_stopped_high");
     stop_clock(1'b1);
     scramble();
-    assert_reset(1'b1);
+    assert_reset(1'b1, 1'b0);
     #(50.0) start_clock();
     repeat (2) @(posedge clk);
     release_reset();
     set_en(1'b0, 3);
     wakes();
 
-    // Reset in the middle of a wake, state known, in each clk phase
+    // Reset in the middle of a wake, state known, in each clk phase and either mode
     begin_case("mid_wake");
     armed = 1'b1;
     for (int at = 1; at <= 5; at++) begin
+      lp_req = at[0];
       set_en(1'b1, 2);
       repeat (at) @(posedge clk);
       #(at % 2 ? 3.0 : 20.0) rst_n = 1'b0;

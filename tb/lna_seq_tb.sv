@@ -4,7 +4,7 @@
 module lna_seq_tb;
 
   localparam realtime PERIOD = 31.25;      // 32 MHz
-  localparam realtime LAUNCH_MAX = 5.0;    // en launched within this after a rising clk edge
+  localparam realtime LAUNCH_MAX = 5.0;    // en and lp_req launched within this after a rising clk edge
   localparam realtime PHASE_STEP = 0.25;
   localparam realtime PRE_MIN = 57.0;
   localparam realtime PRE_MAX = 2 * PERIOD;
@@ -12,21 +12,27 @@ module lna_seq_tb;
   localparam realtime RDY_MAX = 4 * PERIOD;
   localparam realtime SETTLE = 0.01;       // compare this long after each event
   localparam realtime TIME_TOL = 0.001;
+  localparam realtime IOK_SAFE = 25.5;     // iok moved this far at most past a whole period after en
   localparam int PRINT_MAX = 200;
   localparam int SEED = 20240611;
 
   logic clk = 1'b0;
   logic rst_n = 1'b1;
   logic en;  // unknown until the controller drives it
-  logic on, pre, rdy;
+  logic lp_req = 1'b0;
+  logic iok = 1'b1;
+  logic on, pre, lp, rdy;
 
   lna_seq dut (
-      .clk  (clk),
-      .rst_n(rst_n),
-      .en   (en),
-      .on   (on),
-      .pre  (pre),
-      .rdy  (rdy)
+      .clk   (clk),
+      .rst_n (rst_n),
+      .en    (en),
+      .lp_req(lp_req),
+      .iok   (iok),
+      .on    (on),
+      .pre   (pre),
+      .lp    (lp),
+      .rdy   (rdy)
   );
 
   always #(PERIOD / 2) clk = ~clk;
@@ -46,27 +52,61 @@ module lna_seq_tb;
     end
   endfunction
 
-  // Reference model: rising clk edges counted since en rose
+  // Reference model: count edges since the count started, the latched iok and the mode
   int unsigned edges = 0;
-  bit gclk_due = 1'b0;   // the counter clock must pulse at this edge
+  bit model_iok = 1'b0;
+  logic model_lp = 1'b0;
+  bit gclk_due = 1'b0;     // the counter clock must pulse at this edge
+  bit count_misses = 1'b0; // the count flop misses iok at the next edge (forced in the bench)
 
-  // Nonblocking, so that a reader at the same edge sees the count before it
-  always @(posedge clk or negedge rst_n or negedge en) begin
-    if (!rst_n || !en) edges <= 0;
-    else if (edges < 15) edges <= edges + 1;
+  // Edges of this wake that the timing checks count from
+  realtime iok_edge = 0.0, change_edge = 0.0;
+  bit iok_edge_seen = 1'b0, changed = 1'b0;
+
+  // Step at each rising clk edge while awake, from the values before the edge. The
+  // assignments are nonblocking, so that a reader at the same edge sees the state
+  // before it. An edge that changes the mode clears the count; the count starts at
+  // the first edge that finds iok high, or the edge after a change once iok is latched.
+  always @(posedge clk) begin
+    gclk_due = en === 1'b1 && (edges < 4 || lp_req !== model_lp);
+    if (rst_n === 1'b1 && en === 1'b1) begin
+      if (lp_req !== model_lp) begin
+        model_lp <= lp_req;
+        edges <= 0;
+        changed <= 1'b1;
+        change_edge <= $realtime;
+      end else if (edges > 0 || model_iok || (iok === 1'b1 && !count_misses)) begin
+        if (edges < 15) edges <= edges + 1;
+      end
+      if (iok === 1'b1 && !model_iok) begin
+        model_iok <= 1'b1;
+        iok_edge_seen <= 1'b1;
+        iok_edge <= count_misses ? $realtime + PERIOD : $realtime;
+      end
+    end
+    count_misses = 1'b0;
   end
 
-  // Expect a counter clock pulse at each edge that finds en high and fewer than four
-  // edges counted, and none in sleep or once the count is full
-  always @(posedge clk) gclk_due = en === 1'b1 && edges < 4;
+  // Clear the count and the flag in sleep and reset; the mode follows lp_req in
+  // sleep and is zero in reset
+  always @(rst_n or en or lp_req) begin
+    if (rst_n !== 1'b1 || en !== 1'b1) begin
+      edges <= 0;
+      model_iok <= 1'b0;
+      iok_edge_seen <= 1'b0;
+      changed <= 1'b0;
+    end
+    if (rst_n === 1'b0) model_lp <= 1'b0;
+    else if (rst_n === 1'b1 && en === 1'b0) model_lp <= lp_req;
+  end
 
   wire model_on = en;
   wire model_pre = en && edges < 2;
   wire model_rdy = en && edges >= 4;
 
-  // Compare after every event, once the zero-delay logic has settled;
-  // measure the precharge width and the ready delay on the settled outputs
-  realtime en_rose = 0.0, pre_fell = 0.0, event_time;
+  // Compare after every event, once the zero-delay logic has settled; time the
+  // settled pre and rdy from en, from the first iok edge and from the last change
+  realtime en_rose = 0.0, pre_fell = 0.0, event_time, expected;
   logic last_pre = 1'b0, last_rdy = 1'b0;
   bit reset_in_wake = 1'b0;
 
@@ -77,21 +117,33 @@ module lna_seq_tb;
 
   always @(negedge rst_n) reset_in_wake = 1'b1;
 
-  always @(clk or en or rst_n or on or pre or rdy) begin
+  function automatic bit plain_wake;
+    return iok_edge_seen && !changed && iok_edge - en_rose <= PERIOD + TIME_TOL;
+  endfunction
+
+  always @(clk or en or rst_n or lp_req or iok or on or pre or lp or rdy) begin
     event_time = $realtime;
     #(SETTLE);
     if (armed) begin
       check(on === model_on, $sformatf("on=%b, model %b", on, model_on));
       check(pre === model_pre, $sformatf("pre=%b, model %b (edges %0d)", pre, model_pre, edges));
+      check(lp === model_lp, $sformatf("lp=%b, model %b (lp_req %b)", lp, model_lp, lp_req));
       check(rdy === model_rdy, $sformatf("rdy=%b, model %b (edges %0d)", rdy, model_rdy, edges));
       if (last_pre === 1'b1 && pre === 1'b0 && en === 1'b1 && !reset_in_wake) begin
         pre_fell = event_time;
-        check(pre_fell - en_rose >= PRE_MIN - TIME_TOL && pre_fell - en_rose <= PRE_MAX + TIME_TOL,
-              $sformatf("pre width %0.3f ns, wanted %0.1f to %0.1f", pre_fell - en_rose, PRE_MIN, PRE_MAX));
+        expected = iok_edge + PERIOD;
+        if (changed && change_edge + 2 * PERIOD > expected) expected = change_edge + 2 * PERIOD;
+        check(iok_edge_seen && pre_fell > expected - TIME_TOL && pre_fell < expected + TIME_TOL,
+              $sformatf("pre fell %0.3f ns after en, wanted %0.3f ns", pre_fell - en_rose,
+                        expected - en_rose));
+        if (plain_wake())
+          check(pre_fell - en_rose >= PRE_MIN - TIME_TOL && pre_fell - en_rose <= PRE_MAX + TIME_TOL,
+                $sformatf("pre width %0.3f ns, wanted %0.1f to %0.1f", pre_fell - en_rose, PRE_MIN, PRE_MAX));
       end
       if (last_rdy === 1'b0 && rdy === 1'b1 && !reset_in_wake) begin
-        check(event_time - en_rose >= RDY_MIN - TIME_TOL && event_time - en_rose <= RDY_MAX + TIME_TOL,
-              $sformatf("rdy %0.3f ns after en, wanted %0.1f to %0.1f", event_time - en_rose, RDY_MIN, RDY_MAX));
+        if (plain_wake())
+          check(event_time - en_rose >= RDY_MIN - TIME_TOL && event_time - en_rose <= RDY_MAX + TIME_TOL,
+                $sformatf("rdy %0.3f ns after en, wanted %0.1f to %0.1f", event_time - en_rose, RDY_MIN, RDY_MAX));
         check(event_time - pre_fell > 2 * PERIOD - TIME_TOL && event_time - pre_fell < 2 * PERIOD + TIME_TOL,
               $sformatf("rdy %0.3f ns after pre fell, wanted %0.2f", event_time - pre_fell, 2 * PERIOD));
       end
@@ -101,7 +153,7 @@ module lna_seq_tb;
   end
 
   // Fail two changes of one output at one instant (a zero-width glitch)
-  realtime pre_changed = -1.0, rdy_changed = -1.0;
+  realtime pre_changed = -1.0, rdy_changed = -1.0, lp_changed = -1.0;
 
   always @(pre)
     if (armed) begin
@@ -115,6 +167,23 @@ module lna_seq_tb;
       rdy_changed = $realtime;
     end
 
+  // Check that lp moves while awake only at a gated clock edge, and once
+  realtime gclk_rose = -1.0;
+
+  always @(posedge dut.gclk) gclk_rose = $realtime;
+
+  always @(lp)
+    if (armed) begin
+      check($realtime != lp_changed, "glitch on lp");
+      lp_changed = $realtime;
+      check(en !== 1'b1 || rst_n !== 1'b1 || $realtime == gclk_rose,
+            "lp moved while awake away from a gated clock edge");
+    end
+
+  // Check that lp holds lp_req's level as on rises
+  always @(posedge on)
+    if (armed) check(lp === lp_req, $sformatf("lp=%b as on rose, lp_req %b", lp, lp_req));
+
   // Check the counter clock: pulses only where due, so it is idle in sleep
   bit gclk_seen = 1'b0;
 
@@ -127,6 +196,29 @@ module lna_seq_tb;
     gclk_seen = 1'b0;
   end
 
+  // Drive iok as lna_bias gives it while iok_follow is set: low in sleep, and
+  // toggled from low at each time in iok_at (ns after en rose, the first
+  // iok_toggles of them) while en stays high
+  bit iok_follow = 1'b0;
+  realtime iok_at[0:15];
+  int iok_toggles = 0;
+
+  always @(posedge en)
+    if (iok_follow) begin : pattern
+      realtime rose;
+      rose = $realtime;
+      for (int i = 0; i < iok_toggles && en === 1'b1; i++) begin
+        fork
+          #(rose + iok_at[i] - $realtime);
+          @(negedge en);
+        join_any
+        disable fork;
+        if (en === 1'b1) iok = ~iok;
+      end
+    end
+
+  always @(negedge en) if (iok_follow) iok = 1'b0;
+
   // Stimulus helpers
 
   // Drive en N rising edges after the last drive, PHASE ns after that edge.
@@ -138,9 +230,53 @@ module lna_seq_tb;
     else #(phase) en = value;
   endtask
 
+  // Drive lp_req in the same way
+  task automatic set_lp(input logic value, input int n, input realtime phase);
+    repeat (n) @(posedge clk);
+    if (phase == 0.0) lp_req <= value;
+    else #(phase) lp_req = value;
+  endtask
+
+  // Drive en and lp_req at the next rising edge, each at its own phase
+  task automatic step(input logic en_next, input realtime en_phase, input logic lp_next,
+                      input realtime lp_phase);
+    @(posedge clk);
+    if (en_phase == 0.0) en <= en_next;
+    if (lp_phase == 0.0) lp_req <= lp_next;
+    if (en_phase <= lp_phase) begin
+      if (en_phase > 0.0) #(en_phase) en = en_next;
+      if (lp_phase > 0.0) #(lp_phase - en_phase) lp_req = lp_next;
+    end else begin
+      if (lp_phase > 0.0) #(lp_phase) lp_req = lp_next;
+      #(en_phase - lp_phase) en = en_next;
+    end
+  endtask
+
   task automatic wake(input int high, input int low, input realtime rise, input realtime fall);
     set_en(1'b1, low, rise);
     set_en(1'b0, high, fall);
+  endtask
+
+  // Wake in mode LP_WAKE, change lp_req to LP_AWAKE AT edges after en rose, then sleep
+  task automatic mode_wake(input logic lp_wake, input logic lp_awake, input int at, input int high,
+                           input realtime rise, input realtime change, input realtime fall);
+    set_lp(lp_wake, 1, 3.0);
+    set_en(1'b1, 1, rise);
+    set_lp(lp_awake, at, change);
+    set_en(1'b0, high - at, fall);
+  endtask
+
+  // Let iok rise DELAY ns after each rise of en, or never for a negative delay
+  task automatic iok_after(input realtime delay);
+    iok_follow = 1'b1;
+    iok_toggles = delay < 0.0 ? 0 : 1;
+    iok_at[0] = delay;
+  endtask
+
+  // Hold iok high from here on, as in a bench without the bias block
+  task automatic iok_held;
+    iok_follow = 1'b0;
+    iok = 1'b1;
   endtask
 
   task automatic begin_case(input string name);
@@ -166,10 +302,16 @@ module lna_seq_tb;
     return i * PHASE_STEP;
   endfunction
 
+  // An iok time after en that keeps iok's edges away from the clk edges
+  function automatic realtime iok_time(input int whole, input realtime part);
+    return whole * PERIOD + part;
+  endfunction
+
   // Cases
   int seed = SEED;
   int high, low, steps;
-  realtime rise, fall, hit;
+  realtime rise, fall, hit, delay;
+  logic next_lp;
 
   initial begin
     steps = $rtoi(LAUNCH_MAX / PHASE_STEP);
@@ -251,6 +393,209 @@ module lna_seq_tb;
         wake(high, low, rise, fall);
       end
     end
+    end_case();
+
+    // A mode change after rdy, both ways, at each launch phase pair at its extremes,
+    // from either mode at the wake; a second change after the first one's rdy
+    begin_case("lp_after_rdy");
+    for (int from = 0; from <= 1; from++)
+      for (int r = 0; r <= 1; r++)
+        for (int c = 0; c <= 1; c++) begin
+          set_lp(from[0], 1, 3.0);
+          set_en(1'b1, 1, r * LAUNCH_MAX);
+          set_lp(!from[0], 6, c * LAUNCH_MAX);
+          set_lp(from[0], 6, (1 - c) * LAUNCH_MAX);
+          set_lp(!from[0], 5, c * LAUNCH_MAX);
+          set_en(1'b0, 8, 2.0);
+        end
+    set_lp(1'b0, 1, 1.0);
+    end_case();
+
+    // A mode change inside the precharge and before rdy, at each edge after en rose
+    begin_case("lp_in_precharge");
+    for (int from = 0; from <= 1; from++)
+      for (int at = 1; at <= 5; at++)
+        for (int c = 0; c <= steps; c += steps / 2) begin
+          mode_wake(from[0], !from[0], at, 10, 1.5, phase_of(c), 3.5);
+
+          // Two changes in a row, one edge apart
+          set_lp(from[0], 1, 3.0);
+          set_en(1'b1, 1, 1.5);
+          set_lp(!from[0], at, phase_of(c));
+          set_lp(from[0], 1, 1.0);
+          set_en(1'b0, 9, 2.5);
+        end
+    set_lp(1'b0, 1, 1.0);
+    end_case();
+
+    // lp_req toggling at every edge while awake, then held until rdy; then toggling
+    // through the fall of en into sleep, at another phase than en's
+    begin_case("lp_every_cycle");
+    for (int n = 1; n <= 8; n++) begin
+      set_en(1'b1, 2, 2.0);
+      repeat (n) step(1'b1, 2.0, !lp_req, 0.5 * n);
+      set_en(1'b0, 7, 2.0);
+    end
+    for (int n = 1; n <= 6; n++) begin
+      set_en(1'b1, 2, 1.0);
+      repeat (n) step(1'b1, 1.0, !lp_req, 3.0);
+      step(1'b0, 1.0, !lp_req, 3.0);
+      repeat (4) step(1'b0, 1.0, !lp_req, 3.0);
+      step(1'b0, 1.0, !lp_req, 0.0);
+      set_lp(1'b0, 1, 1.0);
+    end
+    end_case();
+
+    // A wake straight into low power: lp_req high one or more edges before en, lp high
+    // as on rises; lp_req moved in sleep; short wakes in low power
+    begin_case("lp_wake");
+    for (int lead = 1; lead <= 3; lead++)
+      for (int r = 0; r <= steps; r += steps / 2) begin
+        set_lp(1'b1, 2, 1.0 + r * 0.15);
+        set_en(1'b1, lead, phase_of(r));
+        set_en(1'b0, 7, 2.0);
+        set_lp(1'b0, 1, 0.0);
+      end
+    for (int n = 1; n <= 5; n++) begin
+      set_lp(1'b1, 1, 2.0);
+      set_lp(1'b0, 1, 0.0);
+      set_lp(1'b1, 1, 4.0);
+      wake(n, 1, 1.0, 4.0);
+      wake(6, 1, 0.0, 0.0);
+    end
+
+    // Reset in sleep and while awake in low power: lp low in reset, high again after
+    set_lp(1'b1, 1, 1.0);
+    pulse_reset(5.0, 2);
+    wake(6, 2, 1.0, 1.0);
+    set_en(1'b1, 2, 1.0);
+    repeat (5) @(posedge clk);
+    pulse_reset(3.0, 1);
+    set_en(1'b0, 7, 1.0);
+    set_lp(1'b0, 1, 1.0);
+    end_case();
+
+    // iok late: 40 ns and 100 ns after en, then at four points in each of the first seven
+    // periods after en, each delay also in a wake with a mode change during the wait
+    begin_case("iok_late");
+    iok_after(40.0);
+    wake(10, 2, 1.0, 1.0);
+    wake(10, 2, LAUNCH_MAX, 0.0);
+    iok_after(100.0);
+    wake(12, 2, 1.0, 1.0);
+    wake(12, 2, 0.0, LAUNCH_MAX);
+    for (int whole = 0; whole <= 6; whole++)
+      for (int part = 0; part <= 3; part++) begin
+        iok_after(iok_time(whole, 0.5 + part * (IOK_SAFE - 0.5) / 3));
+        wake(12, 1, 2.5, 2.5);
+        mode_wake(1'b0, 1'b1, 1 + whole % 4, 14, 1.0, 2.0, 1.0);
+      end
+    set_lp(1'b0, 1, 1.0);
+    end_case();
+
+    // iok never comes: pre high and rdy low as long as en is high, the clock running;
+    // a mode change changes nothing else. The next wake gets iok.
+    begin_case("iok_never");
+    iok_after(-1.0);
+    wake(40, 2, 1.0, 1.0);
+    mode_wake(1'b0, 1'b1, 5, 30, 2.0, 2.0, 2.0);
+    mode_wake(1'b1, 1'b0, 3, 30, 2.0, 2.0, 2.0);
+    iok_after(8.75);
+    wake(8, 1, 1.0, 1.0);
+    end_case();
+
+    // iok bouncing before it latches: pulses between edges are not taken, a pulse
+    // across an edge is, and later falls change nothing
+    begin_case("iok_bounce");
+    iok_follow = 1'b1;
+    iok = 1'b0;
+    iok_toggles = 16;
+    iok_at = '{8.0, 14.0, 40.0, 46.0, 70.0, 80.0, 100.0, 110.0,
+               135.0, 170.0, 180.0, 200.0, 230.0, 240.0, 260.0, 265.0};
+    wake(14, 2, 1.0, 1.0);
+    wake(14, 2, LAUNCH_MAX, 2.0);
+    mode_wake(1'b0, 1'b1, 7, 16, 1.0, 2.0, 1.0);
+    iok_at = '{8.0, 14.0, 25.0, 35.0, 100.0, 110.0, 130.0, 140.0,
+               170.0, 180.0, 200.0, 210.0, 230.0, 240.0, 260.0, 265.0};
+    wake(14, 2, 0.0, 2.0);
+    wake(14, 2, LAUNCH_MAX, 2.0);
+    mode_wake(1'b0, 1'b1, 2, 12, 1.0, 2.0, 1.0);
+    mode_wake(1'b1, 1'b0, 6, 14, 1.0, 2.0, 1.0);
+    end_case();
+
+    // en falling while iok is still low, at each edge of the wait, then a wake with iok
+    begin_case("iok_low_en_fall");
+    for (int n = 1; n <= 6; n++) begin
+      iok_after(iok_time(n, 8.75));
+      wake(n, 1, 1.0, n % 2 ? 0.0 : 4.0);
+      mode_wake(1'b0, 1'b1, 1, n, 1.0, 2.0, 3.0);
+      iok_after(1.0);
+      wake(6, 1, 2.0, 2.0);
+      set_lp(1'b0, 1, 1.0);
+    end
+    end_case();
+
+    // iok moving inside the flops' aperture, the two flops apart: only the count
+    // takes it (then iok falls, with or without a mode change at the next edge), or
+    // only the flag takes it (the count starts one edge later)
+    begin_case("iok_aperture");
+    iok_follow = 1'b0;
+    iok = 1'b0;
+    for (int wait_edges = 1; wait_edges <= 3; wait_edges++) begin
+      for (int change = 0; change <= 1; change++) begin
+        set_en(1'b1, 2, 2.0);
+        #(wait_edges * PERIOD - 3.0) force dut.iok_q = 1'b0;
+        #(0.5) iok = 1'b1;
+        #(1.0) iok = 1'b0;
+        release dut.iok_q;
+        if (change) set_lp(1'b1, 0, 1.0);
+        set_en(1'b0, 8, 2.0);
+        set_lp(1'b0, 1, 1.0);
+      end
+
+      set_en(1'b1, 2, 2.0);
+      #(wait_edges * PERIOD - 3.0) force dut.cnt_q = '0;
+      count_misses = 1'b1;
+      #(0.5) iok = 1'b1;
+      #(1.0) iok = 1'b0;
+      release dut.cnt_q;
+      set_en(1'b0, 8, 2.0);
+    end
+    iok_held();
+    end_case();
+
+    // Random wakes, mode changes, iok delays and resets
+    begin_case("random_modes");
+    for (int k = 0; k < 300; k++) begin
+      low = 1 + $unsigned($random(seed)) % 4;
+      high = 1 + $unsigned($random(seed)) % 14;
+      rise = phase_of($unsigned($random(seed)) % (steps + 1));
+      fall = phase_of($unsigned($random(seed)) % (steps + 1));
+      if ($unsigned($random(seed)) % 8 == 0) iok_after(-1.0);
+      else iok_after(iok_time($unsigned($random(seed)) % 6,
+                              0.5 + phase_of($unsigned($random(seed)) % 101)));
+
+      // Sleep, lp_req moved at random, and held at the edge that launches en
+      repeat (low) step(1'b0, 1.0, $unsigned($random(seed)) % 3 == 0 ? !lp_req : lp_req,
+                        phase_of($unsigned($random(seed)) % (steps + 1)));
+      if ($unsigned($random(seed)) % 40 == 0) pulse_reset(2.0, 1);
+      set_en(1'b1, 1, rise);
+
+      // Awake, lp_req moved at random, at another phase than en's fall
+      for (int i = 1; i < high; i++) begin
+        next_lp = $unsigned($random(seed)) % 4 == 0 ? !lp_req : lp_req;
+        if ($unsigned($random(seed)) % 40 == 0) begin
+          @(posedge clk);
+          pulse_reset(PHASE_STEP / 2 + phase_of($unsigned($random(seed)) % 100), 1);
+        end else begin
+          step(1'b1, 0.0, next_lp, phase_of($unsigned($random(seed)) % (steps + 1)));
+        end
+      end
+      delay = phase_of($unsigned($random(seed)) % (steps + 1));
+      step(1'b0, fall, $unsigned($random(seed)) % 4 == 0 && delay != fall ? !lp_req : lp_req, delay);
+    end
+    iok_held();
+    set_lp(1'b0, 1, 1.0);
     end_case();
 
     $display("cases = %0d", cases);

@@ -15,15 +15,15 @@ def parse(name, bench=logic.BENCH):
 
 
 def test_good_log():
-    assert parse("logic_good.log") == {"failures": 0, "checks": 88043}
+    assert parse("logic_good.log") == {"failures": 0, "checks": 186922}
 
 
 def test_failures_are_counted():
-    assert parse("logic_failures.log") == {"failures": 2, "checks": 85430}
+    assert parse("logic_failures.log") == {"failures": 2, "checks": 184261}
 
 
 def test_reset_log():
-    assert parse("logic_reset_good.log", logic.RESET) == {"reset_unknown": 0, "reset_checks": 1503}
+    assert parse("logic_reset_good.log", logic.RESET) == {"reset_unknown": 0, "reset_checks": 2532}
 
 
 @pytest.mark.parametrize("name, says", [
@@ -48,8 +48,9 @@ def test_failure_lines_must_match_the_count():
         logic.parse_log(text, logic.BENCH)
 
 
-def test_missing_case_fails():
-    text = read_text(str(CASES / "logic_good.log")).replace("case short_en\n", "")
+@pytest.mark.parametrize("case", ["short_en", "lp_after_rdy", "iok_never", "random_modes"])
+def test_missing_case_fails(case):
+    text = read_text(str(CASES / "logic_good.log")).replace(f"case {case}\n", "")
     with pytest.raises(ExtractError, match="cases run"):
         logic.parse_log(text, logic.BENCH)
 

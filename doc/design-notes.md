@@ -632,3 +632,38 @@ removed when the flow's gate netlist took the RTL's place in those benches (note
     adds a node (MN's drain) that sits at pA currents in sleep, as `mid` does,
     whose truncation errors cut the step at a source's corner (the deck's
     notes). Open in `signoff/pending`.
+
+## Sequencer with modes
+
+61. **The bench passed with the count's start not held.** Run: the logic bench
+    on copies of the RTL with one planted change each. With `start = iok_q |
+    iok` (the count's first flop not held once set) and with the mode flop's
+    preset not cleared by reset, it gave 0 failures. In the first, the case
+    `iok_aperture` forced the flag to miss iok and then always changed the mode
+    at the next edge, which clears the count anyway; in the second, no reset
+    came in sleep with `lp_req` high. Fix: the aperture case also runs without
+    the mode change, and `lp_wake` and `random_modes` reset in sleep with
+    `lp_req` high. Each of the 18 planted changes then fails the bench, with 1
+    to 34651 failures; the most come from the clear dropped in `clr_n`
+    (planted fault 4).
+62. **Hold repair put a delay cell on `en` again.** Run: `make flow` with the
+    mode flop. The repair after the clock tree found 12 endpoints below its
+    0.1 ns margin, the worst the mode flop's preset (removal, -0.253 ns at
+    fast), and added delay cells on `en` (ahead of `on`), on `lp_req` and on
+    the preset. These removal checks time a release of a clear or the preset
+    against a gated edge at the same clk edge, but the clock gate still holds
+    that edge shut as `en` rises, and in sleep there is none. Fix: the removal
+    checks from `en` and `lp_req` to the flops' clears and preset are waived
+    in `flow/constraint.sdc` (recovery stays timed). The one delay cell left is
+    on `lp_req`, for its hold check at the mode flop's D input. Run: `make
+    flow`: no routing violations, slack 0.3746 ns at slow and 0.1592 ns at
+    fast (both hold).
+63. **The gate netlist had open pins.** `flow/gate_spice.py` stopped at a dummy
+    load that the clock tree synthesis hung on one of its two leaves (a
+    `sg13g2_buf_1` with its output open) and at the mode flop's unused `Q_N`.
+    Fix: the clock tree is built with `-dont_use_dummy_load` (`CTS_ARGS` in
+    `flow/config.mk`), and `gate_spice.py` puts an unused output, by the kit
+    LEF's pin direction, on a node of its own. An open input still stops it.
+    Run: `make seq-gates` (`benches/dev/seq_gates.sp` at tt): every `pre`,
+    `rdy` and `lp` edge of the gate netlist comes 0.6 to 0.8 ns after the RTL's
+    clock edge, and the gated clock stays below 1.2 mV after `rdy` and in sleep.
