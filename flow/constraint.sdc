@@ -28,9 +28,10 @@ set_false_path -from [get_ports rst_n]
 # recovery stays timed.
 set_false_path -hold -from [get_ports {en lp_req}] -to [get_pins {*/RESET_B */SET_B}]
 
-# Loads of lna_pdwake and lna_buf plus wiring: `on` drives the buffer's 154 um
-# footer switch (~0.3 pF), `pre` two inverters, `lp` the mode gates of the analog
-# blocks, which gate it with `on`; rdy leaves the IP.
+# Loads of lna_pdwake and lna_buf plus wiring: `on` drives the buffer's 44 um
+# footer MFTA, its sleep pull-up and lna_pdwake's input (about 0.1 pF; the 0.35 pF
+# of the single 154 um footer is kept), `pre` two inverters, `lp` one inverter of
+# lna_pdwake, which gates it with `on`; rdy leaves the IP.
 set_load 0.35 [get_ports on]
 set_load 0.02 [get_ports pre]
 set_load 0.05 [get_ports lp]
