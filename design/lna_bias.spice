@@ -108,6 +108,51 @@ XRq vsd vbs vss rppd w=0.5u l=19.4u b=0
 * Cq: 0.2 pF at the sink's gate: with the sink's own Cgs it holds vbs against the output
 *     swing fed back through the sink's Cgd; small, since the leg charges it at wake.
 XCq vbs vss cap_cmim w=11.5u l=11.5u
+* Reference-present flag
+* MIS, MCIS: a sixth of M3 and of MC3 (one 1 um finger each at their length, MCIS's gate on
+*      vcb), so that the copy runs at the diode's density and drain voltage: with its drain
+*      on sn, a plain copy tripped 23 % lower at low power (half the density).
+XMCIS sn vcb ds vss sg13_lv_nmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMIS ds vbd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* MSIL, MISL: the same for MSL and M3L, joined while lpon is high, so that sn reads the sum
+*      of both diodes in either mode
+XMSIL ds lpon dsl vss sg13_lv_nmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMISL dsl vbd vss vss sg13_lv_nmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* RIS: 216 kohm to vdd makes the threshold without the reference: the copy pulls sn down
+*      to the trigger's lower trip at about 3.3 uA, 24 uA in the diodes. rppd (10 %, +170 ppm/K)
+*      holds the rise within 20 to 28 uA over the corners, where rhigh (25 %, -2300 ppm/K)
+*      spread it from 18 to 40 uA. Awake, the copy draws vdd/RIS (5.4 uA) in either mode.
+XRIS vdd sn vss rppd w=0.5u l=420u b=0
+* Schmitt trigger: MIP3 at half MIP1's width sets the lower trip (sn falling) and MIN3 at
+*      half MIN1's the upper, so that iok falls at about 60 % of its rising current. None
+*      of it conducts at rest: sn sits at vdd in sleep (vbd and lpon low) and below 0.07 V
+*      with the reference on, through the kick on vbd when pre falls.
+XMIP1 sp sn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMIP2 sq sn sp vdd sg13_lv_pmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMIN2 sq sn sx vss sg13_lv_nmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMIN1 sx sn vss vss sg13_lv_nmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMIP3 sp sq vss vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMIN3 sx sq vdd vss sg13_lv_nmos w=0.5u l=0.13u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* Output buffer: two small inverters, full swing into the sequencer's one cell input
+XMIN4 sqb sq vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMIP4 sqb sq vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMIN5 iok sqb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMIP5 iok sqb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 * Estimated wire loads until layout replaces them (fF, to vss)
 Cw_vbd vbd vss 5f
 Cw_vbf vbf vss 5f
@@ -126,5 +171,12 @@ Cw_scb scb vss 2f
 Cw_scc scc vss 2f
 Cw_dr dr vss 1f
 Cw_cz cz vss 1f
-Riok_stub iok vss 1meg
+Cw_sn sn vss 2f
+Cw_ds ds vss 1f
+Cw_dsl dsl vss 1f
+Cw_sp sp vss 1f
+Cw_sx sx vss 1f
+Cw_sq sq vss 2f
+Cw_sqb sqb vss 2f
+Cw_iok iok vss 10f
 .ends lna_bias
