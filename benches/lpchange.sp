@@ -1,22 +1,23 @@
-* lpchange: the power mode changed while awake, lp_req up and down after rdy, transistors
+* lpchange: a wake into low power, then the power mode changed both ways, transistors
 
-* The sequencer's gate netlist wakes Xdut (benches/wakeup.inc) and takes lp_req, launched
-* 2 ns after a rising clock edge, high once rdy is up and low again six periods later.
-* Two more copies are held awake from their operating points at high power (Xhp) and at
-* low power (Xlp): their settled outputs are the final levels of each mode. One -40 dBm
-* 2.44 GHz tone feeds all three. `python3 -m tabwakelna.lpchange` reads lpchange.dat and
-* prints the time from each request's clock edge to the last entry into the new mode's
-* level +-1 dB (the wake extractor's rules).
+* The sequencer's gate netlist wakes Xdut (benches/wakeup.inc) with lp_req high from the
+* start, so that it wakes straight into low power. Once rdy is up, lp_req (launched 2 ns
+* after a rising clock edge) falls, and six periods later it rises again. Two more copies
+* are held awake from their operating points at low power (Xlp) and at high power (Xhp):
+* their settled outputs are the final levels of each mode. One -40 dBm 2.44 GHz tone
+* feeds all three. `python3 -m tabwakelna.lpchange` reads lpchange.dat and prints the
+* wake's time from en and each change's from its request's clock edge, to the last entry
+* into the new mode's level +-1 dB (the wake extractor's rules).
 .include design/coil.spice
 .include design/tabwakelna.spice
 .include design/package.spice
 .param tck=31.25n tl=2n
 .param t1={2*tck+tl} t2={30*tck+tl} t3={31*tck+tl}
-.param tup={8*tck+tl} tdown={14*tck+tl}
+.param tdown={8*tck+tl} tup={14*tck+tl}
 * Awake from t1 to the end of the run at 20 periods, 625 ns (t2 and t3 lie beyond it)
 
 .include benches/wakeup.inc
-Vlpreq lp_req_s 0 PWL(0 0 {tup} 0 {tup+100p} {vdd} {tdown} {vdd} {tdown+100p} 0)
+Vlpreq lp_req_s 0 PWL(0 {vdd} {tdown} {vdd} {tdown+100p} 0 {tup} 0 {tup+100p} {vdd})
 Rlpreq lp_req_s lp_req 100
 
 * The tone: -40 dBm available from 50 ohm (6.325 mV peak EMF), to every copy
@@ -51,7 +52,7 @@ Iref_lp 0 iref_lp 100u
 Rref_lp iref_lp 0 1meg
 Cref_lp iref_lp 0 1p
 
-.save v(clk) v(lp_req) v(src) v(rfout) v(rfout_hp) v(rfout_lp) v(pre) v(lp) v(rdy)
+.save v(clk) v(en) v(lp_req) v(src) v(rfout) v(rfout_lp) v(rfout_hp) v(pre) v(lp) v(rdy)
 
 * Integrate as the wake bench does: trapezoidal rule, steps of 10 ps at most
 .option klu reltol=1e-3 method=trap abstol=1e-9 chgtol=1e-13
@@ -59,13 +60,15 @@ Cref_lp iref_lp 0 1p
 tran 10p 625n 0 10p
 set wr_singlescale
 set wr_vecnames
-wrdata lpchange.dat v(clk) v(lp_req) v(src) v(rfout) v(rfout_hp) v(rfout_lp)
+wrdata lpchange.dat v(clk) v(en) v(lp_req) v(src) v(rfout) v(rfout_lp) v(rfout_hp)
 
-* Print the sequencer's edges: each change of lp and the fall of pre after it
+* Print the sequencer's edges: the wake's fall of pre, each change of lp and the fall of
+* pre after it
 let half = v(vdd)[0]/2
-meas tran tlp_up when v(lp)=$&half rise=1
-meas tran tlp_down when v(lp)=$&half fall=1
-meas tran tpre_up when v(pre)=$&half fall=2
-meas tran tpre_down when v(pre)=$&half fall=3
+meas tran tpre_wake when v(pre)=$&half fall=1
+meas tran tlp_hp when v(lp)=$&half fall=1
+meas tran tpre_hp when v(pre)=$&half fall=2
+meas tran tlp_lp when v(lp)=$&half rise=1
+meas tran tpre_lp when v(pre)=$&half fall=3
 .endc
 .end

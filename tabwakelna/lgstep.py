@@ -1,54 +1,76 @@
 """Settling of the gain step from a transient with `lg` toggled up and down while awake."""
+import numpy as np
+
 from .common import ExtractError, Parser, data_path, run
-from .wake import F0, LATE, PPC, Tones, db20, edges, read_run, rising
+from .wake import F0, LATE, PPC, Tones, db20, edges, one_wake, read_run, rising
 
 
-def toggled(t, pin, src, out, refs, modes, late=LATE, f0=F0, ppc=PPC, clk=None):
-    """Figures of a copy whose mode PIN rises once and falls once while awake, against two
-    copies held in MODES[0] (the mode before the rise and after the fall) and MODES[1].
+def toggled(t, pin, src, out, refs, modes, late=LATE, f0=F0, ppc=PPC, clk=None, en=None):
+    """Figures of a copy whose mode PIN changes twice while awake (first one way, then
+    back), against two copies held in MODES[0] (the mode at the pin's starting level)
+    and MODES[1].
 
     REFS are the held copies' outputs, in the order of MODES. Each settling time counts
     from the pin's edge or, with CLK, from the last rising edge of CLK at or before it
-    (the clock edge that launched the pin)."""
-    t, pin, src, out, first, second, *rest = rising(t, pin, src, out, *refs, *([] if clk is None else [clk]))
+    (the clock edge that launched the pin). With EN, the copy under test starts asleep
+    and wakes at EN's one rising edge, before the pin's first edge: `wake_ns` is that
+    wake, in MODES[0], under the wake extractor's rules."""
+    optional = {name: wave for name, wave in (("clk", clk), ("en", en)) if wave is not None}
+    t, pin, src, out, first, second, *rest = rising(t, pin, src, out, *refs, *optional.values())
+    optional = dict(zip(optional, rest))
+    clk, en = optional.get("clk"), optional.get("en")
     rise, fall = edges(t, pin)
-    if rise.size != 1 or fall.size != 1 or not fall[0] > rise[0]:
-        raise ExtractError(f"the mode pin has {rise.size} rise(s) and {fall.size} fall(s); "
-                           f"the run needs one rise, then one fall")
-    up, down = float(rise[0]), float(fall[0])
-    if rest:
-        ticks = edges(t, rest[0])[0]
-        launched = []
-        for edge in (up, down):
+    starts_high = pin[0] > 0.5 * np.max(pin)
+    away, back = (fall, rise) if starts_high else (rise, fall)
+    if away.size != 1 or back.size != 1 or not back[0] > away[0]:
+        raise ExtractError(f"the mode pin has {rise.size} rise(s) and {fall.size} fall(s); the "
+                           f"run needs one edge away from its starting level, then one back")
+    change = [float(away[0]), float(back[0])]
+    if clk is not None:
+        ticks = edges(t, clk)[0]
+        for k, edge in enumerate(change):
             before = ticks[ticks <= edge]
             if before.size == 0:
                 raise ExtractError("no rising clock edge before the mode pin's edge")
-            launched.append(float(before[-1]))
-        up, down = launched
+            change[k] = float(before[-1])
 
     tones = Tones(t, src, (out, first, second), late, f0, ppc)
     xo, x0, x1 = tones.outs
     finals = {modes[0]: tones.final(x0, f"{modes[0]} copy"),
               modes[1]: tones.final(x1, f"{modes[1]} copy")}
     tc, env = tones.envelope(xo)
+    figures = {}
 
-    parts = (("before the rise", modes[0], tones.grid[0], up),
-             ("after the rise", modes[1], up, down),
-             ("after the fall", modes[0], down, tones.grid[-1]))
+    begin = tones.grid[0]
+    if en is not None:
+        wakes = edges(t, en)[0]
+        if wakes.size != 1 or not wakes[0] < change[0]:
+            raise ExtractError(f"en rises {wakes.size} time(s); the run needs one wake before "
+                               f"the mode pin's first edge")
+        err = db20(env / finals[modes[0]])
+        settle, diff, sleep, gain = one_wake(tones, xo, tc, env, err, float(wakes[0]), change[0],
+                                             finals[modes[0]], "wake")
+        figures.update(wake_ns=settle * 1e9, sleep_db=float(sleep))
+        begin = float(wakes[0])
+
+    parts = (("before the first edge", modes[0], begin, change[0]),
+             ("after the first edge", modes[1], change[0], change[1]),
+             ("after the second edge", modes[0], change[1], tones.grid[-1]))
     diffs, settles = [], []
-    for what, mode, begin, stop in parts:
-        diffs.append(abs(tones.late_level(xo, begin, stop, finals[mode], what)[0]))
-        if begin > tones.grid[0]:
+    for what, mode, start, stop in parts:
+        diffs.append(abs(tones.late_level(xo, start, stop, finals[mode], what)[0]))
+        if start > begin:
             err = db20(env / finals[mode])
-            settles.append(tones.settle_time(tc, err, begin, stop, what))
+            settles.append(tones.settle_time(tc, err, start, stop, what))
 
-    return {
-        "settle_down_ns": settles[0] * 1e9,
-        "settle_up_ns": settles[1] * 1e9,
+    figures.update({
+        "settle_first_ns": settles[0] * 1e9,
+        "settle_second_ns": settles[1] * 1e9,
         "settle_ns": max(settles) * 1e9,
         "step_db": float(db20(finals[modes[0]] / finals[modes[1]])),
         "final_diff_db": float(max(diffs)),
-    }
+    })
+    return figures
 
 
 def analyse(t, lg, src, out, ref_hg, ref_lg, late=LATE, f0=F0, ppc=PPC):
@@ -73,7 +95,14 @@ def analyse(t, lg, src, out, ref_hg, ref_lg, late=LATE, f0=F0, ppc=PPC):
     - settling: from each edge to the last entry of the envelope into the new mode's
       level +-1 dB; an envelope outside the band in the late window never settled.
     """
-    return toggled(t, lg, src, out, (ref_hg, ref_lg), ("high gain", "low gain"), late, f0, ppc)
+    figures = toggled(t, lg, src, out, (ref_hg, ref_lg), ("high gain", "low gain"), late, f0, ppc)
+    return {
+        "settle_down_ns": figures["settle_first_ns"],
+        "settle_up_ns": figures["settle_second_ns"],
+        "settle_ns": figures["settle_ns"],
+        "step_db": figures["step_db"],
+        "final_diff_db": figures["final_diff_db"],
+    }
 
 
 def main(argv=None):

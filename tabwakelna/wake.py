@@ -160,6 +160,24 @@ class Tones:
         return tc[inside[j]] + (target - e[j]) / (e[j + 1] - e[j]) * self.dt - start
 
 
+def one_wake(tones, x, tc, env, err, rise, stop, a_fin, what):
+    """(wake time, late-window dB from A_FIN, sleep level dB, gain dB) of one wake of the
+    output X (on the grid) from the edge RISE to STOP, with ENV its envelope() on the
+    window centres TC and ERR that envelope in dB from A_FIN."""
+    diff, a_out = tones.late_level(x, rise, stop, a_fin, what)
+    gain = db20(2.0 * a_out / tones.fit(tones.src, tones.stop_index(stop))[0])
+
+    if rise - SLEEP_WINDOW < tc[0]:
+        raise ExtractError(f"{what}: less than {SLEEP_WINDOW * 1e9:g} ns of run before en rises")
+    before = (tc >= rise - SLEEP_WINDOW) & (tc <= rise - tones.rim)
+    sleep = db20(np.mean(env[before]) / a_fin)
+    if sleep > -SLEEP_MIN_DB:
+        raise ExtractError(f"{what}: sleep level {sleep:.1f} dB from final, "
+                           f"not {SLEEP_MIN_DB:g} dB below")
+
+    return tones.settle_time(tc, err, rise, stop, what), diff, sleep, float(gain)
+
+
 def read_run(path, names):
     """The columns time and NAMES of a transient's wrdata file at PATH."""
     cols = read_wrdata(path, ("time",) + tuple(names))
@@ -209,20 +227,10 @@ def analyse(t, en, src, out, ref, late=LATE, f0=F0, ppc=PPC):
     for i, r in enumerate(rise, start=1):
         later = fall[fall > r]
         stop = min(later[0] if later.size else t[-1], tones.grid[-1])
-        diff, a_out = tones.late_level(xo, r, stop, a_fin, f"wake {i}")
+        settle, diff, sleep, gain = one_wake(tones, xo, tc, env, err, r, stop, a_fin, f"wake {i}")
+        wakes.append(settle)
         diffs.append(abs(diff))
-        gain = db20(2.0 * a_out / tones.fit(tones.src, tones.stop_index(stop))[0])
-
-        if r - SLEEP_WINDOW < tc[0]:
-            raise ExtractError(f"wake {i}: less than {SLEEP_WINDOW * 1e9:g} ns of run before en rises")
-        before = (tc >= r - SLEEP_WINDOW) & (tc <= r - tones.rim)
-        sleep = db20(np.mean(env[before]) / a_fin)
-        if sleep > -SLEEP_MIN_DB:
-            raise ExtractError(f"wake {i}: sleep level {sleep:.1f} dB from final, "
-                               f"not {SLEEP_MIN_DB:g} dB below")
         sleeps.append(sleep)
-
-        wakes.append(tones.settle_time(tc, err, r, stop, f"wake {i}"))
 
     return {
         "wake1_ns": wakes[0] * 1e9,

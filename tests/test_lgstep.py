@@ -44,7 +44,7 @@ def test_exponential_settling_either_way(tmp_path, tau_down, tau_up):
 
 def test_low_level_never_reached(tmp_path):
     # Low gain ends 2 dB above its held copy: outside +-1 dB in the late window.
-    with pytest.raises(ExtractError, match="after the rise.*never settles"):
+    with pytest.raises(ExtractError, match="after the first edge.*never settles"):
         extract(tmp_path, lg_end=10 ** (2 / 20))
 
 
