@@ -12,9 +12,9 @@
 .include design/tabwakelna.spice
 .include design/package.spice
 .param tck=31.25n tl=2n
-.param t1={2*tck+tl} t2={30*tck+tl} t3={31*tck+tl}
-.param tdown={8*tck+tl} tup={14*tck+tl}
-* Awake from t1 to the end of the run at 20 periods, 625 ns (t2 and t3 lie beyond it)
+.param t1={tck+tl} t2={30*tck+tl} t3={31*tck+tl}
+.param tdown={6*tck+tl} tup={12*tck+tl}
+* Awake from t1 to the end of the run at 18 periods, 562.5 ns (t2 and t3 lie beyond it)
 
 .include benches/wakeup.inc
 Vlpreq lp_req_s 0 PWL(0 {vdd} {tdown} {vdd} {tdown+100p} 0 {tup} 0 {tup+100p} {vdd})
@@ -52,12 +52,15 @@ Iref_lp 0 iref_lp 100u
 Rref_lp iref_lp 0 1meg
 Cref_lp iref_lp 0 1p
 
-.save v(clk) v(en) v(lp_req) v(src) v(rfout) v(rfout_lp) v(rfout_hp) v(pre) v(lp) v(rdy)
+.save v(vdd) v(clk) v(en) v(lp_req) v(src) v(rfout) v(rfout_lp) v(rfout_hp) v(pre) v(lp) v(rdy)
 
-* Integrate as the wake bench does: trapezoidal rule, steps of 10 ps at most
+* Integrate as the wake bench does, by the trapezoidal rule, but at steps of 20 ps at most:
+* every figure here compares the copy under test with the held copies of the same run, so
+* the rule's small error in the tone's level (0.01 to 0.03 dB at 10 ps) cancels, and
+* three copies at 10 ps took 12 minutes at tt.
 .option klu reltol=1e-3 method=trap abstol=1e-9 chgtol=1e-13
 .control
-tran 10p 625n 0 10p
+tran 20p 562.5n 0 20p
 set wr_singlescale
 set wr_vecnames
 wrdata lpchange.dat v(clk) v(en) v(lp_req) v(src) v(rfout) v(rfout_lp) v(rfout_hp)

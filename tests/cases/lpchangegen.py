@@ -4,7 +4,7 @@ import numpy as np
 from wakegen import A_SRC, EDGE, F0, VDD, times, write  # noqa: F401 (write for the tests)
 
 TCK, TL = 31.25e-9, 2e-9                        # the bench's clock period and launch delay
-T_EN, T_DOWN, T_UP, T_END = 2 * TCK + TL, 8 * TCK + TL, 14 * TCK + TL, 20 * TCK
+T_EN, T_DOWN, T_UP, T_END = TCK + TL, 6 * TCK + TL, 12 * TCK + TL, 18 * TCK
 LP_DB, STEP_DB = 12.0, 2.5                      # transducer gain at low power, and the step
 A_LP = 0.5 * A_SRC * 10 ** (LP_DB / 20)         # settled output peaks across 50 ohm
 A_HP = A_LP * 10 ** (STEP_DB / 20)
