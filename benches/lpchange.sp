@@ -66,12 +66,12 @@ set wr_vecnames
 wrdata lpchange.dat v(clk) v(en) v(lp_req) v(src) v(rfout) v(rfout_lp) v(rfout_hp)
 
 * Print the sequencer's edges: the wake's fall of pre, each change of lp and the fall of
-* pre after it
+* pre after it (lp's first rise is at the release of reset, as lp follows lp_req in sleep)
 let half = v(vdd)[0]/2
 meas tran tpre_wake when v(pre)=$&half fall=1
 meas tran tlp_hp when v(lp)=$&half fall=1
 meas tran tpre_hp when v(pre)=$&half fall=2
-meas tran tlp_lp when v(lp)=$&half rise=1
+meas tran tlp_lp when v(lp)=$&half rise=2
 meas tran tpre_lp when v(pre)=$&half fall=3
 .endc
 .end
