@@ -13,8 +13,9 @@ set_input_delay -clock clk -max 5.0 [get_ports {en lp_req}]
 set_input_delay -clock clk -min 0.0 [get_ports {en lp_req}]
 set_input_delay -clock clk 0.0 [get_ports {rst_n iok}]
 
-# iok comes from lna_bias with no clock. The count and its flag each take it at a
-# gated edge and tolerate a late or missed capture (rtl/lna_seq.sv).
+# iok comes from lna_bias with no clock. Two flags take it, one at the rising and
+# one at the falling gated edge, and tolerate a late or missed capture
+# (rtl/lna_seq.sv).
 set_false_path -from [get_ports iok]
 
 # rst_n is released while en is low, and the count's clear (rst_n & en) stays

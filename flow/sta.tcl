@@ -29,5 +29,20 @@ report_checks -path_delay max -format full_clock_expanded -fields {slew cap} -di
 report_checks -path_delay min -format full_clock_expanded -fields {slew cap} -digits 3
 report_check_types -violators
 check_setup -verbose
+
+# Report the half-cycle path, from the flag that takes iok at the falling gated edge
+# to the count at the next rising one
+set fall_flag [get_cells -filter "ref_name =~ sg13g2_dfrbpq*" *iok_fall_q*]
+if {[llength $fall_flag] != 1} {
+  puts "error: expected one flop iok_fall_q, found [llength $fall_flag]"
+  exit 1
+}
+report_checks -path_delay max -from $fall_flag -rise_to [get_clocks clk] -format full_clock_expanded -fields {slew cap} -digits 3
+set half_cycle [find_timing_paths -from $fall_flag -rise_to [get_clocks clk] -path_delay max]
+if {[llength $half_cycle] == 0} {
+  puts "error: no timed path from iok_fall_q"
+  exit 1
+}
+puts "half_cycle_slack_ns = [format %.4f [get_property [lindex $half_cycle 0] slack]]"
 puts "setup_slack_ns = [format %.4f [sta::worst_slack -max]]"
 puts "hold_slack_ns = [format %.4f [sta::worst_slack -min]]"

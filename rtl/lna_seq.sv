@@ -13,14 +13,17 @@ module lna_seq (
     output logic rdy      // LNA settled
 );
 
-  // Count edges as a thermometer code (bit i set from the (i+1)th edge on), so that
-  // each output is en and one flop and cannot glitch when the count steps.
-  logic [3:0] cnt_q;   // rising gclk edges since the count started
-  logic       iok_q;   // iok seen in this wake
-  logic       clr_n;   // count and flag held at zero: reset, or en low
-  logic       change;  // lp_req differs from lp
-  logic       start;   // the count runs from this edge on
-  logic       gclk;    // counter clock, running only while there is work
+  // Count rising edges from the one that ends the precharge, as a thermometer code
+  // (bit i set from the (i+1)th such edge on), so that each output is en and one
+  // flop and cannot glitch when the count steps.
+  logic [2:0] cnt_q;       // rising gclk edges from the one that ends the precharge
+  logic       iok_q;       // iok seen at a rising gclk edge in this wake
+  logic       iok_fall_q;  // iok seen at a falling gclk edge in this wake
+  logic       changed_q;   // the last rising gclk edge changed the mode
+  logic       clr_n;       // count and flags held at zero: reset, or en low
+  logic       change;      // lp_req differs from lp
+  logic       done;        // the precharge ends at this rising edge
+  logic       gclk;        // counter clock, running only while there is work
 
   // Clear the count as soon as en falls, not at the next edge. A clearing edge can
   // coincide with the launch of the next wake, and rdy would then pulse on the
@@ -35,30 +38,45 @@ module lna_seq (
 
   lna_seq_icg u_icg (
       .clk (clk),
-      .gate(en & (~cnt_q[3] | change)),
+      .gate(en & (~cnt_q[2] | change)),
       .gclk(gclk)
   );
 
-  // Start the count at the first edge that finds iok high, and hold it started.
-  // iok is asynchronous and reaches two flops, cnt_q[0] and iok_q, which can
-  // disagree when it moves inside their aperture. If only cnt_q[0] takes it, iok_q
-  // follows from cnt_q[0] at the next edge and the count runs from this one; if only
-  // iok_q takes it, cnt_q[0] follows from iok_q and the count starts one edge later.
-  // Either flop has a whole period to settle before another flop takes it, and
-  // pre and rdy read neither.
-  assign start = cnt_q[0] | iok_q | iok;
+  // End the precharge at the first rising edge after an edge of either kind that
+  // found iok high. In a normal wake iok comes after the first rising edge, and a
+  // falling edge takes it half a period before the second one. Hold pre through the
+  // edge after a mode change, so that a change keeps it high for two rising edges.
+  //
+  // iok is asynchronous. Each flag takes it at one kind of edge, so no two flops
+  // sample it at one instant, and either flag has at least half a period to settle
+  // before done reads it. If iok_q misses iok as it rises, iok_fall_q takes it at
+  // the falling edge that follows, and pre still falls at the next rising edge; if
+  // iok_fall_q misses it, iok_q takes it at that rising edge, and pre falls one
+  // rising edge later. pre and rdy read neither flag.
+  assign done = (iok_q | iok_fall_q) & ~changed_q;
 
-  // Shift in ones while awake; restart at an edge that changes the mode
+  // Shift in done while awake; restart at an edge that changes the mode
   always_ff @(posedge gclk or negedge clr_n) begin
     if (!clr_n) cnt_q <= '0;
     else if (change) cnt_q <= '0;
-    else cnt_q <= {cnt_q[2:0], start};
+    else cnt_q <= {cnt_q[1:0], done};
   end
 
-  // Latch iok once a wake, kept through a mode change
+  // Latch iok once a wake, kept through a mode change; mark a changing edge
   always_ff @(posedge gclk or negedge clr_n) begin
-    if (!clr_n) iok_q <= 1'b0;
-    else iok_q <= iok_q | iok | cnt_q[0];
+    if (!clr_n) begin
+      iok_q <= 1'b0;
+      changed_q <= 1'b0;
+    end else begin
+      iok_q <= iok_q | iok;
+      changed_q <= change;
+    end
+  end
+
+  // Latch iok at the falling gated edges too
+  always_ff @(negedge gclk or negedge clr_n) begin
+    if (!clr_n) iok_fall_q <= 1'b0;
+    else iok_fall_q <= iok_fall_q | iok;
   end
 
   // Take lp_req into the mode at each gated edge. While en is low the mode follows
@@ -74,7 +92,7 @@ module lna_seq (
   );
 
   assign on  = en;
-  assign pre = en & ~cnt_q[1];  // falls at the 2nd count edge
-  assign rdy = en & cnt_q[3];   // rises at the 4th count edge
+  assign pre = en & ~cnt_q[0];  // falls as the count starts
+  assign rdy = en & cnt_q[2];   // rises two rising edges later
 
 endmodule

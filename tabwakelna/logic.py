@@ -31,7 +31,8 @@ class Bench:
 BENCH = Bench("lna_seq_tb",
               ("wake_from_reset", "back_to_back", "sleep_one_period", "short_en",
                "launch_phase", "reset_mid_wake", "random", "lp_after_rdy", "lp_in_precharge",
-               "lp_every_cycle", "lp_wake", "iok_late", "iok_never", "iok_bounce",
+               "lp_every_cycle", "lp_wake", "iok_at_first_rise", "iok_at_first_fall",
+               "iok_at_second_rise", "iok_late", "iok_sweep", "iok_never", "iok_bounce",
                "iok_low_en_fall", "iok_aperture", "random_modes"),
               "FAIL", "checks", "failures")
 

@@ -83,11 +83,15 @@ module lna_seq_reset_tb;
     iok = 1'bx;
     force dut.cnt_q = 'x;
     force dut.iok_q = 1'bx;
+    force dut.iok_fall_q = 1'bx;
+    force dut.changed_q = 1'bx;
     force dut.u_mode.q = 1'bx;
     force dut.u_icg.gate_l = 1'bx;
     #(1.0);
     release dut.cnt_q;
     release dut.iok_q;
+    release dut.iok_fall_q;
+    release dut.changed_q;
     release dut.u_mode.q;
     release dut.u_icg.gate_l;
     #(1.0);
@@ -114,11 +118,12 @@ module lna_seq_reset_tb;
     rst_n = 1'b1;
   endtask
 
-  // Drive en N rising edges on, 1 ns after the edge; iok follows it, 10 ns later as it rises
+  // Drive en N rising edges on, 1 ns after the edge; iok follows it, 35 ns later as it
+  // rises (after the first rising gated edge, before the first falling one)
   task automatic set_en(input logic value, input int n);
     repeat (n) @(posedge clk);
     #(1.0) en = value;
-    if (value) #(10.0) iok = 1'b1;
+    if (value) #(35.0) iok = 1'b1;
     else iok = 1'b0;
   endtask
 

@@ -52,47 +52,71 @@ module lna_seq_tb;
     end
   endfunction
 
-  // Reference model: count edges since the count started, the latched iok and the mode
-  int unsigned edges = 0;
-  bit model_iok = 1'b0;
+  // Reference model: rising edges of this wake, the first that found iok high (or
+  // came just before the falling edge that did), the last that changed the mode
+  int unsigned rises = 0;
+  int unsigned seen_at = 0;     // zero until iok is seen
+  int unsigned changed_at = 0;  // zero until the mode changes
+  int unsigned pre_edge;        // rising edge at which pre falls, zero until iok is seen
   logic model_lp = 1'b0;
+  bit awake_rise = 1'b0;   // awake and out of reset at the last rising edge
   bit gclk_due = 1'b0;     // the counter clock must pulse at this edge
-  bit count_misses = 1'b0; // the count flop misses iok at the next edge (forced in the bench)
+  bit rise_misses = 1'b0;  // the rising-edge flag misses iok at the next edge (forced in the bench)
+  bit fall_misses = 1'b0;  // the falling-edge flag misses iok at the next edge (forced in the bench)
 
-  // Edges of this wake that the timing checks count from
+  // Edges of this wake that the timing checks count from; a falling edge that finds
+  // iok counts from the rising edge before it
   realtime iok_edge = 0.0, change_edge = 0.0;
   bit iok_edge_seen = 1'b0, changed = 1'b0;
 
+  // End the precharge at the rising edge after the one that saw iok, and no earlier
+  // than the second rising edge after the last change
+  always @* begin
+    if (seen_at == 0) pre_edge = 0;
+    else if (seen_at + 1 > changed_at + 2) pre_edge = seen_at + 1;
+    else pre_edge = changed_at + 2;
+  end
+
   // Step at each rising clk edge while awake, from the values before the edge. The
   // assignments are nonblocking, so that a reader at the same edge sees the state
-  // before it. An edge that changes the mode clears the count; the count starts at
-  // the first edge that finds iok high, or the edge after a change once iok is latched.
+  // before it.
   always @(posedge clk) begin
-    gclk_due = en === 1'b1 && (edges < 4 || lp_req !== model_lp);
-    if (rst_n === 1'b1 && en === 1'b1) begin
+    gclk_due = en === 1'b1 && (pre_edge == 0 || rises < pre_edge + 2 || lp_req !== model_lp);
+    awake_rise = rst_n === 1'b1 && en === 1'b1;
+    if (awake_rise) begin
+      rises <= rises + 1;
       if (lp_req !== model_lp) begin
         model_lp <= lp_req;
-        edges <= 0;
+        changed_at <= rises + 1;
         changed <= 1'b1;
         change_edge <= $realtime;
-      end else if (edges > 0 || model_iok || (iok === 1'b1 && !count_misses)) begin
-        if (edges < 15) edges <= edges + 1;
       end
-      if (iok === 1'b1 && !model_iok) begin
-        model_iok <= 1'b1;
+      if (iok === 1'b1 && seen_at == 0 && !rise_misses) begin
+        seen_at <= rises + 1;
         iok_edge_seen <= 1'b1;
-        iok_edge <= count_misses ? $realtime + PERIOD : $realtime;
+        iok_edge <= $realtime;
       end
     end
-    count_misses = 1'b0;
+    rise_misses = 1'b0;
+  end
+
+  // Look for iok at the falling edge of each gated pulse while awake
+  always @(negedge clk) begin
+    if (awake_rise && rst_n === 1'b1 && en === 1'b1 && iok === 1'b1 && seen_at == 0 && !fall_misses) begin
+      seen_at <= rises;
+      iok_edge_seen <= 1'b1;
+      iok_edge <= $realtime - PERIOD / 2;
+    end
+    fall_misses = 1'b0;
   end
 
   // Clear the count and the flag in sleep and reset; the mode follows lp_req in
   // sleep and is zero in reset
   always @(rst_n or en or lp_req) begin
     if (rst_n !== 1'b1 || en !== 1'b1) begin
-      edges <= 0;
-      model_iok <= 1'b0;
+      rises <= 0;
+      seen_at <= 0;
+      changed_at <= 0;
       iok_edge_seen <= 1'b0;
       changed <= 1'b0;
     end
@@ -101,8 +125,8 @@ module lna_seq_tb;
   end
 
   wire model_on = en;
-  wire model_pre = en && edges < 2;
-  wire model_rdy = en && edges >= 4;
+  wire model_pre = en && (pre_edge == 0 || rises < pre_edge);
+  wire model_rdy = en && pre_edge != 0 && rises >= pre_edge + 2;
 
   // Compare after every event, once the zero-delay logic has settled; time the
   // settled pre and rdy from en, from the first iok edge and from the last change
@@ -126,9 +150,11 @@ module lna_seq_tb;
     #(SETTLE);
     if (armed) begin
       check(on === model_on, $sformatf("on=%b, model %b", on, model_on));
-      check(pre === model_pre, $sformatf("pre=%b, model %b (edges %0d)", pre, model_pre, edges));
+      check(pre === model_pre, $sformatf("pre=%b, model %b (edge %0d, pre ends at %0d)", pre, model_pre,
+                                         rises, pre_edge));
       check(lp === model_lp, $sformatf("lp=%b, model %b (lp_req %b)", lp, model_lp, lp_req));
-      check(rdy === model_rdy, $sformatf("rdy=%b, model %b (edges %0d)", rdy, model_rdy, edges));
+      check(rdy === model_rdy, $sformatf("rdy=%b, model %b (edge %0d, pre ends at %0d)", rdy, model_rdy,
+                                         rises, pre_edge));
       if (last_pre === 1'b1 && pre === 1'b0 && en === 1'b1 && !reset_in_wake) begin
         pre_fell = event_time;
         expected = iok_edge + PERIOD;
@@ -302,12 +328,19 @@ module lna_seq_tb;
     return i * PHASE_STEP;
   endfunction
 
-  // An iok time after en that keeps iok's edges away from the clk edges
+  // An iok time after en that keeps iok's edges away from the rising clk edges, and on
+  // a quarter-nanosecond grid from the falling ones
   function automatic realtime iok_time(input int whole, input realtime part);
     return whole * PERIOD + part;
   endfunction
 
+  // The first rising gated edge after en, for a launch PHASE ns after a rising edge
+  function automatic realtime first_rise(input realtime phase);
+    return PERIOD - phase;
+  endfunction
+
   // Cases
+  realtime launch_phases[0:3] = '{0.0, 1.0, 2.0, LAUNCH_MAX};
   int seed = SEED;
   int high, low, steps;
   realtime rise, fall, hit, delay;
@@ -475,6 +508,52 @@ module lna_seq_tb;
     set_lp(1'b0, 1, 1.0);
     end_case();
 
+    // iok before the first rising gated edge, at each launch phase, in a wake and in
+    // one with a mode change at the second edge; then 26 ns after en, the earliest
+    // of a normal wake
+    begin_case("iok_at_first_rise");
+    for (int r = 0; r < 4; r++) begin
+      rise = launch_phases[r];
+      for (int i = 0; i <= 2; i++) begin
+        iok_after(0.5 + i * (first_rise(rise) - 1.0) / 2);
+        wake(8, 1, rise, 2.0);
+        mode_wake(1'b0, 1'b1, 1, 10, rise, 2.0, 2.0);
+      end
+    end
+    iok_after(26.0);
+    wake(8, 1, 2.0, 2.0);
+    end_case();
+
+    // iok between the first rising and the first falling gated edge, at each launch
+    // phase as before; then from 30 to 39 ns after en, as in a normal wake launched
+    // 2 ns after its edge (the first rising gated edge 29.25 ns after en)
+    begin_case("iok_at_first_fall");
+    for (int r = 0; r < 4; r++) begin
+      rise = launch_phases[r];
+      for (int i = 0; i <= 2; i++) begin
+        iok_after(first_rise(rise) + 0.5 + i * (PERIOD / 2 - 1.0) / 2);
+        wake(8, 1, rise, 2.0);
+        mode_wake(1'b0, 1'b1, 1, 10, rise, 2.0, 2.0);
+      end
+    end
+    for (int i = 0; i <= 3; i++) begin
+      iok_after(30.0 + 3.0 * i);
+      wake(8, 1, 2.0, 2.0);
+    end
+    end_case();
+
+    // iok between the first falling and the second rising gated edge
+    begin_case("iok_at_second_rise");
+    for (int r = 0; r < 4; r++) begin
+      rise = launch_phases[r];
+      for (int i = 0; i <= 2; i++) begin
+        iok_after(first_rise(rise) + PERIOD / 2 + 0.5 + i * (PERIOD / 2 - 1.0) / 2);
+        wake(8, 1, rise, 2.0);
+        mode_wake(1'b0, 1'b1, 1, 10, rise, 2.0, 2.0);
+      end
+    end
+    end_case();
+
     // iok late: 40 ns and 100 ns after en, then at four points in each of the first seven
     // periods after en, each delay also in a wake with a mode change during the wait
     begin_case("iok_late");
@@ -493,6 +572,23 @@ module lna_seq_tb;
     set_lp(1'b0, 1, 1.0);
     end_case();
 
+    // iok's delay swept over five periods: in quarter-nanosecond steps at the launch
+    // phase of a normal wake, in 1 ns steps at the extreme phases and with a mode
+    // change at the second, third or fourth edge. The grid keeps iok off the clk edges.
+    begin_case("iok_sweep");
+    for (int i = 0; i < 5 * PERIOD / PHASE_STEP; i++) begin
+      iok_after(0.1 + i * PHASE_STEP);
+      wake(10, 1, 2.0, 2.0);
+    end
+    for (int i = 0; i < 5 * PERIOD; i++) begin
+      iok_after(0.1 + i);
+      wake(10, 1, 0.0, 1.0);
+      wake(10, 1, LAUNCH_MAX, 1.0);
+      mode_wake(1'b0, 1'b1, 1 + i % 3, 12, 2.0, 2.0, 2.0);
+    end
+    set_lp(1'b0, 1, 1.0);
+    end_case();
+
     // iok never comes: pre high and rdy low as long as en is high, the clock running;
     // a mode change changes nothing else. The next wake gets iok.
     begin_case("iok_never");
@@ -505,7 +601,7 @@ module lna_seq_tb;
     end_case();
 
     // iok bouncing before it latches: pulses between edges are not taken, a pulse
-    // across an edge is, and later falls change nothing
+    // across an edge of either kind is, and later falls change nothing
     begin_case("iok_bounce");
     iok_follow = 1'b1;
     iok = 1'b0;
@@ -521,6 +617,14 @@ module lna_seq_tb;
     wake(14, 2, LAUNCH_MAX, 2.0);
     mode_wake(1'b0, 1'b1, 2, 12, 1.0, 2.0, 1.0);
     mode_wake(1'b1, 1'b0, 6, 14, 1.0, 2.0, 1.0);
+
+    // Pulses in the gaps on both sides of the edges, then one across the third
+    // falling edge (at launch phase 1 ns) or the third rising one (at 2 ns)
+    iok_at = '{8.0, 14.0, 32.0, 44.0, 47.0, 60.0, 63.0, 76.0,
+               78.0, 92.0, 100.0, 110.0, 150.0, 160.0, 200.0, 265.0};
+    wake(14, 2, 1.0, 1.0);
+    wake(14, 2, 2.0, 1.0);
+    mode_wake(1'b0, 1'b1, 4, 16, 1.0, 2.0, 1.0);
     end_case();
 
     // en falling while iok is still low, at each edge of the wait, then a wake with iok
@@ -535,32 +639,45 @@ module lna_seq_tb;
     end
     end_case();
 
-    // iok moving inside the flops' aperture, the two flops apart: only the count
-    // takes it (then iok falls, with or without a mode change at the next edge), or
-    // only the flag takes it (the count starts one edge later)
+    // iok moving inside a flag's aperture at the first, second or third rising or
+    // falling edge, the flag taking it or forced to miss it, with or without a mode
+    // change at the next rising edge. A miss at a rising edge costs nothing while iok
+    // stays high, since the falling edge takes it; a miss at a falling edge ends the
+    // precharge one rising edge later. A pulse across the edge is latched if the flag
+    // takes it and forgotten if not, and iok then comes back two periods later.
     begin_case("iok_aperture");
     iok_follow = 1'b0;
     iok = 1'b0;
-    for (int wait_edges = 1; wait_edges <= 3; wait_edges++) begin
-      for (int change = 0; change <= 1; change++) begin
-        set_en(1'b1, 2, 2.0);
-        #(wait_edges * PERIOD - 3.0) force dut.iok_q = 1'b0;
-        #(0.5) iok = 1'b1;
-        #(1.0) iok = 1'b0;
-        release dut.iok_q;
-        if (change) set_lp(1'b1, 0, 1.0);
-        set_en(1'b0, 8, 2.0);
-        set_lp(1'b0, 1, 1.0);
-      end
+    for (int wait_edges = 1; wait_edges <= 3; wait_edges++)
+      for (int falling = 0; falling <= 1; falling++)
+        for (int miss = 0; miss <= 1; miss++)
+          for (int held = 0; held <= 1; held++)
+            for (int change = 0; change <= 1; change++) begin
+              set_en(1'b1, 2, 2.0);
 
-      set_en(1'b1, 2, 2.0);
-      #(wait_edges * PERIOD - 3.0) force dut.cnt_q = '0;
-      count_misses = 1'b1;
-      #(0.5) iok = 1'b1;
-      #(1.0) iok = 1'b0;
-      release dut.cnt_q;
-      set_en(1'b0, 8, 2.0);
-    end
+              // Move iok from 0.5 ns before the edge, and lp_req after the rising
+              // edge for a change at the next one
+              if (falling && change) begin
+                #(wait_edges * PERIOD - 1.0) lp_req = 1'b1;
+                #(PERIOD / 2 - 2.0);
+              end else begin
+                #(wait_edges * PERIOD + falling * PERIOD / 2 - 3.0);
+              end
+              if (miss && falling) force dut.iok_fall_q = 1'b0;
+              if (miss && !falling) force dut.iok_q = 1'b0;
+              rise_misses = miss && !falling;
+              fall_misses = miss && falling;
+              #(0.5) iok = 1'b1;
+              #(1.0) if (!held) iok = 1'b0;
+              if (miss && falling) release dut.iok_fall_q;
+              if (miss && !falling) release dut.iok_q;
+              if (change && !falling) lp_req = 1'b1;
+              if (!held) #(2 * PERIOD + 5.0) iok = 1'b1;
+
+              set_en(1'b0, 8, 2.0);
+              iok = 1'b0;
+              set_lp(1'b0, 1, 1.0);
+            end
     iok_held();
     end_case();
 

@@ -15,15 +15,15 @@ def parse(name, bench=logic.BENCH):
 
 
 def test_good_log():
-    assert parse("logic_good.log") == {"failures": 0, "checks": 186922}
+    assert parse("logic_good.log") == {"failures": 0, "checks": 338675}
 
 
 def test_failures_are_counted():
-    assert parse("logic_failures.log") == {"failures": 2, "checks": 184261}
+    assert parse("logic_failures.log") == {"failures": 12, "checks": 338655}
 
 
 def test_reset_log():
-    assert parse("logic_reset_good.log", logic.RESET) == {"reset_unknown": 0, "reset_checks": 2532}
+    assert parse("logic_reset_good.log", logic.RESET) == {"reset_unknown": 0, "reset_checks": 2700}
 
 
 @pytest.mark.parametrize("name, says", [
@@ -43,12 +43,13 @@ def test_log_of_the_other_bench_fails():
 
 
 def test_failure_lines_must_match_the_count():
-    text = read_text(str(CASES / "logic_failures.log")).replace("failures = 2", "failures = 0")
-    with pytest.raises(ExtractError, match="2 FAIL lines"):
+    text = read_text(str(CASES / "logic_failures.log")).replace("failures = 12", "failures = 0")
+    with pytest.raises(ExtractError, match="12 FAIL lines"):
         logic.parse_log(text, logic.BENCH)
 
 
-@pytest.mark.parametrize("case", ["short_en", "lp_after_rdy", "iok_never", "random_modes"])
+@pytest.mark.parametrize("case", ["short_en", "lp_after_rdy", "iok_at_first_fall", "iok_sweep",
+                                  "iok_never", "random_modes"])
 def test_missing_case_fails(case):
     text = read_text(str(CASES / "logic_good.log")).replace(f"case {case}\n", "")
     with pytest.raises(ExtractError, match="cases run"):

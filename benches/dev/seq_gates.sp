@@ -22,11 +22,12 @@ Vlp lp_s 0 PWL(0 0 {12*tck+tl} 0 {12*tck+tl+100p} {vdd} {20*tck+tl} {vdd} {20*tc
 + {30*tck+tl} 0 {30*tck+tl+100p} {vdd})
 Rlp lp_s lp_req 100
 
-* iok: a pulse between edges 4 and 5 that no edge takes, then up 40 ns after en (first
-* taken at edge 6), down from 240 ns while latched, through the change at edge 13;
-* up 5 ns after the second wake's en (edge 33)
-Viok iok_s 0 PWL(0 0 140n 0 140.1n {vdd} 150n {vdd} 150.1n 0 167n 0 167.1n {vdd} 240n {vdd}
-+ 240.1n 0 {32*tck+tl+5n} 0 {32*tck+tl+5.1n} {vdd})
+* iok: a pulse before the first gated edge (edge 5) that no edge takes, then up 35 ns
+* after en, between edge 5 and the falling gated edge after it (taken there), down from
+* 240 ns while latched, through the change at edge 13; up 40 ns after the second
+* wake's en, between edge 33 and the falling gated edge after it
+Viok iok_s 0 PWL(0 0 140n 0 140.1n {vdd} 150n {vdd} 150.1n 0 {4*tck+tl+35n} 0 {4*tck+tl+35.1n} {vdd}
++ 240n {vdd} 240.1n 0 {32*tck+tl+40n} 0 {32*tck+tl+40.1n} {vdd})
 Riok iok_s iok 100
 
 * The sequencer and the loads of flow/constraint.sdc
@@ -91,11 +92,11 @@ let rdy_rise_4_ns = rdy_rise_4*1e9
 let lp_rise_1_ns = lp_rise_1*1e9
 let lp_fall_1_ns = lp_fall_1*1e9
 let lp_rise_2_ns = lp_rise_2*1e9
-echo "pre_fall_1_ns = $&pre_fall_1_ns (RTL: edge 7, 218.75 ns)"
+echo "pre_fall_1_ns = $&pre_fall_1_ns (RTL: edge 6, 187.5 ns)"
 echo "pre_fall_2_ns = $&pre_fall_2_ns (RTL: edge 15, 468.75 ns)"
 echo "pre_fall_3_ns = $&pre_fall_3_ns (RTL: edge 23, 718.75 ns)"
 echo "pre_fall_4_ns = $&pre_fall_4_ns (RTL: edge 34, 1062.5 ns)"
-echo "rdy_rise_1_ns = $&rdy_rise_1_ns (RTL: edge 9, 281.25 ns)"
+echo "rdy_rise_1_ns = $&rdy_rise_1_ns (RTL: edge 8, 250 ns)"
 echo "rdy_rise_2_ns = $&rdy_rise_2_ns (RTL: edge 17, 531.25 ns)"
 echo "rdy_rise_3_ns = $&rdy_rise_3_ns (RTL: edge 25, 781.25 ns)"
 echo "rdy_rise_4_ns = $&rdy_rise_4_ns (RTL: edge 36, 1125 ns)"

@@ -708,3 +708,41 @@ removed when the flow's gate netlist took the RTL's place in those benches (note
     Run: `make seq-gates` (`benches/dev/seq_gates.sp` at tt): every `pre`,
     `rdy` and `lp` edge of the gate netlist comes 0.6 to 0.8 ns after the RTL's
     clock edge, and the gated clock stays below 1.2 mV after `rdy` and in sleep.
+65. **A normal wake waited one clock period longer for `iok`.** Run:
+    `signoff sim benches/dev/iok.toml iok_wake --samples 0 -j 2 --at lp_mode=0
+    --at tiref=5n` (the reference 5 ns after `en`). `iok` rises 27.7 ns after
+    `en` at ff_hot, 31.6 ns at ff_cold, 34.1 ns at tt, 36.0 ns at ss_hot and
+    39.2 ns at ss_cold, because the diodes carry a quarter of the reference
+    only once the precharge has nearly charged the gate. With `en` launched
+    2 ns after its edge, the first gated rising edge comes 29.25 ns after `en`
+    and misses `iok` at four corners. The sequencer took `iok` at rising edges
+    only, so `pre` fell at the third rising edge (91.75 ns after `en`) instead
+    of the second (60.5 ns), and `rdy` rose at 154.25 ns instead of 123 ns.
+    Fix: a second flag, `iok_fall_q`, takes `iok` at the falling edge of each
+    gated clock pulse (the first 44.9 ns after `en`), and the precharge ends
+    at the first rising edge after an edge of either kind that found `iok`
+    high. A flop `changed_q` marks a rising edge that changes the mode, so that
+    a change still keeps `pre` high for two rising edges when `iok` first
+    comes at the falling edge after it. The count's start flop is gone, since
+    `iok_q` now starts the count, and the sequencer has one flop more. Each
+    flag is the only flop that samples `iok` at its kind of edge. A capture
+    missed at a rising edge costs nothing while `iok` stays high, and one
+    missed at a falling edge ends the precharge one rising edge later. With
+    `iok` 5 to 44 ns after `en`, `pre` now falls 60.5 ns and `rdy` rises
+    123 ns after `en`. With `iok` 100 ns after `en` they come at 123 and
+    185.5 ns (154.25 and 216.75 ns before the fix).
+
+    The logic bench gives 0 failures in 338675 checks over 21 cases, and 3451
+    with the RTL before the fix. The reset test gives 0 unknown outputs
+    in 2700 checks. Each of 15 planted changes fails the bench, with 12 to
+    65281 failures. A sixteenth, `changed_q` left out of the clear, gives 0
+    because it changes no output: `changed_q` is read only once a flag is
+    set, and the first edge of a wake rewrites it before either flag can be.
+    `make flow` gives no routing violations, 39 cells and 684.0 um2 (35 cells
+    and 611.5 um2 before), and a slack of 0.3612 ns at slow and 0.1522 ns at
+    fast (both hold). The half-cycle path from `iok_fall_q` to the count has
+    14.968 ns at slow and 15.351 ns at fast. `make seq-gates` has `iok`
+    35 ns after `en` in the first wake and 40 ns after it in the low-power
+    wake. The gate netlist's `pre` falls at 188.10 and 1063.10 ns and its
+    `rdy` rises at 250.66 and 1125.66 ns, 0.60 and 0.66 ns after the RTL's
+    edges (187.5, 1062.5, 250 and 1125 ns).
