@@ -5,8 +5,8 @@
 .include design/package.spice
 
 * on and pre rise together at t=0 through a kit buffer's 1 kohm; pre falls at tpre,
-* which the control block sets to the sequencer's second clock edge with iok high
-* (edges 29.25 ns after en and every 31.25 ns on)
+* which the control block sets where the sequencer lets it fall: the rising edge after
+* the first clock edge, rising or falling, with iok high
 .param tpre=1u
 Vdd vdd 0 {vdd}
 Von on_d 0 PWL(0 0 100p {vdd})
@@ -41,20 +41,24 @@ let t_iok = 1e9*t_iok_s
 echo "t_iok_ns = $&t_iok"
 meas tran vbd_at_iok find v(xdut.vbd) at=t_iok_s
 
-* Margins to the first clock edge and to the first edge at or after iok; pre then
-* falls one edge after the latter
+* Margins to the first clock edge and to the first edge, rising or falling, at or after
+* iok; pre then falls at the next rising edge (rising edges 29.25 ns after en and every
+* 31.25 ns on, falling edges half a period after each)
 let margin_first = 29.25 - t_iok
 echo "margin_first_ns = $&margin_first"
-let n_edge = ceil((t_iok_s - 29.25e-9)/31.25e-9)
+let n_edge = ceil((t_iok_s - 29.25e-9)/15.625e-9)
 if n_edge < 0
   let n_edge = 0
 end
-let t_edge = 29.25e-9 + 31.25e-9*n_edge
+let t_edge = 29.25e-9 + 15.625e-9*n_edge
 let margin = 1e9*(t_edge - t_iok_s)
 let t_edge_ns = 1e9*t_edge
 echo "t_edge_ns = $&t_edge_ns"
 echo "margin_ns = $&margin"
 let t_fall = t_edge + 31.25e-9
+if n_edge - 2*floor(n_edge/2) > 0
+  let t_fall = t_edge + 15.625e-9
+end
 let t_end = t_fall + 100e-9
 let t_before = t_fall - 1e-9
 set t_fall = "$&t_fall"
