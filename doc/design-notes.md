@@ -746,3 +746,18 @@ removed when the flow's gate netlist took the RTL's place in those benches (note
     wake. The gate netlist's `pre` falls at 188.10 and 1063.10 ns and its
     `rdy` rises at 250.66 and 1125.66 ns, 0.60 and 0.66 ns after the RTL's
     edges (187.5, 1062.5, 250 and 1125 ns).
+66. **The flag's first sense read low at low power, and its first load spread
+    over the corners.** Run: `signoff sim benches/dev/iok.toml iok_trip
+    --samples 0 -j 2 --at lp_mode=0,1` (the reference swept from 2 to 100 uA
+    and back with the IP awake, five corners). A plain copy of the diode
+    with its drain on the sense node tripped 23 % lower at low power, where
+    the diodes run at half their density and the copy's drain sat far from
+    theirs; a load of rhigh (0.5 x 67 um) spread the rising trip from 18 to
+    40 uA over the corners (25 % tolerance, -2300 ppm/K). Fix: the copy
+    (MIS, and MISL switched in at low power) runs under its own cascode on
+    `vcb`, at the diodes' density and drain voltage, into 216 kohm of rppd
+    (10 %, +170 ppm/K). `iok` then rises at 20.3 to 28.4 uA and falls at
+    12.5 to 18.5 uA of diode current over the five corners in both modes, and
+    stays high through the kick on `vbd` when `pre` falls (the sense node
+    peaks at 33 to 60 mV against an upper trip of 0.61 to 0.74 V). It costs
+    5.4 uA awake at tt and 21 nA in sleep at ff_hot (`iok_supply`).
