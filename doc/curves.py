@@ -179,12 +179,15 @@ def plot_iref(sweep, source):
     if len(delays) < 3:
         raise SystemExit(f"error: {len(delays)} runs of the reference delay under {sweep}")
     order = np.argsort(delays)
+    delays, times = np.array(delays)[order], np.array(times)[order]
     fig, ax = plt.subplots(figsize=(5, 3.2))
-    ax.plot(np.array(delays)[order], np.array(times)[order], "k.-", linewidth=1)
-    ax.axhline(150, color="tab:red", linewidth=0.8)
+    ax.plot(delays, times, "k.-", linewidth=1, label="wake time")
+    ax.plot(delays, times[0] + delays - delays[0], color="0.5", linewidth=0.8, linestyle="--",
+            label="first point plus the delay")
     ax.set_xlabel("reference current on, after en rising (ns)", fontsize=8)
     ax.set_ylabel("wake time, worse wake (ns)", fontsize=8)
-    ax.set_ylim(0, 200)
+    ax.set_ylim(0, max(200.0, 25.0 * np.ceil(times.max() / 25.0 + 0.5)))
+    ax.legend(fontsize=7)
     ax.tick_params(labelsize=7)
     ax.grid(True, color="0.85", linewidth=0.5)
     fig.tight_layout(rect=(0, 0.03, 1, 1))

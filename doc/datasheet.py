@@ -18,7 +18,7 @@ SHEET = ROOT / "doc" / "datasheet.md"
 def fill(block, head, rows, source):
     """Write the table HEAD + ROWS between BLOCK's markers in doc/datasheet.md, with a line
     naming SOURCE; BLOCK is the markers' word (results, comparison, model, currents, pulses,
-    lowgain)."""
+    lowgain, lowpower, modes)."""
     begin, end = f"<!-- {block}: begin -->", f"<!-- {block}: end -->"
     text = need(SHEET).read_text()
     if begin not in text or end not in text:
@@ -128,25 +128,86 @@ LOW_GAIN = [("step (dB)", "sp", "lg_step_db", 2),
             ("settling, worse edge (ns)", "lgstep", "settle_ns", 1)]
 
 
+LOW_POWER = [("S21 (dB)", "sp", "lp_s21_db", 2),
+             ("S11 worst in band (dB)", "sp", "lp_s11_max_db", 2),
+             ("S22 worst in band (dB)", "sp", "lp_s22_max_db", 2),
+             ("NF (dB)", "noise", "lp_nf_db", 2),
+             ("K, least", "sp", "lp_k_min", 1),
+             ("K in the package, least", "pkg", "lp_k_min", 2),
+             ("core (mA)", "sp", "lp_i_core_ma", 2),
+             ("follower's sink (mA)", "sp", "lp_i_follower_ma", 2),
+             ("awake power (mW)", "sp", "lp_p_active_mw", 2),
+             ("wake into low power (ns)", "lpchange", "wake_ns", 1),
+             ("mode change, worse way (ns)", "lpchange", "settle_ns", 1)]
+
+
+def figure(runs, corner, bench, name):
+    """NAME as printed by BENCH at CORNER: from its run.log, or else its post.log."""
+    folder = runs / bench / corner
+    for log in ("run.log", "post.log"):
+        if (folder / log).is_file() and re.search(rf"^{name}\s*=", (folder / log).read_text(), re.M):
+            return printed(folder / log, name)
+    raise SystemExit(f"error: no {name} in {folder}/run.log or post.log")
+
+
 def write_corner_table(block, figures, runs, source):
     """One row a corner of FIGURES (label, bench, printed name, digits) into BLOCK; a
     figure is read from the bench's run.log, or else from its post-processing's post.log."""
     head = ["| corner | " + " | ".join(label for label, *_ in figures) + " |",
             "|---" * (len(figures) + 1) + "|"]
 
-    def figure(corner, bench, name):
-        folder = runs / bench / corner
-        for log in ("run.log", "post.log"):
-            if (folder / log).is_file() and re.search(rf"^{name}\s*=", (folder / log).read_text(), re.M):
-                return printed(folder / log, name)
-        raise SystemExit(f"error: no {name} in {folder}/run.log or post.log")
-
     rows = []
     for corner in CORNERS:
-        cells = [f"{figure(corner, bench, name):.{digits}f}"
+        cells = [f"{figure(runs, corner, bench, name):.{digits}f}"
                  for _, bench, name, digits in figures]
         rows.append(f"| {corner} | " + " | ".join(cells) + " |")
     fill(block, head, rows, source)
+
+
+# ---- Every mode at its worst corner
+
+# (column, unit, worse: min or max, digits)
+MODE_COLUMNS = [("S21", "dB", min, 2), ("S11 in band", "dB", max, 2), ("S22 in band", "dB", max, 2),
+                ("NF", "dB", max, 2), ("K", "", min, 1), ("K in the package", "", min, 2),
+                ("IIP3", "dBm", min, 2), ("awake power", "mW", max, 2),
+                ("wake or change, to 1 dB", "ns", max, 1)]
+# mode: pins, then (bench, printed name) for each column, None where no bench measures it
+MODES = [
+    ("high gain", "`lg` low, `lp` low",
+     [("sp", "s21_db"), ("sp", "s11_max_db"), ("sp", "s22_max_db"), ("noise", "nf_db"), ("sp", "k_min"),
+      ("pkg", "k_min"), ("twotone", "iip3_dbm"), ("sp", "p_active_mw"), ("wake", "wake_ns")]),
+    ("low gain", "`lg` high, `lp` low",
+     [("sp", "lg_s21_db"), ("sp", "lg_s11_max_db"), ("sp", "lg_s22_max_db"), ("noise", "lg_nf_db"),
+      ("sp", "lg_k_min"), ("pkg", "lg_k_min"), ("twotone", "lg_iip3_dbm"), ("sp", "lg_p_active_mw"),
+      ("lgstep", "settle_ns")]),
+    ("low power", "`lg` low, `lp` high",
+     [("sp", "lp_s21_db"), ("sp", "lp_s11_max_db"), ("sp", "lp_s22_max_db"), ("noise", "lp_nf_db"),
+      ("sp", "lp_k_min"), ("pkg", "lp_k_min"), None, ("sp", "lp_p_active_mw"), ("lpchange", "settle_ns")]),
+    ("low gain at low power", "`lg` high, `lp` high",
+     [("sp", "lglp_s21_db"), ("sp", "lglp_s11_max_db"), ("sp", "lglp_s22_max_db"), None,
+      ("sp", "lglp_k_min"), None, None, None, None]),
+]
+
+
+def write_modes_table(runs, source):
+    """Each mode's figures at the worst of the five corners, with that corner."""
+    head = ["| mode | pins | " + " | ".join(f"{label}{f' ({unit})' if unit else ''}"
+                                          for label, unit, _, _ in MODE_COLUMNS) + " |",
+            "|---" * (len(MODE_COLUMNS) + 2) + "|"]
+    rows = []
+    for mode, pins, cells in MODES:
+        out = []
+        for (_, _, worse, digits), cell in zip(MODE_COLUMNS, cells):
+            if cell is None:
+                out.append("not measured")
+                continue
+            values = {corner: figure(runs, corner, *cell) for corner in CORNERS}
+            corner = worse(values, key=values.get)
+            out.append(f"{values[corner]:.{digits}f} ({corner})")
+        rows.append(f"| {mode} | {pins} | " + " | ".join(out) + " |")
+    ipd = printed(runs / "supply" / "ff_hot" / "run.log", "ipd_ua")
+    rows.append(f"| sleep | `en` low | | | | | | | | {ipd:.2f} uA at 1.32 V (ff_hot) | |")
+    fill("modes", head, rows, source)
 
 
 # ---- Results table
@@ -159,6 +220,7 @@ SOURCES = {
     "twotone": "extracted core, other blocks schematic",
     "loop": "extracted core, other blocks schematic",
     "lgstep": "extracted core, other blocks schematic",
+    "lpchange": "extracted core, other blocks schematic, sequencer's gate netlist",
     "wake": "extracted core, other blocks schematic, sequencer's gate netlist",
     "supply": "extracted core, other blocks schematic, sequencer's gate netlist",
     "model": "model against the extracted core, other blocks schematic",
@@ -237,6 +299,8 @@ def main():
         write_corner_table("currents", CURRENTS, runs, args.source)
         write_corner_table("pulses", PULSES, runs, args.source)
         write_corner_table("lowgain", LOW_GAIN, runs, args.source)
+        write_corner_table("lowpower", LOW_POWER, runs, args.source)
+        write_modes_table(runs, args.source)
         write_model_table(runs, args.source)
     except ExtractError as exc:
         raise SystemExit(f"error: {exc}")
