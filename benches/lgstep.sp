@@ -55,10 +55,10 @@ Cref_lg iref_lg 0 1p
 
 .save v(lg) v(src) v(rfout) v(rfout_hg) v(rfout_lg)
 
-* Integrate as the wake bench does: trapezoidal rule, steps of 10 ps at most
+* Integrate as the wake bench does: trapezoidal rule, steps of 20 ps at most
 .option klu reltol=1e-3 method=trap abstol=1e-9 chgtol=1e-13
 .control
-tran 10p 160n 0 10p
+tran 20p 160n 0 20p
 set wr_singlescale
 set wr_vecnames
 wrdata lgstep.dat v(lg) v(src) v(rfout) v(rfout_hg) v(rfout_lg)

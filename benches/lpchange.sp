@@ -54,10 +54,7 @@ Cref_lp iref_lp 0 1p
 
 .save v(vdd) v(clk) v(en) v(lp_req) v(src) v(rfout) v(rfout_lp) v(rfout_hp) v(pre) v(lp) v(rdy)
 
-* Integrate as the wake bench does, by the trapezoidal rule, but at steps of 20 ps at most:
-* every figure here compares the copy under test with the held copies of the same run, so
-* the rule's small error in the tone's level (0.01 to 0.03 dB at 10 ps) cancels, and
-* three copies at 10 ps took 12 minutes at tt.
+* Integrate as the wake bench does: trapezoidal rule, steps of 20 ps at most
 .option klu reltol=1e-3 method=trap abstol=1e-9 chgtol=1e-13
 .control
 tran 20p 562.5n 0 20p

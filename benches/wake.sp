@@ -54,10 +54,13 @@ Rlp_ref lp_ref_d lp_ref 1k
 + v(xdut.g) v(xdut.vbs) v(xdut.vcas)
 + v(xref.g) v(xref.vbs) v(xref.vcas)
 
-* Integrate by the trapezoidal rule at steps of 10 ps at most. Gear at 15 ps (27
+* Integrate by the trapezoidal rule at steps of 20 ps at most. Gear at 15 ps (27
 * steps a cycle) damps and detunes the input network and tank, and read the tone
 * 0.3 to 0.7 dB below S21. Trap only warps the frequency (0.2 % at 10 ps) and
-* reads 0.01 to 0.03 dB low (benches/dev/tran_gain.sp).
+* reads 0.01 to 0.03 dB low (benches/dev/tran_gain.sp); at 20 ps the tone read
+* 0.03 dB lower again and the wake times moved by 0.05 ns or less (tt and ss_hot),
+* at two thirds of the run time. The wake times and final_diff_db compare with the
+* awake copy of the same run.
 * Loosen abstol to 1 nA and chgtol to 0.1 fC: in sleep the extracted core's `mid`
 * floats on its wiring capacitance at pA currents, and the default tolerances took
 * the cold corners past 20 minutes. The sleep current is 0.3 uA or more.
@@ -66,10 +69,10 @@ Rlp_ref lp_ref_d lp_ref 1k
 * are round-off there, cut the step to 1e-22 s ('timestep too small') at some corners;
 * abstol 1 nA keeps it. Keep trtol at its default here: with trtol 20 (the supply
 * bench's) this deck stopped at a clock edge at ff with wcs passives. The step stays at
-* 10 ps or less.
+* 20 ps or less.
 .option klu reltol=1e-3 method=trap abstol=1e-9 chgtol=1e-13
 .control
-tran 10p 656.25n 0 10p
+tran 20p 656.25n 0 20p
 let tfinal = 656.25n
 set wr_singlescale
 set wr_vecnames

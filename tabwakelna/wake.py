@@ -186,7 +186,7 @@ def read_run(path, names):
     return [cols["time"], *(cols[n] for n in names)]
 
 
-def analyse(t, en, src, out, ref, late=LATE, f0=F0, ppc=PPC):
+def analyse(t, en, src, out, ref, late=LATE, f0=F0, ppc=PPC, wakes_needed=2):
     """All figures (times in ns, levels in dB) from the four waveforms on time T.
 
     The bench writes, after `tran`, with `set wr_singlescale` and `set wr_vecnames`,
@@ -199,7 +199,8 @@ def analyse(t, en, src, out, ref, late=LATE, f0=F0, ppc=PPC):
     Rules:
     - every signal is resampled onto a uniform grid (32 points a carrier cycle) and
       demodulated (I/Q at 2.44 GHz, mean over a sliding window of 2 whole cycles);
-    - `en` edges are its crossings of half its maximum; two wakes or more are needed;
+    - `en` edges are its crossings of half its maximum; WAKES_NEEDED wakes or more
+      (two unless the bench says otherwise);
       a wake runs from a rising edge to the next falling edge (or the run's end);
     - final level: the tone fitted over the reference's last 20 ns (whole cycles);
       its two halves must agree within 0.1 dB ("reference not settled");
@@ -214,8 +215,8 @@ def analyse(t, en, src, out, ref, late=LATE, f0=F0, ppc=PPC):
     """
     t, en, src, out, ref = rising(t, en, src, out, ref)
     rise, fall = edges(t, en)
-    if rise.size < 2:
-        raise ExtractError(f"{rise.size} rising edge(s) of en: the run needs two wakes")
+    if rise.size < wakes_needed:
+        raise ExtractError(f"{rise.size} rising edge(s) of en: the run needs {wakes_needed} wakes")
 
     tones = Tones(t, src, (out, ref), late, f0, ppc)
     xo, xr = tones.outs
@@ -233,8 +234,7 @@ def analyse(t, en, src, out, ref, late=LATE, f0=F0, ppc=PPC):
         sleeps.append(sleep)
 
     return {
-        "wake1_ns": wakes[0] * 1e9,
-        "wake2_ns": wakes[1] * 1e9,
+        **{f"wake{i}_ns": w * 1e9 for i, w in enumerate(wakes, start=1)},
         "wake_ns": max(wakes) * 1e9,
         "gain_db": float(gain),
         "final_diff_db": float(max(diffs)),
@@ -251,9 +251,11 @@ def main(argv=None):
         ap.add_argument("--out", default="v(rfout)", help="output column of the circuit under test")
         ap.add_argument("--ref", default="v(rfout_ref)", help="output column of the reference copy")
         ap.add_argument("--late-ns", type=float, default=LATE * 1e9, help="late window, ns (default 20)")
+        ap.add_argument("--wakes", type=int, default=2, help="wakes the run must hold (default 2)")
         args = ap.parse_args(argv)
         names = (args.en, args.src, args.out, args.ref)
-        return analyse(*read_run(data_path(args.file, "wake.dat"), names), late=args.late_ns * 1e-9)
+        return analyse(*read_run(data_path(args.file, "wake.dat"), names), late=args.late_ns * 1e-9,
+                       wakes_needed=args.wakes)
     return run(body, argv)
 
 

@@ -135,8 +135,16 @@ def test_reference_drift(tmp_path, db_per_20ns, fails):
 
 
 def test_one_wake_fails(tmp_path):
-    with pytest.raises(ExtractError, match="two wakes"):
+    with pytest.raises(ExtractError, match="needs 2 wakes"):
         extract(tmp_path, wakes=[(15e-9, 150e-9)], rel=g.step(5e-9))
+
+
+def test_one_wake_where_the_bench_has_one(tmp_path):
+    cols = read_wrdata(g.write(tmp_path / "wake.dat", g.waveforms([(15e-9, 150e-9)], T_END, rel=g.step(5e-9))))
+    figs = wake.analyse(cols["time"], cols["v(en)"], cols["v(src)"], cols["v(rfout)"], cols["v(rfout_ref)"],
+                        wakes_needed=1)
+    assert figs["wake_ns"] == figs["wake1_ns"] and "wake2_ns" not in figs
+    assert figs["wake_ns"] * 1e-9 == pytest.approx(5e-9, abs=1e-9)
 
 
 def test_edges_are_not_swapped():
