@@ -101,7 +101,7 @@ test: all
 # The datasheet's curves and results table, from the last whole `signoff run` (its
 # spec folder) and a sweep of the reference current's arrival in the wake bench at tt
 DATASHEET_SWEEP  := $(BUILD)/datasheet/tiref
-DATASHEET_TIREF  := 0n,5n,10n,15n,20n,30n
+DATASHEET_TIREF  := 5n,15n,25n,35n,45n,60n,80n,100n
 DATASHEET_SOURCE ?= signoff run signoff/tabwakelna.toml
 
 datasheet: all

@@ -14,7 +14,13 @@ back-termination drives the 50 ohm port of an interstage filter. The input
 stage returns on its own pin, `vssrf`. The two RF pads (`lgo`, where the
 outside gate coil lands, and `rfout`) carry the kit's 2 kV ESD diode pair.
 A gain pin, `lg`, steps the gain down about 17 dB for strong signals while
-awake: a switch in the core loads the tank, and nothing else moves.
+awake: a switch in the core loads the tank, and nothing else moves. A
+low-power listen mode, requested through the sequencer (`lp_req`), halves
+every bias leg, runs the follower on 20 of its sink's 70 fingers and puts
+more resistance in the tank's load: 4.7 mW at tt against 14.4 mW, with
+S21 above 11.6 dB and NF below 3 dB at every corner. The bias flags the
+reference's arrival (`iok`), and the sequencer counts its precharge from that
+flag, so that a late reference costs about its own delay and no more.
 
 ## Block diagram
 
@@ -25,24 +31,26 @@ rfin ─50Ω─┤L├─ lgo ─Cdc─┬─ g ──┤M1├─ mid ─┤M2�
                    Rb ──┤           Ls (coil) ─ vssrf  vdd              Cdec + Rdec across vdd–vss
  iref ► lna_bias: M3 diode under its cascode (vbd) ─Rf─ vbf(Cf) ─Rb─► g;  vcb, vcas legs
                   buffer leg: M4 (cascode) ► MP1/MP2 ► M5 (drain d5) ─ lna_ota (d5 = sfr) ─ vsd ─Rq─ vbs(Cq) ─► sink
- clk rst_n en ► lna_seq ─ on, pre ─► lna_pdwake: drivers; vcas to vdd while pre; g, vbs low in sleep;
-                          rdy ◄──                 Rf, Rb, Rq bypassed and M5 a diode while pre;
+ clk rst_n en lp_req ► lna_seq ─ on, pre, lp ─► lna_pdwake: drivers; vcas to vdd while pre; g, vbs low in sleep;
+                 rdy ◄──  ▲ iok ◄── lna_bias      Rf, Rb, Rq bypassed and M5 a diode while pre;
  lg ────────────────────────────────► lgon = on AND lg ─► MN: tank ─Cb─ Rsh ─MN─ vss (low gain);
                                       hg = on AND NOT lg ─► Rpu: MN's drain held near vdd (high gain)
+                                      lpon = on AND lp ─► M3L beside M3 (every leg at half), MPR opens (Rlp in Rt)
+                                      hpon = on AND NOT lp ─► MFTB: 50 of the sink's 70 fingers (high power)
 ```
 
 | block | file | what it is |
 |---|---|---|
-| `lna_core` | `design/lna_core.spice` | M1 and M2 (15 rfnmos cells of 9 fingers each), Cex, Cdc, CT, Rt (rppd and rsil in series), Ccas, and the low-gain shunt (Cb, Rsh, MN, Rpu): the drawn core (`layout/lna_core.py`) |
-| `lna_bias` | `design/lna_bias.spice` | M3 diode (1:45 to M1) and M4 under cascodes on `vcb`, the `vcb` and `vcas` legs, Rsrc, Rf/Cf, Rb; the buffer leg (1:70 to the sink) with Rq/Cq and a follower replica |
+| `lna_core` | `design/lna_core.spice` | M1 and M2 (15 rfnmos cells of 9 fingers each), Cex, Cdc, CT, Rt (rppd, rsil and the low-power Rlp in series, MPR across Rlp), Ccas, and the low-gain shunt (Cb, Rsh, MN, Rpu): the drawn core (`layout/lna_core.py`) |
+| `lna_bias` | `design/lna_bias.spice` | M3 diode (1:45 to M1) and the low-power diode M3L beside it, M4 under cascodes on `vcb`, the `vcb` and `vcas` legs, Rsrc, Rf/Cf, Rb; the buffer leg (1:70 to the sink) with Rq/Cq and a follower replica; the reference flag `iok` |
 | `lna_ota` | `design/lna_ota.spice` | the amplifier that holds M5's drain at the follower replica's source, resting while `pre` |
-| `lna_pdwake` | `design/lna_pdwake.spice` | drivers, vcas driver, the low-gain driver (`lg` gated with `on`), sleep pull-downs, precharge transmission gates (across Rf, Rb, Rq and M5) |
-| `lna_buf` | `design/lna_buf.spice` | source follower, sink with its footer switch, back-termination Rbt, Cout, supply decoupling |
+| `lna_pdwake` | `design/lna_pdwake.spice` | drivers, vcas driver, the low-gain and power-mode drivers (`lg` and `lp` gated with `on`), sleep pull-downs, precharge transmission gates (across Rf, Rb, Rq and M5) |
+| `lna_buf` | `design/lna_buf.spice` | source follower, sink in two parts (20 and 50 fingers) with a footer switch each, back-termination Rbt, Cout, supply decoupling |
 | `lna_esd` | `design/lna_esd.spice` | an RF pad: the kit's `diodevdd_2kv` and `diodevss_2kv` and the pad's estimated 40 fF |
 | `coil` | `design/coil.spice` | lumped coil, Q = 15 at 2.44 GHz (not drawn), and the three coil values |
 | `tabwakelna` | `design/tabwakelna.spice` | top level: the four blocks, the two pads, the return diodes between `vss` and `vssrf`, and Lg, Ls, LT |
 | package | `design/package.spice` | the bond wires that the datasheet states (benches only) |
-| `lna_seq` | `rtl/lna_seq.sv` | wake sequencer (SystemVerilog); the benches run its gate netlist from the stock OpenROAD flow on the kit's standard cells (`make flow`) |
+| `lna_seq` | `rtl/lna_seq.sv` | wake sequencer with the power-mode flop (`rtl/lna_seq_mode.sv`) and clock gate (SystemVerilog); the benches run its gate netlist from the stock OpenROAD flow on the kit's standard cells (`make flow`) |
 | model | `model/tabwakelna.va` | Verilog-A model of the whole IP for OpenVAF, fitted at each corner by the `model` bench |
 
 ## Pins and package
@@ -51,9 +59,10 @@ rfin ─50Ω─┤L├─ lgo ─Cdc─┬─ g ──┤M1├─ mid ─┤M2�
 |---|---|
 | `rfin`, `rfout` | RF input (through Lg to the `lgo` pad) and output pad, 50 ohm, each on a 1 nH pin wire |
 | `iref` | 100 uA reference, off in sleep |
-| `on`, `pre` | from the sequencer |
+| `on`, `pre`, `lp` | from the sequencer: on, precharge and low power |
+| `iok` | to the sequencer: the reference current is present |
 | `lg` | gain step: high for about 17 dB less gain, any time while awake; ignored in sleep |
-| `clk`, `rst_n`, `en`, `rdy` | the sequencer's clock (32 MHz), reset, wake request and ready |
+| `clk`, `rst_n`, `en`, `lp_req`, `rdy` | the sequencer's clock (32 MHz), reset, wake request, low-power request and ready |
 | `vdd` | 1.08 to 1.32 V, one 2 mm pin wire (2 nH + 0.2 ohm) |
 | `vss` | ground of every block but the input stage, two downbonds to the paddle |
 | `vssrf` | the input stage's return (end of Ls), four downbonds to the paddle (0.24 nH together), which are part of the source degeneration |

@@ -4,10 +4,11 @@ tabwakelna is a 2.44 GHz low-noise amplifier for the receiver of a sensor node
 that wakes, listens and sleeps. It is hard IP for IHP SG13G2 at 1.2 V. The
 amplifier is an inductively degenerated cascode on sg13_lv_nmos RF devices,
 followed by a source follower with a 27 ohm back-termination that drives the
-50 ohm port of an interstage filter. In power-down it draws under 2 uA with
+50 ohm port of an interstage filter. In power-down it draws about 2 uA with
 its sequencer at the fast, hot corner (see the results table), and a
 precharge pulse from its sequencer brings it to within 1 dB of full gain
-about 62 ns after the enable edge.
+about 63 ns after the enable edge. Besides the high-gain mode it has a gain
+step of about 17 dB (`lg`) and a low-power listen mode (`lp_req`) at 4.7 mW.
 
 You supply the three coils (Lg, Ls and LT, lumped, Q = 15), a 100 uA reference
 current and a 32 MHz clock. The drawn core (`lna_core`) holds the two cascode
@@ -20,7 +21,7 @@ power-down switches, the buffer and the sequencer are placed beside it.
 
 The IP comes in two parts: the analog macro `tabwakelna` and its wake
 sequencer `lna_seq`, a small digital block that you place beside it and
-connect through `on` and `pre`.
+connect through `on`, `pre`, `lp` and `iok`.
 
 | pin | part | direction | function |
 |---|---|---|---|
@@ -28,6 +29,8 @@ connect through `on` and `pre`.
 | `rfout` | tabwakelna | output | RF output pad into a 50 ohm port, AC coupled (8 pF) |
 | `iref` | tabwakelna | input | 100 uA reference current into the bias diode, off in power-down |
 | `on`, `pre` | tabwakelna | input | from `lna_seq`: bias on, and precharge (filters bypassed) |
+| `lp` | tabwakelna | input | from `lna_seq`: low-power mode |
+| `iok` | tabwakelna | output | to `lna_seq`: the reference current is present (the bias diodes carry more than about a quarter of it) |
 | `lg` | tabwakelna | input | gain step: low for high gain, high for low gain (about 17 dB less); a level, asynchronous, any time while awake; ignored in power-down |
 | `vdd` | both | supply | 1.08 to 1.32 V |
 | `vss` | both | ground | ground of every block except the input stage |
@@ -35,6 +38,7 @@ connect through `on` and `pre`.
 | `clk` | lna_seq | input | 32 MHz clock (31.25 ns), goes to the clock gate only |
 | `rst_n` | lna_seq | input | asynchronous reset, active low |
 | `en` | lna_seq | input | wake request: high to wake, low to sleep |
+| `lp_req` | lna_seq | input | low-power request: high for the low-power mode, taken at the wake and at any clock edge while awake |
 | `rdy` | lna_seq | output | the amplifier has settled |
 
 The coils connect outside the core: Lg from `rfin` to the `lgo` pad, Ls
@@ -99,15 +103,28 @@ gives them at every corner).
 When `en` is low, the input device, the cascode and the buffer's current sink
 are off, their gates are held low and the reference current is off. Raise
 `en` from a rising `clk` edge, within 5 ns of it. The sequencer then asserts
-`on` at once and `pre` for the first two clock edges (at least 57 ns). While
+`on` at once and `pre` until the bias has flagged the reference. While
 `pre` is high, transmission gates bypass the bias filters and make the
 sink's diode a plain diode while its amplifier rests, so that the gate of the
 input device and the buffer's sink settle at the speed of the reference leg;
-the cascode gate is held at `vdd` and falls to its level after `pre`. `rdy` rises at the fourth clock edge, and the sequencer's counter clock
-stops there until the next wake. When `en` falls, all three
-outputs fall at once, and the sequencer's count is held cleared while `en`
-stays low. You can wake the amplifier again after a sleep of one clock
-period, and every wake gets its full precharge.
+the cascode gate is held at `vdd` and falls to its level after `pre`.
+
+The bias raises `iok` once its diodes carry about a quarter of the reference
+(20 to 28 uA over the corners, with hysteresis), which happens when the
+precharge has nearly charged the input device's gate: 28 to 39 ns after `en`
+with the reference 5 ns after `en` (`signoff sim benches/dev/iok.toml iok_wake`,
+extracted core, outside CI). The sequencer samples `iok` at every
+edge of its gated clock, rising and falling, and latches it once a wake.
+`pre` falls at the first rising edge after the first edge that found `iok`
+high, so with the reference on time `pre` falls at the second rising edge
+(60.5 ns after `en` when `en` comes 2 ns after its edge), and each later
+arrival of the reference moves it by whole half periods. `rdy` rises two
+rising edges after `pre` falls, and the sequencer's counter clock stops there
+until the next wake or mode request. If `iok` never comes, `pre` stays high
+and `rdy` low for as long as `en` is high. When `en` falls, every output falls
+at once (`lp` then follows `lp_req`), and the sequencer's count and flag are
+held cleared while `en` stays low. You can wake the amplifier again after a
+sleep of one clock period, and every wake gets its full precharge.
 
 Each sleep entry draws a charge from `vdd` above the settled sleep current:
 17.0 pC at tt and 15.3 pC at ff with 1.32 V and 105 C, the two corners where
@@ -155,24 +172,57 @@ The low-gain figures at each corner (the `sp`, `pkg`, `noise`, `twotone` and
 | ff_cold | 15.84 | -1.91 | -24.15 | 4.81 | 1.50 | 536 | 4.0 | 2.8 |
 <!-- lowgain: end -->
 
+### Low-power mode
+
+`lp_req` asks for the low-power listen mode. The sequencer takes it into `lp`
+at the wake, so that a wake with `lp_req` high runs its whole precharge in the
+low-power mode, and at any rising clock edge while awake where it differs
+from `lp`. Launch it from a rising `clk` edge, as `en`, but not at the edge
+that launches `en`. Each change of `lp` while awake restarts the precharge
+for two rising edges and drops `rdy` until two edges after it ends, and the
+output reaches its new level within 1 dB about 95 to 100 ns after the
+request's clock edge (row `lp_change`).
+
+With `lp` high a second diode (M3L, a copy of M3) joins the reference's
+diode, so every bias leg runs at half its current and the core at about
+2.6 mA. The follower keeps 20 of its sink's 70 fingers, 1.1 mA at tt, and
+a PMOS switch in the core opens to put 212 ohm more in the tank's load,
+which gives back about 2.7 dB of gain at no current. The input match and the
+stability hold without a switch on the RF input. Against the high-gain
+mode, the switches cost 0.07 dB of S21 at the worst corner, 0.02 dB of NF
+and 0.17 dB of IIP3 at ss_cold (the runs before and after them, design note
+61). The split between the core's and the follower's current was chosen
+from one sweep of power at tt against S21 (design note 61).
+
+The low-power figures at each corner (the `sp`, `pkg` and `noise` benches
+run again with `lp` high, the `lpchange` bench wakes into low power and
+changes the mode both ways):
+
+<!-- lowpower: begin -->
+<!-- lowpower: end -->
+
+`lg` and `lp` combine: with both high the S11 and K of the run with both
+modes are rows (`s11_lg_lp`, `k_lg_lp`).
+
 ### Timing
 
 | item | value |
 |---|---|
-| `en` launch after a rising `clk` edge | 0 to 5 ns |
-| `pre` high time | two clock edges after `en`, 57.5 to 62.5 ns |
-| `rdy` after `en` | four clock edges, 120 to 125 ns |
-| reference current on after `en` | at most 5 ns, ramped in 2 ns |
+| `en` and `lp_req` launch after a rising `clk` edge | 0 to 5 ns |
+| `pre` high time, reference on time | to the second rising edge after `en`, 57.5 to 62.5 ns |
+| `pre` high time, reference late | to the first rising edge after the first edge (rising or falling) that finds `iok` high |
+| `rdy` | two rising edges after `pre` falls (120 to 125 ns after `en` with the reference on time) |
+| mode change while awake | `pre` high for the two rising edges after the one that takes `lp_req`, `rdy` two edges later |
+| reference current on after `en` | 5 ns for the wake times of the results table; up to 100 ns, at the cost of about the delay |
 | wake time, `en` to output within 1 dB of final | see the results table |
 | least sleep between wakes | one clock period |
 
-The reference current must arrive within 5 ns of the enable edge: every
-corner's wake time in the results table is taken with that delay. The curve
-below is the wake time against the delay at the typical corner (the `wake`
-bench with the delay swept, `make datasheet`): it holds at 62.7 ns up to a
-delay of 20 ns and rises to 81.8 ns at 30 ns. The precharge window is fixed
-by the clock, so a reference that arrives late leaves less of the window to
-charge the bias filters; only the 5 ns delay is shown at every corner.
+Every corner's wake time in the results table is taken with the reference
+5 ns after the enable edge, and the row `wake_late` with it 40 ns late
+(92.8 to 93.6 ns at the five corners). The curve below is the wake time
+against the delay at the typical corner (the `wake` bench with the delay
+swept, `make datasheet`). Since the precharge window counts from the flag,
+a late reference costs about its own delay, rounded to half clock periods.
 
 ![Wake time against the arrival of the reference current](img/wake_iref.png)
 
