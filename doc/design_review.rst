@@ -9,7 +9,8 @@ on the extracted core (R23 to R31), and the plan that answers it was
 reviewed again with short runs (R32 to R36). The landed repairs with pads
 were reviewed once more for the accuracy of the bias (R37, R38), and the plan
 that answers it with short runs (R39 to R43). The low-gain step gave three
-findings of its own while it was built (R44 to R46). Each finding below has the case
+findings of its own while it was built (R44 to R46), and the low-power mode
+with its reference flag five more (R47 to R51). Each finding below has the case
 that failed, its severity, the fix (or the reason for none), the test or run
 that covers it, and its state. "Shown" means that the named run was made and
 printed what the line says; "later" means that the fix belongs to a step of
@@ -245,9 +246,9 @@ core's extracted netlist with the other blocks as schematic.
        at ss_cold.
      - major
      - A reference-present flag ``iok`` and a window counted from it, with
-       the low-power mode's sequencer.
-     - row ``wake_late``
-     - later
+       the low-power mode's sequencer (R48).
+     - row ``wake_late`` (the ``wakelate`` bench): 92.8 to 93.6 ns
+     - shown, extracted
    * - R26
      - The supply current decayed slowly after sleep entry (29, 13, 8.7 uA
        in the 10 ns slices after the first).
@@ -312,8 +313,8 @@ core's extracted netlist with the other blocks as schematic.
      - major
      - ``lp_req`` launched from a clock edge; the clock gate also enabled
        while a change is pending.
-     - ``logic`` bench cases; row ``lp_change``
-     - later
+     - ``logic`` bench cases; row ``lp_change``: 95.1 to 99.2 ns
+     - shown, extracted
    * - R34
      - A reference-present flag at half the reference is false in low
        power.
@@ -322,8 +323,8 @@ core's extracted netlist with the other blocks as schematic.
        the reference, with hysteresis, latched once per wake; the low-power
        split chosen from one sweep.
      - rows ``wake_lp`` and ``lp_change``; a logic case with ``iok`` never
-       coming
-     - later
+       coming; the sweep in design note 61
+     - shown, extracted
    * - R35
      - A 12 dB gain step leaves the chain's IIP3 near -6.5 dBm; ``lg`` high
        in sleep unstacks the core.
@@ -440,3 +441,58 @@ core's extracted netlist with the other blocks as schematic.
        31 to 71 kohm. About 0.1 dB of S21 is left as the shunt's cost.
      - ``s21`` and ``lg_step`` at every corner
      - shown, extracted
+   * - R47
+     - At the planned split (a second diode beside M3, the follower at about
+       2.9 mA) the low-power mode read 6.85 mW at tt and S21 11.56 dB at tt,
+       with its least S21 at ff_hot; nothing gave back the gain that the
+       core's gm lost, since the tank is loaded to 227 ohm for its Q.
+     - major
+     - Rlp (212 ohm) in the tank's load at low power, bridged by MPR
+       otherwise, and the split chosen from one sweep: M3L a copy of M3 and
+       20 of the sink's 70 fingers, 4.74 mW at tt with S21 of 11.69 dB or
+       more (design note 61). The switches cost the high-gain mode 0.07 dB of
+       S21 and 0.17 dB of IIP3 at the worst corners.
+     - rows ``s21_lp``, ``s11_lp``, ``s22_lp``, ``nf_lp``, ``k_lp``,
+       ``k_pkg_lp``, ``p_lp``, ``s11_lg_lp``, ``k_lg_lp``, ``ota_pm_lp``;
+       ``python3 benches/dev/lp_split.py``
+     - shown, extracted
+   * - R48
+     - ``iok`` rises 28 to 39 ns after ``en`` in a normal wake, after the
+       first clock edge at four corners: counted from rising edges only,
+       every wake would end its precharge a period later (about 94 ns).
+     - major
+     - The sequencer also samples ``iok`` at the falling gated edges, and
+       ``pre`` falls at the first rising edge after the first edge that found
+       it (design note 65).
+     - row ``wake`` (62.3 to 63.0 ns); ``logic`` cases ``iok_at_first_fall``
+       and ``iok_sweep``
+     - shown, extracted
+   * - R49
+     - A copy of the diode with its drain on the sense node tripped 23 %
+       lower at low power, and an rhigh load spread the trip from 18 to
+       40 uA.
+     - minor
+     - A cascoded sixth-scale copy of both diodes into 216 kohm of rppd and
+       a Schmitt trigger: 20 to 28 uA rising, 12 to 18 uA falling (design
+       note 66).
+     - ``benches/dev/iok.toml`` (``iok_trip``, ``iok_wake``, ``iok_supply``)
+     - shown, extracted
+   * - R50
+     - Hold repair in the flow put a delay cell on ``en`` (ahead of ``on``)
+       for removal checks that no gated edge can violate; the logic bench
+       first missed two planted changes (design notes 62 and 63).
+     - minor
+     - Those removal checks waived in ``flow/constraint.sdc`` (recovery
+       stays timed); the bench's cases widened until every planted change
+       but one that reaches no output fails it.
+     - rows ``flow_drc``, ``flow_slack_slow``, ``flow_slack_fast``,
+       ``logic_bench``
+     - shown
+   * - R51
+     - The sequencer grew from 18 to 39 cells and the IP gained the flag and
+       the mode switches: the power-down current at ff_hot rose from 1.70 to
+       2.09 uA, above the 2 uA aimed at (the locked limit is 5 uA).
+     - minor
+     - None yet; the aim is stated as missed in ``signoff/pending``.
+     - row ``ipd``
+     - open
