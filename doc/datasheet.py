@@ -221,6 +221,7 @@ SOURCES = {
     "loop": "extracted core, other blocks schematic",
     "lgstep": "extracted core, other blocks schematic",
     "lpchange": "extracted core, other blocks schematic, sequencer's gate netlist",
+    "wakelate": "extracted core, other blocks schematic, sequencer's gate netlist",
     "wake": "extracted core, other blocks schematic, sequencer's gate netlist",
     "supply": "extracted core, other blocks schematic, sequencer's gate netlist",
     "model": "model against the extracted core, other blocks schematic",

@@ -10,7 +10,7 @@ reviewed again with short runs (R32 to R36). The landed repairs with pads
 were reviewed once more for the accuracy of the bias (R37, R38), and the plan
 that answers it with short runs (R39 to R43). The low-gain step gave three
 findings of its own while it was built (R44 to R46), and the low-power mode
-with its reference flag five more (R47 to R51). Each finding below has the case
+with its reference flag six more (R47 to R52). Each finding below has the case
 that failed, its severity, the fix (or the reason for none), the test or run
 that covers it, and its state. "Shown" means that the named run was made and
 printed what the line says; "later" means that the fix belongs to a step of
@@ -496,3 +496,14 @@ core's extracted netlist with the other blocks as schematic.
      - None yet; the aim is stated as missed in ``signoff/pending``.
      - row ``ipd``
      - open
+   * - R52
+     - After a change of power mode, and after a wake into low power, the
+       output sits 0.2 to 0.33 dB under its settled level 94 to 125 ns
+       after ``pre`` falls (0.09 to 0.17 dB at high power): the kick on the
+       input device's gate when ``pre`` falls decays through the bias filter
+       (design note 67).
+     - minor
+     - None; it lies inside the rows' 1 dB band and is stated with the
+       low-power figures in the datasheet.
+     - ``lpchange`` (``final_diff_db``, printed)
+     - stated

@@ -762,10 +762,9 @@ removed when the flow's gate netlist took the RTL's place in those benches (note
     peaks at 33 to 60 mV against an upper trip of 0.61 to 0.74 V). It costs
     5.4 uA awake at tt and 21 nA in sleep at ff_hot (`iok_supply`).
 67. **At low power the output sits 0.2 to 0.33 dB under its held copy after
-    a change.** Run: the `lpchange` bench of `signoff run
-    signoff/tabwakelna.toml` on the working tree before the CI run named in
-    the README, five corners: its `final_diff_db` reads 0.10 to 0.33 dB,
-    where the `wake` bench's reads 0.03 dB. The low-power parts end 94 to
+    a change.** Run: the `lpchange` bench of `.ci/run` on a clean clone of
+    2f69e50, five corners: its `final_diff_db` reads 0.10 to 0.33 dB, where
+    the `wake` bench's reads 0.03 dB. The low-power parts end 94 to
     125 ns after `pre` falls and read 0.20 (tt) to 0.33 dB (ff_cold) low;
     the high-power part reads 0.09 to 0.17 dB low. A copy of the deck at
     ff_cold that saved the bias nodes put the gate `g` 8.5 mV under the held
