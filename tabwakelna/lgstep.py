@@ -105,17 +105,22 @@ def analyse(t, lg, src, out, ref_hg, ref_lg, late=LATE, f0=F0, ppc=PPC):
     }
 
 
-def main(argv=None):
+def run_cli(argv, module, doc, data, names, analyse):
+    """Run ANALYSE on the columns NAMES of the wrdata file DATA (in $SIGNOFF_DIR unless
+    given), as the command `python3 -m tabwakelna.MODULE`."""
     def body(argv):
-        ap = Parser(prog="python3 -m tabwakelna.lgstep", description=__doc__.splitlines()[0])
-        ap.add_argument("file", nargs="?", help="wrdata file (default $SIGNOFF_DIR/lgstep.dat)")
+        ap = Parser(prog=f"python3 -m tabwakelna.{module}", description=doc.splitlines()[0])
+        ap.add_argument("file", nargs="?", help=f"wrdata file (default $SIGNOFF_DIR/{data})")
         ap.add_argument("--late-ns", type=float, default=LATE * 1e9,
                         help="late window, ns (default 20)")
         args = ap.parse_args(argv)
-        names = ("v(lg)", "v(src)", "v(rfout)", "v(rfout_hg)", "v(rfout_lg)")
-        return analyse(*read_run(data_path(args.file, "lgstep.dat"), names),
-                       late=args.late_ns * 1e-9)
+        return analyse(*read_run(data_path(args.file, data), names), late=args.late_ns * 1e-9)
     return run(body, argv)
+
+
+def main(argv=None):
+    names = ("v(lg)", "v(src)", "v(rfout)", "v(rfout_hg)", "v(rfout_lg)")
+    return run_cli(argv, "lgstep", __doc__, "lgstep.dat", names, analyse)
 
 
 if __name__ == "__main__":

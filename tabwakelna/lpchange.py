@@ -1,7 +1,6 @@
 """A wake into low power, then power-mode changes, from a transient with `lp_req` toggled."""
-from .common import Parser, data_path, run
-from .lgstep import toggled
-from .wake import F0, LATE, PPC, read_run
+from .lgstep import run_cli, toggled
+from .wake import F0, LATE, PPC
 
 
 def analyse(t, clk, en, lp_req, src, out, ref_lp, ref_hp, late=LATE, f0=F0, ppc=PPC):
@@ -35,16 +34,8 @@ def analyse(t, clk, en, lp_req, src, out, ref_lp, ref_hp, late=LATE, f0=F0, ppc=
 
 
 def main(argv=None):
-    def body(argv):
-        ap = Parser(prog="python3 -m tabwakelna.lpchange", description=__doc__.splitlines()[0])
-        ap.add_argument("file", nargs="?", help="wrdata file (default $SIGNOFF_DIR/lpchange.dat)")
-        ap.add_argument("--late-ns", type=float, default=LATE * 1e9,
-                        help="late window, ns (default 20)")
-        args = ap.parse_args(argv)
-        names = ("v(clk)", "v(en)", "v(lp_req)", "v(src)", "v(rfout)", "v(rfout_lp)", "v(rfout_hp)")
-        return analyse(*read_run(data_path(args.file, "lpchange.dat"), names),
-                       late=args.late_ns * 1e-9)
-    return run(body, argv)
+    names = ("v(clk)", "v(en)", "v(lp_req)", "v(src)", "v(rfout)", "v(rfout_lp)", "v(rfout_hp)")
+    return run_cli(argv, "lpchange", __doc__, "lpchange.dat", names, analyse)
 
 
 if __name__ == "__main__":
