@@ -48,14 +48,14 @@ Cref_ref iref_ref 0 1p
 Von_ref on_ref 0 {vdd}
 Vpre_ref pre_ref 0 0
 
-.save v(vdd) v(clk) v(rst_n) v(en) v(src) v(rfout) v(rfout_ref) v(on) v(pre) v(rdy)
-+ v(xseq.cnt_q_0_) v(xseq.cnt_q_1_) v(xseq.cnt_q_2_) v(xseq.cnt_q_3_) v(xseq.gclk)
-+ i(vdd)
+.save v(vdd) v(clk) v(rst_n) v(en) v(src) v(rfout) v(rfout_ref) v(on) v(pre) v(rdy) v(lp)
++ v(iok) v(xseq.cnt_q_0_) v(xseq.cnt_q_1_) v(xseq.cnt_q_2_) v(xseq.iok_q) v(xseq.iok_fall_q)
++ v(xseq.changed_q) v(xseq.gclk) i(vdd)
 
-* Integrate as the wake bench does (trapezoidal, 10 ps at most)
+* Integrate as the wake bench does (trapezoidal, 20 ps at most)
 .option klu reltol=1e-3 method=trap abstol=1e-9 chgtol=1e-13
 .control
-tran 10p 906.25n 0 10p
+tran 20p 906.25n 0 20p
 set wr_singlescale
 set wr_vecnames
 wrdata wake.dat v(en) v(src) v(rfout) v(rfout_ref)
@@ -64,19 +64,25 @@ wrdata wake.dat v(en) v(src) v(rfout) v(rfout_ref)
 meas tran on_ramp_v max v(on) from=0 to=250n
 meas tran pre_ramp_v max v(pre) from=0 to=250n
 meas tran rdy_ramp_v max v(rdy) from=0 to=250n
+meas tran lp_ramp_v max v(lp) from=0 to=250n
 meas tran gclk_ramp_v max v(xseq.gclk) from=0 to=250n
 
-* Count bits just before and after the reset's release (share of vdd: 0 or 1, else unknown)
+* Count bits and flags just before the reset's release (share of vdd: 0 or 1, else unknown)
 meas tran q0_rst find v(xseq.cnt_q_0_) at=249n
 meas tran q1_rst find v(xseq.cnt_q_1_) at=249n
 meas tran q2_rst find v(xseq.cnt_q_2_) at=249n
-meas tran q3_rst find v(xseq.cnt_q_3_) at=249n
+meas tran f0_rst find v(xseq.iok_q) at=249n
+meas tran f1_rst find v(xseq.iok_fall_q) at=249n
+meas tran f2_rst find v(xseq.changed_q) at=249n
 meas tran vdd_rst find v(vdd) at=249n
 let q0 = q0_rst/vdd_rst
 let q1 = q1_rst/vdd_rst
 let q2 = q2_rst/vdd_rst
-let q3 = q3_rst/vdd_rst
-echo "count_at_release = $&q0 $&q1 $&q2 $&q3"
+let f0 = f0_rst/vdd_rst
+let f1 = f1_rst/vdd_rst
+let f2 = f2_rst/vdd_rst
+echo "count_at_release = $&q0 $&q1 $&q2"
+echo "flags_at_release = $&f0 $&f1 $&f2"
 
 * Sequencer outputs in each wake
 let half = 0.6
@@ -87,16 +93,19 @@ meas tran tpre1 when v(pre)=$&half fall=1
 meas tran tpre2 when v(pre)=$&half fall=2
 meas tran trdy1 when v(rdy)=$&half rise=1
 meas tran trdy2 when v(rdy)=$&half rise=2
+meas tran tiok1 when v(iok)=$&half rise=1
 let on1 = (ton1-ten1)*1e9
 let pre1 = (tpre1-ten1)*1e9
 let pre2 = (tpre2-ten2)*1e9
 let rdy1 = (trdy1-ten1)*1e9
 let rdy2 = (trdy2-ten2)*1e9
+let iok1 = (tiok1-ten1)*1e9
 echo "on1_ns = $&on1"
 echo "pre1_ns = $&pre1"
 echo "pre2_ns = $&pre2"
 echo "rdy1_ns = $&rdy1"
 echo "rdy2_ns = $&rdy2"
+echo "iok1_ns = $&iok1"
 
 * Supply current asleep after the reset, over the two periods before wake 1
 meas tran isleep_a avg i(vdd) from=250n to=312.5n

@@ -192,7 +192,8 @@ which gives back about 2.7 dB of gain at no current. The input match and the
 stability hold without a switch on the RF input. The switches cost the
 high-gain mode 0.07 dB of S21 and 0.02 dB of NF at ff_hot and 0.17 dB of
 IIP3 at ss_cold (`.ci/run` on db26c29, before them, against the run named
-under Results). The split between the core's and the follower's current was chosen
+under Results), all of it from MPR (runs with one switch taken out, design
+note 61). The split between the core's and the follower's current was chosen
 from one sweep of power at tt against S21 (design note 61).
 
 The low-power figures at each corner (the `sp`, `pkg` and `noise` benches

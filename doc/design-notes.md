@@ -676,6 +676,22 @@ removed when the flow's gate netlist took the RTL's place in those benches (note
     11.69 dB, 1.7 dB above the row, and S22 1.7 dB inside its row. The next
     cheaper points keep 1 dB at ss_hot but not at ff_hot ((4, 20), 10.98 dB),
     or miss S22 ((3, 15), -9.77 dB).
+
+    What each switch costs the high-gain mode was run on copies of 4022036
+    with one switch taken out (`sp`, `noise`, `pkg` and `twotone` at the five
+    corners), against the design as built (`.ci/run` on 4022036):
+
+    | taken out | least S21, dB (ff_hot) | worst NF, dB (ff_hot) | `iip3_tr`, dBm (ss_cold) | least K in the package (ff_cold) |
+    |---|---|---|---|---|
+    | nothing (as built) | 13.71 | 2.53 | -8.60 | 3.01 |
+    | Rlp and MPR (Rts back at 34 um) | 13.77 | 2.51 | -8.44 | 3.03 |
+    | M3L and MSL | 13.71 | 2.53 | -8.60 | 3.01 |
+
+    The whole cost is the tank's chain as changed (MPR and the shorter Rts in
+    place of 34 um of rsil); M3L and MSL cost nothing that the runs resolve.
+    The sink and footer split needs no run: at high power both footers are
+    on, and MSKA with MSKB and MFTA with MFTB are the old sink and footer
+    finger for finger.
 62. **The bench passed with the count's start not held.** Run: the logic bench
     on copies of the RTL with one planted change each. With `start = iok_q |
     iok` (the count's first flop not held once set) and with the mode flop's
