@@ -89,7 +89,10 @@ benches is the flow's gate netlist on the kit's standard cells. `signoff run
 signoff/lna_core.toml` ends in SIGNOFF PASS (zero DRC errors, LVS match). The
 verdict of `signoff run signoff/tabwakelna.toml` is SIGNOFF OPEN: every row is
 met, and the one planted fault that its row does not catch stands in
-`signoff/pending` with the entry that catches it. Most of the 26 minutes are
+`signoff/pending` with the entry that catches it. `.ci/run` on a clean clone
+of 4022036, which adds only records and one extractor function shared
+between two benches, gave the same sign-off values line for line
+(27 minutes). Most of the 26 minutes are
 the transient benches: `lpchange` (three copies of the IP), `wake` and
 `wakelate` take about 7, 7 and 3 minutes a corner with eight runs at once.
 
