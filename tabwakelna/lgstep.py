@@ -47,9 +47,8 @@ def toggled(t, pin, src, out, refs, modes, late=LATE, f0=F0, ppc=PPC, clk=None, 
         if wakes.size != 1 or not wakes[0] < change[0]:
             raise ExtractError(f"en rises {wakes.size} time(s); the run needs one wake before "
                                f"the mode pin's first edge")
-        err = db20(env / finals[modes[0]])
-        settle, diff, sleep, gain = one_wake(tones, xo, tc, env, err, float(wakes[0]), change[0],
-                                             finals[modes[0]], "wake")
+        settle, _, sleep, _ = one_wake(tones, xo, tc, env, float(wakes[0]), change[0],
+                                       finals[modes[0]], "wake")
         figures.update(wake_ns=settle * 1e9, sleep_db=float(sleep))
         begin = float(wakes[0])
 

@@ -160,10 +160,10 @@ class Tones:
         return tc[inside[j]] + (target - e[j]) / (e[j + 1] - e[j]) * self.dt - start
 
 
-def one_wake(tones, x, tc, env, err, rise, stop, a_fin, what):
+def one_wake(tones, x, tc, env, rise, stop, a_fin, what):
     """(wake time, late-window dB from A_FIN, sleep level dB, gain dB) of one wake of the
     output X (on the grid) from the edge RISE to STOP, with ENV its envelope() on the
-    window centres TC and ERR that envelope in dB from A_FIN."""
+    window centres TC."""
     diff, a_out = tones.late_level(x, rise, stop, a_fin, what)
     gain = db20(2.0 * a_out / tones.fit(tones.src, tones.stop_index(stop))[0])
 
@@ -175,6 +175,7 @@ def one_wake(tones, x, tc, env, err, rise, stop, a_fin, what):
         raise ExtractError(f"{what}: sleep level {sleep:.1f} dB from final, "
                            f"not {SLEEP_MIN_DB:g} dB below")
 
+    err = db20(env / a_fin)
     return tones.settle_time(tc, err, rise, stop, what), diff, sleep, float(gain)
 
 
@@ -222,13 +223,12 @@ def analyse(t, en, src, out, ref, late=LATE, f0=F0, ppc=PPC, wakes_needed=2):
     xo, xr = tones.outs
     a_fin = tones.final(xr, "reference")                # the reference's late window
     tc, env = tones.envelope(xo)
-    err = db20(env / a_fin)                              # dB from final
 
     wakes, diffs, sleeps, gain = [], [], [], None
     for i, r in enumerate(rise, start=1):
         later = fall[fall > r]
         stop = min(later[0] if later.size else t[-1], tones.grid[-1])
-        settle, diff, sleep, gain = one_wake(tones, xo, tc, env, err, r, stop, a_fin, f"wake {i}")
+        settle, diff, sleep, gain = one_wake(tones, xo, tc, env, r, stop, a_fin, f"wake {i}")
         wakes.append(settle)
         diffs.append(abs(diff))
         sleeps.append(sleep)
