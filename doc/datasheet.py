@@ -116,7 +116,7 @@ CURRENTS = [("awake supply current (mA)", "sp", "i_vdd_ma", 2),
             ("follower's sink (mA)", "sp", "i_follower_ma", 2),
             ("awake power (mW)", "sp", "p_active_mw", 2)]
 PULSES = [("peak at rfout within 30 ns after en falls (mV)", "wake", "glitch_sleep_mv", 1),
-          ("after en rises (mV)", "wake", "glitch_wake_mv", 1),
+          ("within 30 ns after en rises, before the wake's own pulse (mV)", "wake", "glitch_wake_mv", 1),
           ("the -40 dBm tone's settled peak (mV)", "wake", "tone_peak_mv", 1)]
 LOW_GAIN = [("step (dB)", "sp", "lg_step_db", 2),
             ("S21 (dB)", "sp", "lg_s21_db", 2),

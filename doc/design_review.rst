@@ -507,3 +507,10 @@ core's extracted netlist with the other blocks as schematic.
        low-power figures in the datasheet.
      - ``lpchange`` (``final_diff_db``, printed)
      - stated
+   * - R53
+     - The pulse after ``en`` rises is read over 30 ns, before the wake's own
+       pulse; ``lg_settle`` holds with an ideal supply only.
+     - minor
+     - Both conditions stated in the datasheet and README.
+     - ``glitch_wake``, ``lg_settle``
+     - stated

@@ -129,7 +129,7 @@ the transient benches: `lpchange` (three copies of the IP), `wake` and
 | low gain: K in the package (`k_pkg_lg`) | > 1 | 4.07 (ff_cold) | 4.07 to 4.26 |
 | low gain: NF (`nf_lg`) | <= 10 dB | 7.10 dB (ss_hot) | 4.82 to 7.10 dB |
 | low gain: IIP3, two tones at -20 dBm a tone (`iip3_lg`) | >= -5 dBm | -0.87 dBm (ss_cold) | -0.87 to 3.14 dBm |
-| `lg` edge to the new level within 1 dB, either way (`lg_settle`) | <= 20 ns | 2.84 ns (ff_cold) | 2.41 to 2.84 ns |
+| `lg` edge to the new level within 1 dB, either way (`lg_settle`) (ideal supply) | <= 20 ns | 2.84 ns (ff_cold) | 2.41 to 2.84 ns |
 | power-down current with `lg` held high (`ipd_lg`) | <= 5 uA at ff_hot | 2.12 uA |  |
 | low power: S21 (`s21_lp`) | >= 10 dB | 11.69 dB (ff_hot) | 11.69 to 13.40 dB |
 | low power: S11, 2.40 to 2.4835 GHz (`s11_lp`) | <= -8 dB | -10.24 dB (ss_hot) | -11.15 to -10.24 dB |
@@ -150,8 +150,8 @@ the transient benches: `lpchange` (three copies of the IP), `wake` and
 | NF at tt (stretch) | <= 3.5 dB | 1.99 dB |  |
 | IIP3 from the model (stretch) | >= -10 dBm | -8.99 dBm (ss_cold) | -8.99 to -4.79 dBm |
 | input P1dB (recorded, the slow corners) | no limit | -18.6 dBm (ss_cold) | -18.6 to -17.6 dBm |
-| output peak after `en` falls, tone included (recorded) | no limit | 90.8 mV (ff_cold) | 60.9 to 90.8 mV |
-| output peak after `en` rises, tone included (recorded) | no limit | 57.2 mV (ff_hot) | 1.8 to 57.2 mV |
+| output peak within 30 ns after `en` falls, tone included (recorded) | no limit | 90.8 mV (ff_cold) | 60.9 to 90.8 mV |
+| output peak within 30 ns after `en` rises, before the wake's own pulse, tone included (recorded) | no limit | 57.2 mV (ff_hot) | 1.8 to 57.2 mV |
 | the -40 dBm tone's settled peak at `rfout` (recorded) | no limit |  | 15.4 to 17.9 mV |
 | planted faults | each caught | 3 of 4 by their rows; Cex at a tenth caught by `make sizing` (listed miss) | |
 
