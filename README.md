@@ -219,6 +219,34 @@ benches/dev/lp_split.py` repeats the sweep that chose the low-power split
 `iok_wake`, `iok_supply`) characterises the reference flag;
 `.ci/run` installs what the project uses and runs `make` and `make test`.
 
+`.ci/run` on a clean clone of 1d8862f with an empty HOME (2026-12-26; that
+commit changed documents, one table label of `doc/datasheet.py` and one
+comment, no deck) took 42 minutes, over the 30 minutes that CI must keep, on
+a machine with other load (15-minute load average 4.7). Every row of
+`signoff/tabwakelna.toml` was met and the spec phase took 2007 s. ngspice's logs
+print no CPU time, so the table gives each bench's wall seconds, from the
+first and last file times of each run's folder, summed over its runs with
+eight at once, beside the simulation CPU seconds of the CI run of a8f93c6,
+summed over the five corners, as recorded from that run (each bench with no
+figure there was under 100 s):
+
+| bench | runs | wall s, 1d8862f | CPU s, a8f93c6 |
+|---|---|---|---|
+| `lpchange` | 5 | 3824 | 2468 |
+| `wake` | 5 | 3482 | 2009 |
+| `wakelate` | 5 | 1485 | 956 |
+| `twotone` | 5 | 1147 | 732 |
+| `p1db` | 2 | 796 | 484 |
+| `model` (two decks at once) | 5 | 790 | under 100 |
+| `supply` | 4 | 788 | 464 |
+| `lgstep` | 5 | 558 | 345 |
+| `sp` (16 samples included) | 21 | 311 | 187 |
+| `noise` | 21 | 131 | under 100 |
+| `flow` | 1 | 110 | under 100 |
+| `pkg` | 5 | 42 | under 100 |
+| `loop` | 10 | 31 | under 100 |
+| `logic` | 1 | 2 | under 100 |
+
 The datasheet for integration is `doc/datasheet.md`.
 
 ## Layout of the tree
